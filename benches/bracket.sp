@@ -1,0 +1,48 @@
+Waitra bracket: corner frequency at codes 0 and 31, untrimmed
+* ------------------------------------------------------------------------------------------------
+* bracket.sp: corner frequency at codes 0 and 31
+* ------------------------------------------------------------------------------------------------
+.include cells/ladder.sp
+.include cells/waitra.sp
+.include benches/fixture.sp
+
+* ---- supplies and stimulus ----
+.param b0=0 b1=0 b2=0 b3=0 b4=0
+vdd    vdd  0 {vdd}
+vddd   vddd 0 {vddd}
+vsig   sig  0 dc 0 ac 1
+vd0    d0s  0 {b0*vddd}
+vd1    d1s  0 {b1*vddd}
+vd2    d2s  0 {b2*vddd}
+vd3    d3s  0 {b3*vddd}
+vd4    d4s  0 {b4*vddd}
+
+.control
+set num_threads=1
+
+* code 0
+ac dec 40 10k 20meg
+let hdb = db(v(outp)-v(outn))
+meas ac pass0 find hdb at=10k
+let rel = hdb - pass0
+meas ac fc0 when rel=-3 fall=1
+
+* code 31
+alterparam b0=1
+alterparam b1=1
+alterparam b2=1
+alterparam b3=1
+alterparam b4=1
+reset
+ac dec 40 10k 20meg
+let hdb = db(v(outp)-v(outn))
+meas ac pass31 find hdb at=10k
+let rel = hdb - pass31
+meas ac fc31 when rel=-3 fall=1
+
+let fc0_mhz = fc0/1e6
+let fc31_mhz = fc31/1e6
+print fc0_mhz
+print fc31_mhz
+.endc
+.end

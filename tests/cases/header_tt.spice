@@ -1,0 +1,7 @@
+* tt, stand-in header: no kit models, since the stand-in holds none
+.option seed=1
+.temp 27
+.param vdd=3.3
+.param vddd=1.2
+.param standin_cap_scale=1
+.param standin_a3=2.25

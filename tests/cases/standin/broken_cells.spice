@@ -1,0 +1,8 @@
+* ------------------------------------------------------------------------------------------------
+* broken_cells.spice: stand-in cells with the code decoder missing
+* ------------------------------------------------------------------------------------------------
+* Test input only. The top level calls standin_dac, which is not here, so ngspice must stop.
+
+.subckt standin_gm inp inn out vb
+bgm 0 out i = 60u * v(vb) / (0.3 * pwr(2.4, 16 / 31)) * v(inp, inn)
+.ends standin_gm

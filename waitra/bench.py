@@ -1,0 +1,264 @@
+# ------------------------------------------------------------------------------------------------
+# bench.py: trimmed command benches of the filter
+# ------------------------------------------------------------------------------------------------
+"""Runs one trimmed bench of the filter at the corner given in SIGNOFF_*."""
+import argparse
+import contextlib
+import math
+import os
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+
+from waitra import measure, stimulus, trim
+from waitra.ngspice import Session
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+FIXTURE = os.path.join(ROOT, "benches", "fixture.sp")
+
+# ------------------------------------------------------------------------------------------------
+# Conditions
+# ------------------------------------------------------------------------------------------------
+TARGET          = 1.5e6      # Hz
+REFERENCE       = 10e3       # Hz, passband gain
+DELAY_AT        = 100e3      # Hz
+STOP_AT         = 4.5e6      # Hz
+AC_SWEEP        = (100, 5e3, 20e6)
+
+
+THD_FREQUENCY   = 300e3      # Hz
+THD_SWING       = 0.3        # V peak to peak, differential
+THD_SETTLE      = 2          # periods
+THD_PERIODS     = 3
+THD_STEP        = 10e-9      # s, largest time step
+
+NOISE_BAND      = (10e3, 1.5e6)
+NOISE_SWEEP     = (50, 5e3, 3e6)
+
+SUPPLY_STOP     = 10e-6      # s
+SUPPLY_SETTLE   = 5e-6       # s
+SUPPLY_STEP     = 50e-9      # s
+
+CODE_BITS       = 5
+
+
+class BenchError(RuntimeError):
+    """The bench cannot run as asked."""
+
+
+@dataclass
+class Setting:
+    header: str
+    netlist: str
+    folder: str
+    vddd: float
+    corner: str = ""
+    seed: str = ""
+
+
+def setting(environment=os.environ):
+    """The corner, files and run folder that the sign-off run passes in SIGNOFF_*."""
+    def value(name):
+        text = environment.get(name, "")
+        if not text:
+            raise BenchError(f"{name} is not set")
+        return text
+
+    header, netlist, folder = value("SIGNOFF_HEADER"), value("SIGNOFF_NETLIST"), value("SIGNOFF_DIR")
+    for name, path in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist)):
+        if not os.path.isfile(path):
+            raise BenchError(f"{name} names no file: {path}")
+    try:
+        vddd = float(value("SIGNOFF_VDDD"))
+    except ValueError:
+        raise BenchError(f"SIGNOFF_VDDD is not a number: {environment['SIGNOFF_VDDD']!r}") from None
+    if not 0 < vddd < 5:
+        raise BenchError(f"SIGNOFF_VDDD = {vddd} V is not a core supply")
+    return Setting(os.path.abspath(header), os.path.abspath(netlist), os.path.abspath(folder), vddd,
+                   environment.get("SIGNOFF_CORNER", ""), environment.get("SIGNOFF_SEED", ""))
+
+
+# ------------------------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------------------------
+def deck(setting, root, title, signal=None):
+    """The bench deck: corner, cells, top level and the shared fixture around one waitra."""
+    lines = [
+        f"* waitra {title} bench, corner {setting.corner or 'unnamed'}"
+        + (f" sample {setting.seed}" if setting.seed else ""),
+        f".include {setting.header}",
+        f".include {setting.netlist}",
+        f".include {os.path.join(root, 'cells', 'ladder.sp')}",
+        f".include {os.path.join(root, 'cells', 'waitra.sp')}",
+        f".include {FIXTURE}",
+        ".option method=gear reltol=1e-4",
+        "",
+        "* supplies",
+        "vvdd vdd 0 dc {vdd}",
+        "vvddd vddd 0 dc {vddd}",
+        "",
+        "* transmit DAC signal, volts differential",
+    ]
+    if signal:
+        lines.append(stimulus.pwl_card("vsig", "sig", "0", signal, "dc 0 ac 1").rstrip())
+    else:
+        lines.append("vsig sig 0 dc 0 ac 1")
+    lines += ["", "* code inputs"]
+    lines += [f"vd{bit} d{bit}s 0 dc 0" for bit in range(CODE_BITS)]
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------------------------
+# Fixture in a session
+# ------------------------------------------------------------------------------------------------
+class Fixture:
+    """The loaded bench: code inputs, AC response, noise and transients."""
+
+    def __init__(self, session, vddd):
+        self.session = session
+        self.vddd = vddd
+        self.code = None
+
+    def set_code(self, code):
+        """Drive d0 to d4 (d4 the MSB) with alter, so a mismatch draw stays as it is."""
+        if not 0 <= int(code) < 2 ** CODE_BITS:
+            raise BenchError(f"code {code} is outside 0 to {2 ** CODE_BITS - 1}")
+        for bit in range(CODE_BITS):
+            level = self.vddd if (int(code) >> bit) & 1 else 0.0
+            self.session.alter(f"vd{bit}", dc=level)
+        self.code = int(code)
+        self.session.note(f"code {self.code}")
+
+    def response(self, sweep=AC_SWEEP):
+        """Frequency and the differential response v(outp, outn) / v(sig)."""
+        self.session.ac(*sweep)
+        frequency = self.session.vector("frequency").real
+        return frequency, self.session.vector("v(outp)") - self.session.vector("v(outn)")
+
+    def corner(self, code):
+        self.set_code(code)
+        frequency, response = self.response()
+        value = measure.corner_frequency(frequency, response, REFERENCE)
+        self.session.note(f"fc at code {code} = {value:.6g} Hz")
+        return value
+
+
+def trimmed(fixture):
+    """Trim from fc at code 16, then set the chosen code and return its AC response."""
+    result = trim.trim(fixture.corner)
+    fixture.session.note(f"trim: fc(16) {result.measured:.6g} Hz, code {result.code}, "
+                         f"predicted {result.predicted:.6g} Hz")
+    fixture.set_code(result.code)
+    return result, fixture.response()
+
+
+# ------------------------------------------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------------------------------------------
+def run_trim(fixture):
+    result, (frequency, response) = trimmed(fixture)
+    corner = measure.corner_frequency(frequency, response, REFERENCE)
+    gain = measure.gain_at(frequency, response, REFERENCE)
+    return [
+        ("fc_mhz", f"{corner / 1e6:.4f}"),
+        ("gd_ns", f"{measure.group_delay(frequency, response, DELAY_AT) * 1e9:.2f}"),
+        ("atten_db", f"{measure.attenuation(frequency, response, STOP_AT, REFERENCE):.2f}"),
+        ("shape_err_db", f"{measure.response_error(frequency, response, corner, gain, REFERENCE):.4f}"),
+        ("code", f"{result.code:d}"),
+    ]
+
+
+def run_thd(fixture):
+    trimmed(fixture)
+    period = 1 / THD_FREQUENCY
+    stop = (THD_SETTLE + THD_PERIODS) * period
+    session = fixture.session
+    session.save("v(outp)", "v(outn)")
+    session.tran(THD_STEP, stop, maximum=THD_STEP)
+    time = session.vector("time").real
+    output = session.vector("v(outp)") - session.vector("v(outn)")
+    value = measure.thd(time, output, THD_FREQUENCY, start=THD_SETTLE * period, stop=stop)
+    return [("thd_dbc", f"{value:.2f}")]
+
+
+def run_noise(fixture):
+    trimmed(fixture)
+    session = fixture.session
+    spectrum, _ = session.noise("v(outp,outn)", "vsig", *NOISE_SWEEP)
+    frequency = session.vector("frequency", spectrum).real
+    density = session.vector("onoise_spectrum", spectrum)
+    value = measure.integrated_noise(frequency, density, *NOISE_BAND)
+    return [("vn_uvrms", f"{value:.2f}")]
+
+
+def run_supply(fixture):
+    trimmed(fixture)
+    session = fixture.session
+    session.save("i(vvdd)", "i(vvddd)")
+    session.tran(SUPPLY_STEP, SUPPLY_STOP, maximum=SUPPLY_STEP)
+    time = session.vector("time").real
+    drawn = -(session.vector("i(vvdd)") + session.vector("i(vvddd)"))
+    value = measure.mean_current(time, drawn, SUPPLY_SETTLE, SUPPLY_STOP)
+    if value <= 0:
+        raise BenchError(f"the supplies deliver {value * 1e3:.4g} mA, so they take current back")
+    return [("idd_ma", f"{value * 1e3:.4f}")]
+
+
+BENCHES = {"trim": run_trim, "thd": run_thd, "noise": run_noise, "supply": run_supply}
+
+
+def run(name, setting, root=ROOT):
+    """Build, load and run one bench in a fresh session; returns its figures."""
+    if name not in BENCHES:
+        raise BenchError(f"no bench {name!r}; choose from {', '.join(BENCHES)}")
+    for part in ("ladder.sp", "waitra.sp"):
+        if not os.path.isfile(os.path.join(root, "cells", part)):
+            raise BenchError(f"the top level {os.path.join(root, 'cells', part)} is missing")
+    signal = None
+    if name == "thd":
+        stop = (THD_SETTLE + THD_PERIODS) / THD_FREQUENCY
+        signal = stimulus.staircase(THD_FREQUENCY, stop, amplitude=THD_SWING / 2)
+    with Session(setting.folder, log=f"{name}.log") as session:
+        session.load_text(deck(setting, root, name, signal), f"{name}.sp")
+        return BENCHES[name](Fixture(session, setting.vddd))
+
+
+# The sign-off run reads every "name = value" line on stdout as a figure, so only figures may
+# appear there: the library's own output is sent to a file, and errors go to stderr
+@contextlib.contextmanager
+def quiet_stdout(path):
+    """Send file descriptor 1 to a file while ngspice runs."""
+    sys.stdout.flush()
+    saved = os.dup(1)
+    with open(path, "a") as sink:
+        os.dup2(sink.fileno(), 1)
+    try:
+        yield
+    finally:
+        sys.stdout.flush()
+        os.dup2(saved, 1)
+        os.close(saved)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("name", choices=sorted(BENCHES))
+    parser.add_argument("--root", default=ROOT, help="project root holding cells/ladder.sp and cells/waitra.sp")
+    args = parser.parse_args(argv)
+    try:
+        found = setting()
+        os.makedirs(found.folder, exist_ok=True)
+        with quiet_stdout(os.path.join(found.folder, f"{args.name}.stdout")):
+            figures = run(args.name, found, os.path.abspath(args.root))
+    except Exception as error:
+        print(f"{args.name} bench failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,113 @@
+# ------------------------------------------------------------------------------------------------
+# post.py: figures of the function and startup decks
+# ------------------------------------------------------------------------------------------------
+"""Reads the records that the function and startup decks write into their run folder and prints
+their figures as `name = value`. A record that cannot be judged prints no figure and exits 1."""
+import math
+import os
+import sys
+
+import numpy as np
+
+from waitra import measure
+from waitra.ratios import CENTRE, STEP
+
+VB0 = 0.30                                # vb at code 0, tt design
+VB_DESIGN = VB0 * STEP ** CENTRE          # vb at code 16, tt design
+PASSBAND_DB = 20 * math.log10(0.5)        # doubly terminated ladder
+TONE = 100e3
+
+# code windows of the function deck: (code, start, stop), two tone periods before each load
+FUNCTION_WINDOWS = ((16, 30e-6, 50e-6), (0, 70e-6, 90e-6), (31, 110e-6, 130e-6))
+RATIO_TOLERANCE = 0.05
+
+# start-up cases: (name, time from which the case is judged)
+STARTUP_CASES = (("ramp10u", 0.0), ("railhi", 0.2e-6), ("raillo", 0.2e-6),
+                 ("refdead", 0.2e-6), ("ramp10m", 10e-3))
+CM_TOLERANCE = 0.020
+VB_TOLERANCE = 0.01
+SETTLED_HOLD = 5e-6
+
+
+class PostError(RuntimeError):
+    """A record is missing or cannot give its figure."""
+
+
+def read_record(path, names):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames: time first."""
+    if not os.path.exists(path):
+        raise PostError(f"no record {path}")
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise PostError(f"{path} is garbled: {error}") from None
+    if data.shape[0] < 2 or data.shape[1] != len(names) + 1:
+        raise PostError(f"{path} holds {data.shape[1]} columns and {data.shape[0]} rows, "
+                        f"expected time and {len(names)} signals")
+    if not np.all(np.isfinite(data)):
+        raise PostError(f"{path} holds a value that is not finite")
+    return data[:, 0], {name: data[:, index + 1] for index, name in enumerate(names)}
+
+
+def function(folder):
+    """Gain at 100 kHz furthest from -6.02 dB over the three codes; vb must step by design."""
+    time, signals = read_record(os.path.join(folder, "function.dat"), ("out", "sig", "vb"))
+    gains, levels = {}, {}
+    for code, start, stop in FUNCTION_WINDOWS:
+        output, _ = measure.tone(time, signals["out"], TONE, start, stop)
+        source, _ = measure.tone(time, signals["sig"], TONE, start, stop)
+        gains[code] = 20 * math.log10(output / source)
+        levels[code] = measure.mean_current(time, signals["vb"], start, stop)
+    for code in (0, 31):
+        ratio = levels[code] / levels[CENTRE]
+        design = STEP ** (code - CENTRE)
+        if abs(ratio / design - 1) > RATIO_TOLERANCE:
+            raise PostError(f"vb moved by {ratio:.4f} from code {CENTRE} to code {code}, against "
+                            f"{design:.4f} by design: the code did not load")
+    worst = max(gains, key=lambda code: abs(gains[code] - PASSBAND_DB))
+    figures = {f"gain{code}_db": gains[code] for code in sorted(gains)}
+    figures["gain_db"] = gains[worst]
+    return figures
+
+
+def startup(folder):
+    """Worst settle time over the start-up cases, from the time each case is judged."""
+    names = ("cm1", "cm2", "cm3", "vcm", "vb", "vdd")
+    figures = {}
+    for case, judged in STARTUP_CASES:
+        time, signals = read_record(os.path.join(folder, f"startup_{case}.dat"), names)
+        final = signals["vb"][-1]
+        if not 0.5 * VB_DESIGN <= final <= 2 * VB_DESIGN:
+            raise PostError(f"{case}: vb ends at {final:.4f} V, outside 0.5 to 2 times its "
+                            f"design value {VB_DESIGN:.4f} V (a dead reference)")
+        keep = time >= judged
+        errors = [signals[node][keep] - signals["vcm"][keep] for node in ("cm1", "cm2", "cm3")]
+        settled = measure.settle_time(
+            time[keep], errors + [signals["vb"][keep]], [0, 0, 0, final],
+            [CM_TOLERANCE] * 3 + [VB_TOLERANCE * final], SETTLED_HOLD)
+        figures[f"settle_{case}_us"] = (settled - judged) * 1e6
+    figures["settle_us"] = max(figures.values())
+    return figures
+
+
+POSTS = {"function": function, "startup": startup}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in POSTS:
+        print(f"usage: python3 -m waitra.post {{{','.join(POSTS)}}}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = POSTS[argv[0]](folder)
+    except (PostError, measure.MeasurementError) as error:
+        print(f"{argv[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
