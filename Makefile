@@ -45,5 +45,8 @@ stimulus:
 ratios:
 	$(PYTHON) -m waitra.ratios
 
+plots:
+	$(PYTHON) -m waitra.plots --corner tt --output doc/response_tt.png
+
 clean:
 	rm -rf build

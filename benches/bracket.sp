@@ -26,6 +26,8 @@ let hdb = db(v(outp)-v(outn))
 meas ac pass0 find hdb at=10k
 let rel = hdb - pass0
 meas ac fc0 when rel=-3 fall=1
+let fc0_mhz = fc0/1e6
+print fc0_mhz
 
 * code 31
 alterparam b0=1
@@ -39,10 +41,7 @@ let hdb = db(v(outp)-v(outn))
 meas ac pass31 find hdb at=10k
 let rel = hdb - pass31
 meas ac fc31 when rel=-3 fall=1
-
-let fc0_mhz = fc0/1e6
 let fc31_mhz = fc31/1e6
-print fc0_mhz
 print fc31_mhz
 .endc
 .end

@@ -12,7 +12,7 @@ vdd    vdd  0 {vdd}
 vddd   vddd 0 {vddd}
 vbench vbench 0 {vdd}
 
-.subckt cmcopy node1 node2 node3 vdd vddd vbench
+.subckt cmcopy vdd vddd vbench node1=0 node2=0 node3=0
 ibias  vbench ibias 10u
 bsrcp  srcp 0 v = v(vcm)
 bsrcn  srcn 0 v = v(vcm)
@@ -35,9 +35,9 @@ vinj2  cmi2 cmo2 dc 0 ac {node2}
 vinj3  cmi3 cmo3 dc 0 ac {node3}
 .ends cmcopy
 
-xn1 1 0 0 vdd vddd vbench cmcopy
-xn2 0 1 0 vdd vddd vbench cmcopy
-xn3 0 0 1 vdd vddd vbench cmcopy
+xn1 vdd vddd vbench cmcopy node1=1
+xn2 vdd vddd vbench cmcopy node2=1
+xn3 vdd vddd vbench cmcopy node3=1
 
 .control
 set num_threads=1
@@ -60,11 +60,15 @@ meas ac ph3 find t3ph at=fu3
 meas ac dc1 find t1db at=1k
 meas ac dc2 find t2db at=1k
 meas ac dc3 find t3db at=1k
-let pm1 = 180 + ph1
-let pm2 = 180 + ph2
-let pm3 = 180 + ph3
-let pm_deg = min(min(pm1, pm2), pm3)
-let gain_db = min(min(dc1, dc2), dc3)
+* cph starts from the 1 kHz phase, which lies past -180 degrees on some nodes and corners, so
+* the crossover phase is brought into (-360, 0] first
+let pm1 = 180 + ph1 - 360*ceil(ph1/360)
+let pm2 = 180 + ph2 - 360*ceil(ph2/360)
+let pm3 = 180 + ph3 - 360*ceil(ph3/360)
+let pm12 = (pm1 + pm2 - abs(pm1 - pm2))/2
+let pm_deg = (pm12 + pm3 - abs(pm12 - pm3))/2
+let dc12 = (dc1 + dc2 - abs(dc1 - dc2))/2
+let gain_db = (dc12 + dc3 - abs(dc12 - dc3))/2
 print pm1 pm2 pm3
 print pm_deg
 print gain_db

@@ -10,11 +10,11 @@ import sys
 import numpy as np
 import pytest
 
-from waitra import bench, corner, stimulus
+from waitra import bench, corner, ratios, stimulus
 from waitra.ngspice import Session
 
 BOLTZMANN = 1.380649e-23
-R = 2.4 ** (1 / 31)
+R = 1.68 ** (1 / 31)
 FIGURE = re.compile(r"^([a-z_0-9]+) = (\S+)$")
 
 
@@ -79,8 +79,12 @@ def test_trim_bench_at_code_16(cases, root, tmp_path):
 def test_trim_bench_moves_code(cases, root, tmp_path):
     values = environment(cases, tmp_path, "header_slow.spice", vddd="1.08")
     found = figures(run_bench("trim", cases, root, values))
-    expected = 1.2e6 * R ** 8
-    assert found["code"] == 24
+    # the stand-in follows the geometric law; the trim reads the committed ratio table
+    table = ratios.load()
+    code = int(np.argmin(np.abs(1.2e6 * table - 1.5e6)))
+    assert 28 <= code <= 31
+    expected = 1.2e6 * R ** (code - 16)
+    assert found["code"] == code
     assert found["fc_mhz"] == pytest.approx(expected / 1e6, abs=1e-4)
     assert found["gd_ns"] == pytest.approx(butterworth_delay(100e3, expected) * 1e9, abs=0.02)
     assert found["atten_db"] == pytest.approx(10 * math.log10(1 + (4.5e6 / expected) ** 6), abs=0.01)

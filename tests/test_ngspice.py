@@ -272,3 +272,23 @@ def test_error_lines(line):
 ])
 def test_harmless_lines(line):
     assert ngspice.errors([line]) == []
+
+
+def test_settled_transient_op_stands_when_allowed():
+    lines = ["Warning: source stepping failed", "Note: Transient op started",
+             "Note: Transient op finished successfully"]
+    assert ngspice.errors(lines)
+    assert ngspice.errors(lines, transient_op=True) == []
+
+
+def test_failed_transient_op_voids_even_when_allowed():
+    lines = ["Note: Transient op started", "Error: Transient op failed, timestep too small"]
+    assert ngspice.errors(lines, transient_op=True)
+    assert ngspice.errors(["Note: Transient op started"], transient_op=True)
+
+
+def test_failed_operating_point_raises_when_allowed(tmp_path):
+    with rc_session(tmp_path, RUNAWAY_DECK) as session:
+        session.transient_op = True
+        with pytest.raises(SimulationError, match="(?i)transient op|timestep too small"):
+            session.op()

@@ -41,6 +41,8 @@ SUPPLY_SETTLE   = 5e-6       # s
 SUPPLY_STEP     = 50e-9      # s
 
 CODE_BITS       = 5
+PASSBAND_DB     = 20 * math.log10(0.5)
+PASSBAND_WINDOW = 1.0        # dB, a response further off is no operating point of the filter
 
 
 class BenchError(RuntimeError):
@@ -135,7 +137,13 @@ class Fixture:
         """Frequency and the differential response v(outp, outn) / v(sig)."""
         self.session.ac(*sweep)
         frequency = self.session.vector("frequency").real
-        return frequency, self.session.vector("v(outp)") - self.session.vector("v(outn)")
+        response = self.session.vector("v(outp)") - self.session.vector("v(outn)")
+        gain = 20 * math.log10(abs(measure.gain_at(frequency, response, REFERENCE)))
+        if abs(gain - PASSBAND_DB) > PASSBAND_WINDOW:
+            raise BenchError(f"the passband gain at code {self.code} is {gain:.2f} dB, not within "
+                             f"{PASSBAND_WINDOW} dB of {PASSBAND_DB:.2f} dB: the filter is not at its "
+                             f"operating point")
+        return frequency, response
 
     def corner(self, code):
         self.set_code(code)
@@ -220,7 +228,11 @@ def run(name, setting, root=ROOT):
     if name == "thd":
         stop = (THD_SETTLE + THD_PERIODS) / THD_FREQUENCY
         signal = stimulus.staircase(THD_FREQUENCY, stop, amplitude=THD_SWING / 2)
-    with Session(setting.folder, log=f"{name}.log") as session:
+    # Newton and its gmin and source stepping miss the operating point of the whole filter at some
+    # codes, while each block alone converges; the transient fallback then settles it from the
+    # solver's last state. The only latches are the level shifters, driven on both sides by the
+    # code, and every response is checked against the passband gain before it is used.
+    with Session(setting.folder, log=f"{name}.log", transient_op=True) as session:
         session.load_text(deck(setting, root, name, signal), f"{name}.sp")
         return BENCHES[name](Fixture(session, setting.vddd))
 

@@ -29,6 +29,7 @@ ERROR = re.compile(
     r"|^\s*too (few|many) parameters for subcircuit",
     re.IGNORECASE)
 FALLBACK = re.compile(r"transient op (started|finished)", re.IGNORECASE)
+SETTLED = re.compile(r"transient op finished successfully", re.IGNORECASE)
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
@@ -45,8 +46,12 @@ class SimulationError(RuntimeError):
     """ngspice reported an error, lost its operating point or lacks a vector."""
 
 
-def errors(lines):
-    """The lines of ngspice output that void a result."""
+def errors(lines, transient_op=False):
+    """The lines of ngspice output that void a result.
+
+    With transient_op, an operating point that ngspice found by its transient fallback and that
+    finished successfully stands; a fallback that failed still voids the result.
+    """
     # The title line echoes the deck's own words, so it is never read as an error
     found = []
     for index, line in enumerate(lines):
@@ -54,7 +59,8 @@ def errors(lines):
             if line.startswith("Error on line"):
                 line += " " + " ".join(part.strip() for part in lines[index + 1:index + 3])
             found.append(line.strip())
-    if any(FALLBACK.search(line) for line in lines):
+    fell_back = any(FALLBACK.search(line) for line in lines)
+    if fell_back and not (transient_op and any(SETTLED.search(line) for line in lines)):
         found.append("the operating point did not converge and ngspice fell back to a transient op")
     return found
 
@@ -148,7 +154,7 @@ def _strings(array):
 class Session:
     """One circuit in the process's ngspice, with its output logged to folder/log."""
 
-    def __init__(self, folder, log="ngspice.log"):
+    def __init__(self, folder, log="ngspice.log", transient_op=False):
         global _active
         if _active is not None:
             raise SimulationError("an ngspice session is already open in this process; close it first")
@@ -161,6 +167,8 @@ class Session:
         self._library.lines = []
         _active = self
         self.loaded = False
+        self.transient_op = transient_op
+        self.transient_ops = 0
         try:
             for line in self._init_lines():
                 self.command(line)
@@ -219,7 +227,10 @@ class Session:
         library.lines = []
         self._log.writelines(line if line.endswith("\n") else line + "\n" for line in lines)
         self._log.flush()
-        found = errors(lines)
+        found = errors(lines, self.transient_op)
+        if self.transient_op and any(SETTLED.search(line) for line in lines):
+            self.transient_ops += 1
+            self._log.write("# operating point from the transient fallback\n")
         if library.exited is not None:
             shown = "; ".join(found[:3]) or f"exit status {library.exited}"
             raise SimulationError(f"ngspice stopped on '{text}': {shown}; see {self.log_path}")

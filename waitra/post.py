@@ -10,9 +10,8 @@ import sys
 import numpy as np
 
 from waitra import measure
-from waitra.ratios import CENTRE, STEP
+from waitra.ratios import CENTRE, STEP, VB0
 
-VB0 = 0.30                                # vb at code 0, tt design
 VB_DESIGN = VB0 * STEP ** CENTRE          # vb at code 16, tt design
 PASSBAND_DB = 20 * math.log10(0.5)        # doubly terminated ladder
 TONE = 100e3
@@ -21,8 +20,8 @@ TONE = 100e3
 FUNCTION_WINDOWS = ((16, 30e-6, 50e-6), (0, 70e-6, 90e-6), (31, 110e-6, 130e-6))
 RATIO_TOLERANCE = 0.05
 
-# start-up cases: (name, time from which the case is judged)
-STARTUP_CASES = (("ramp10u", 0.0), ("railhi", 0.2e-6), ("raillo", 0.2e-6),
+# start-up cases of the startup deck: (name, release or end of ramp, from which it is judged)
+STARTUP_CASES = (("ramp10u", 0.0), ("railhi", 10e-6), ("raillo", 10e-6),
                  ("refdead", 0.2e-6), ("ramp10m", 10e-3))
 CM_TOLERANCE = 0.020
 VB_TOLERANCE = 0.01

@@ -12,7 +12,9 @@ import numpy as np
 
 CODES = 32
 CENTRE = 16
-STEP = 2.4 ** (1 / 31)
+SPAN = 1.68                     # fc(31) / fc(0) by design
+STEP = SPAN ** (1 / 31)
+VB0 = 0.3632                    # V, vb at code 0, tt design
 TABLE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "ratios.csv")
 LEAF_CELLS = ("ota", "cmfb", "dac", "vbbuf", "bias")
 
@@ -22,7 +24,7 @@ class TableError(ValueError):
 
 
 def ideal():
-    """The geometric design law r^(k - 16), r = 2.4^(1/31)."""
+    """The geometric design law r^(k - 16), r = 1.68^(1/31)."""
     return STEP ** (np.arange(CODES) - CENTRE)
 
 
@@ -101,7 +103,7 @@ def sweep(folder, root, header=None, netlist=None):
     setting = bench.Setting(os.path.abspath(header), os.path.abspath(netlist), folder, vddd, "tt")
 
     corners = np.zeros(CODES)
-    with Session(folder, log="ratios.log") as session:
+    with Session(folder, log="ratios.log", transient_op=True) as session:
         session.load_text(bench.deck(setting, root, "ratio sweep"), "ratios.sp")
         fixture = bench.Fixture(session, vddd)
         for code in range(CODES):
@@ -119,7 +121,7 @@ def main(argv=None):
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
     if args.ideal:
         write(ideal(), "python3 -m waitra.ratios --ideal", "the ideal geometric law r^(k-16), "
-              "r = 2.4^(1/31), not yet swept on the transistor filter", args.output)
+              "r = 1.68^(1/31), not yet swept on the transistor filter", args.output)
         return 0
     try:
         ratios = sweep(args.dir, root)

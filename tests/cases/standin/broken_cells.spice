@@ -4,5 +4,5 @@
 * Test input only. The top level calls standin_dac, which is not here, so ngspice must stop.
 
 .subckt standin_gm inp inn out vb
-bgm 0 out i = 60u * v(vb) / (0.3 * pwr(2.4, 16 / 31)) * v(inp, inn)
+bgm 0 out i = 60u * v(vb) / (0.3632 * pwr(1.68, 16 / 31)) * v(inp, inn)
 .ends standin_gm

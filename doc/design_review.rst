@@ -1,0 +1,114 @@
+.. ------------------------------------------------------------------------------------------------
+.. design_review.rst: review findings and the runs that cover them
+.. ------------------------------------------------------------------------------------------------
+
+==========================
+Waitra design review table
+==========================
+
+1. Review of the plan
+=====================
+
+The plan was reviewed once before any design work, by hand calculation from the kit's model cards
+and with no simulation. Each finding below carries its fix, the test or run that covers it and its
+status on the schematic now. Figures name the bench and the corner that gave them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 12 26 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, status
+   * - R1
+     - Trim range 3.0 : 1 against a corner spread of 3.2 to 3.7 : 1, since the mobility of
+       sg13_hv nMOS falls 2.07 : 1 from -40 C to 85 C.
+     - blocks binding rows
+     - The rppd string is fed by a constant-gm reference matched to the quad, so gm follows
+       1 / R_ref. The dac span was then set from the measured spread.
+     - bracket at the five corners: the spread is 1.38 : 1 at code 0 and 1.36 : 1 at code 31, and
+       the span is 1.68 : 1 with at least 10 % at each end. gm(vb) at ss_hot and ff_cold is
+       recorded in the transconductor datasheet, section on gm against vb. Met.
+   * - R2
+     - A start-up row that measures settling to its own final value passes a latched filter or
+       a stuck code.
+     - blocks the check
+     - Settled means every node common mode within 20 mV of vcm and vb within 1 % of a final
+       value that lies within 0.5 to 2 times its tt design value. The figure is the worst of a
+       supply ramp and of node common modes started at either rail.
+     - startup bench, cases ramp10u, railhi and raillo. STARTUP_R2
+   * - R3
+     - No row ran the whole circuit with its code inputs in transient beyond tt, and the weakest
+       level-shifter case (vddd 1.08 V against vdd 3.6 V at ss, -40 C) was in no corner.
+     - blocks the check
+     - Row function_corners loads codes 16, 0 and 31 in turn from power-up at every corner and at
+       vdd 3.0 and 3.6 V.
+     - function bench, five corners at both supplies. FUNCTION_R3
+   * - R4
+     - A model that runs its own trim, or lacks the ota's excess phase, disagrees with the
+       transistors by a code step or by 4 to 9 %.
+     - blocks a locked row
+     - The model is compared at the transistor trim's code and carries one fitted pole.
+     - model bench. Not built yet, listed in signoff/pending.
+   * - R5
+     - At ss_cold and 3.0 V a Wilson or plain cascode output clips below vcm.
+     - blocks binding rows at ss_cold
+     - Wide-swing cascodes only, body effect in the lower stack, vcm window shown with swing.
+     - operating point of one ota at ss_cold, code 31, recorded in the transconductor datasheet:
+       smallest margin 0.23 V on the output sink. thd at ss_cold -48.8 dBc, function at ss_cold
+       FUNCTION_SS. Met.
+   * - R6
+     - vb driving a source node makes the buffer's load change 23 : 1 between codes 0 and 31.
+     - degrades margin
+     - vb loads only gates. The quad's shift current comes from a loop inside the ota.
+     - buffer bench: at least 81.8 degrees at codes 0 and 31, five corners. supply at tt
+       1.666 mA. Met.
+   * - R7
+     - Quad gates at vcm over a grounded source draw 2.3 to 2.9 mA in seven cells.
+     - blocks supply_current
+     - The quad runs from a 100 uA tail copied from ib.
+     - supply at tt 1.666 mA against 2.5 mA. Met.
+   * - R8
+     - A one-point trim corrects scale only, so a vb offset costs 0.13 % of fc per mV at code 0.
+     - degrades margin
+     - Buffer offset budget 3 mV (3 sigma), Vb(0) at least 0.30 V, mismatch row at tt, ss_cold
+       and ff_hot.
+     - trim known-answer tests with 3 mV on vb at codes 0 and 31 (pytest). vbbuf_offset over 20
+       seeds at tt: 3 sigma 2.02 mV. fc_trimmed_mismatch runs in the sign-off run. MISMATCH_R8
+   * - R9
+     - Floating cap_cmim adds no common-mode load, so nodes 1 and 2 see an 11 : 1 spread of
+       common-mode crossover.
+     - degrades margin
+     - 2 pF a side of grounded cap_cmim at nodes 1 and 2.
+     - cmloop at the five corners: smallest margin 74.1 degrees (ff_cold, node 2). Met.
+   * - R10
+     - A row with samples runs only its mismatch samples, so one fc row would leave the nominal
+       corners unjudged.
+     - blocks the check
+     - Two rows, fc_trimmed at every corner and fc_trimmed_mismatch with the samples.
+     - the sign-off run's table lists both rows. Met.
+
+2. Second review of the plan
+============================
+
+A second reading of the plan found the case below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 12 26 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, status
+   * - S1
+     - The beta multiplier has a stable state at zero current. A 10 us supply ramp draws about
+       100 nA through the pMOS gate line's capacitance and can start the loop with a start-up
+       circuit that does not work, while a 10 ms ramp gives 0.1 nA and can leave vb dead.
+     - blocks the check
+     - The startup bench adds full supply with the reference released from zero current (nMOS
+       gates at vss, pMOS gates at vdd) and a 10 ms supply ramp.
+     - startup bench, cases refdead and ramp10m. STARTUP_S1

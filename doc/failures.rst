@@ -1,0 +1,97 @@
+.. ------------------------------------------------------------------------------------------------
+.. failures.rst: design failures met, with cause and fix
+.. ------------------------------------------------------------------------------------------------
+
+==========================
+Waitra design failures log
+==========================
+
+1. Circuits
+===========
+
+Each entry names the run that showed the failure and the run that shows the fix. All runs are on
+the schematic.
+
+1.1 Trim range far wider than the corner spread
+-----------------------------------------------
+
+The first dac spanned 2.4 : 1 (r = 2.4^(1/31), 0.30 V at code 0). The bracket deck at the five
+corners gave fc0 from 0.799 MHz (ss_cold) to 1.100 MHz (ff_hot) and fc31 from 1.975 MHz
+(ss_hot) to 2.631 MHz (ff_cold). The constant-gm reference holds the spread of fc to 1.38 : 1,
+so the range was 1.7 times wider than needed and its 2.9 % step spent most of the fc budget.
+The span was cut to 1.644 : 1 around the measured spread.
+
+1.2 First reduced span left ss_cold short of its 10 % margin
+------------------------------------------------------------
+
+At 1.644 : 1 (0.3641 V at code 0) the bracket deck gave fc31 = 1.643 MHz at ss_cold, 9.6 % above
+1.5 MHz against the 10 % that the range must keep at each end, while ff_hot kept 11.4 % at code 0.
+The spread is 1.375 : 1 at code 0 and 1.36 : 1 at code 31, so 10 % at both ends needs 1.66 : 1.
+Fix: span 1.68 : 1 with 0.3632 V at code 0, which centres the margins (bracket, all five corners).
+
+1.3 Operating point of the whole filter
+---------------------------------------
+
+Newton, gmin stepping and source stepping failed at some codes on the whole filter (ratio sweep
+at tt, bracket at ss_cold), and ngspice fell back to its transient operating point, which took
+up to 100 s at ss_cold and once failed there. The dac, the vb buffer and the ladder each
+converged on their own. The failing codes moved with solver options (gminfactor, itl1, rshunt)
+and nodesets, so no setting held. Replacing one block at a time by an ideal one at ss_cold
+pointed at the start-up of the constant-gm reference. Its pull-up chain had its gates at vc, so
+it was off at the operating point and switched hard on between states, which Newton could not
+follow. Fix: the pull-up gates moved to vn, so the chain conducts a little in every state. The
+whole filter then converges without the fallback at all 32 codes at tt and at every third code
+at ss_cold, vb moves by 6 ppm, and the trim bench at ss_cold takes 30 s instead of 2 minutes.
+The command benches still accept the transient fallback when it finishes, and reject every AC
+response whose passband gain lies more than 1 dB from -6.02 dB.
+
+1.4 Shift-current loop of the ota
+---------------------------------
+
+The local loop that makes the quad's shift current from vb had 33.0 degrees of phase margin at
+ff_cold, 36.7 at ss_cold and 46.1 at tt (ota_loop, vb = 0.77 V). The zero resistor set the loop
+gain above the zero, so crossover landed at 4.6 to 7.6 MHz among the amplifier's higher poles.
+Fix: half the resistor and twice the capacitor, the same zero. ota_loop now gives at least 66.0
+degrees at the five corners and three vb values.
+
+2. Benches
+==========
+
+These were faults of the benches, not of the circuit, each found because a bench gave no figure
+or a wrong one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 41 41
+
+   * - bench
+     - failure and cause
+     - fix
+   * - cmloop
+     - ngspice has no two-argument min, so the smallest margin of three nodes was not formed
+     - the smaller of a and b as (a + b - abs(a - b)) / 2
+   * - bracket
+     - measured vectors vanish once the next analysis runs, so fc0 was lost after code 31
+     - each figure is printed right after its measure
+   * - buffer
+     - the code 0 measures were lost after alterparam, reset and a second AC run
+     - both codes run as copies of the circuit in one AC analysis
+   * - buffer
+     - with the KLU solver the operating point fell back to a transient one
+     - the default sparse solver
+   * - buffer
+     - vb read through a controlled source after the AC run gave -0.56 V
+     - vb read from a probe whose AC value is the operating-point value
+   * - cmloop
+     - cph starts from the phase at 1 kHz, which lies past -180 degrees on node 2 at ss_hot, so
+       the crossover phase read 259 degrees and the margin 439 degrees
+     - the crossover phase is brought into (-360, 0] before the margin is formed (79.3 degrees)
+   * - cmfb_lin
+     - no figure at ss_hot, the outputs never reached 200 mV a side into 30 kOhm at the low gm
+     - 60 kOhm load
+   * - ota_ac
+     - the noise plots were no longer named noise1 and noise2 after several AC runs
+     - the integrated plot is read right after the noise run
+   * - ota_quad
+     - HD3 3 dB wrong at reltol 1e-4, since the output is a small difference of large currents
+     - reltol 1e-6 (ota_gm moves by at most 0.015 dB between the two)

@@ -1,0 +1,136 @@
+# ------------------------------------------------------------------------------------------------
+# test_post_startup.py: known answers of the startup figures
+# ------------------------------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from waitra import post
+from waitra.measure import MeasurementError
+from waitra.post import PostError
+
+VCM = 1.0
+NAMES = ("cm1", "cm2", "cm3", "vcm", "vb", "vdd")
+
+
+def write_case(folder, case, start, settle, vb_final=post.VB_DESIGN, cm_offset=0.0,
+               vb_start=0.0, stop=None):
+    """One record as the deck writes it: each node CM and vb move linearly from their start
+    values and arrive exactly at start + settle, then stay (cm_offset away from vcm)."""
+    stop = start + 60e-6 if stop is None else stop
+    time = np.union1d(np.linspace(0.0, start, 50), np.linspace(start, stop, 4001))
+    fraction = np.clip((time - start) / settle, 0.0, 1.0)
+    cm = VCM + cm_offset + (3.3 - VCM - cm_offset) * (1.0 - fraction)
+    vb = vb_start + (vb_final - vb_start) * fraction
+    columns = [time, cm, cm, cm, np.full_like(time, VCM), vb, np.full_like(time, 3.3)]
+    path = folder / f"startup_{case}.dat"
+    header = " ".join(("time",) + NAMES)
+    np.savetxt(path, np.column_stack(columns), header=header, comments="")
+    return path
+
+
+def write_all(folder, settles, **changes):
+    for case, judged in post.STARTUP_CASES:
+        write_case(folder, case, judged, settles[case], **changes.get(case, {}))
+
+
+def crossing(settle, band):
+    """Time after the judged instant at which the linear CM ramp enters its band."""
+    return settle * (1.0 - band / (3.3 - VCM))
+
+
+# ------------------------------------------------------------------------------------------------
+# Known answers
+# ------------------------------------------------------------------------------------------------
+SETTLES = {"ramp10u": 12e-6, "railhi": 6e-6, "raillo": 4e-6, "refdead": 2e-6, "ramp10m": 3e-6}
+
+
+def test_each_case_and_the_worst(tmp_path):
+    write_all(tmp_path, SETTLES)
+    figures = post.startup(str(tmp_path))
+    for case, judged in post.STARTUP_CASES:
+        expected = crossing(SETTLES[case], post.CM_TOLERANCE)
+        assert figures[f"settle_{case}_us"] == pytest.approx(expected * 1e6, rel=2e-3)
+    assert figures["settle_us"] == pytest.approx(figures["settle_ramp10u_us"])
+
+
+@pytest.mark.parametrize("worst", ["railhi", "ramp10m"])
+def test_worst_case_in_either_place(tmp_path, worst):
+    settles = dict(SETTLES, ramp10u=3e-6)
+    settles[worst] = 20e-6
+    write_all(tmp_path, settles)
+    figures = post.startup(str(tmp_path))
+    assert figures["settle_us"] == pytest.approx(figures[f"settle_{worst}_us"])
+    assert figures["settle_us"] == pytest.approx(
+        crossing(20e-6, post.CM_TOLERANCE) * 1e6, rel=2e-3)
+
+
+def test_time_counts_from_the_release(tmp_path):
+    write_all(tmp_path, dict(SETTLES, railhi=1e-6, ramp10u=1e-6))
+    figures = post.startup(str(tmp_path))
+    assert figures["settle_railhi_us"] == pytest.approx(
+        crossing(1e-6, post.CM_TOLERANCE) * 1e6, rel=2e-3)
+
+
+def test_vb_can_set_the_figure(tmp_path):
+    # vb still moving after every CM has arrived: 1 % of its final value sets the time
+    write_all(tmp_path, SETTLES, refdead={"vb_start": 0.0})
+    baseline = post.startup(str(tmp_path))["settle_refdead_us"]
+    path = tmp_path / "startup_refdead.dat"
+    data = np.loadtxt(path, skiprows=1)
+    data[:, 5] = post.VB_DESIGN * np.clip((data[:, 0] - 0.2e-6) / 10e-6, 0.0, 1.0)
+    np.savetxt(path, data, header=" ".join(("time",) + NAMES), comments="")
+    figures = post.startup(str(tmp_path))
+    assert figures["settle_refdead_us"] == pytest.approx(9.9, rel=2e-3)
+    assert figures["settle_refdead_us"] > baseline
+
+
+# ------------------------------------------------------------------------------------------------
+# No figure
+# ------------------------------------------------------------------------------------------------
+@pytest.mark.parametrize("vb_final", [0.02, 0.5 * post.VB_DESIGN * 0.98, 2.05 * post.VB_DESIGN])
+def test_dead_or_wild_reference_gives_no_figure(tmp_path, vb_final):
+    write_all(tmp_path, SETTLES, ramp10m={"vb_final": vb_final})
+    with pytest.raises(PostError, match="ramp10m"):
+        post.startup(str(tmp_path))
+
+
+@pytest.mark.parametrize("offset", [0.03, -0.03])
+def test_cm_off_vcm_never_settles(tmp_path, offset):
+    write_all(tmp_path, SETTLES, raillo={"cm_offset": offset})
+    with pytest.raises(MeasurementError, match="outside"):
+        post.startup(str(tmp_path))
+
+
+def test_settling_at_the_end_of_the_record_fails(tmp_path):
+    write_all(tmp_path, SETTLES, ramp10u={"stop": 14e-6})
+    with pytest.raises(MeasurementError, match="stay only"):
+        post.startup(str(tmp_path))
+
+
+def test_missing_record_fails(tmp_path):
+    write_all(tmp_path, SETTLES)
+    (tmp_path / "startup_refdead.dat").unlink()
+    with pytest.raises(PostError, match="no record"):
+        post.startup(str(tmp_path))
+
+
+def test_garbled_record_fails(tmp_path):
+    write_all(tmp_path, SETTLES)
+    (tmp_path / "startup_railhi.dat").write_text("time cm1\n0 1 2\nnot numbers\n")
+    with pytest.raises(PostError):
+        post.startup(str(tmp_path))
+
+
+def test_main_prints_nothing_and_exits_1_without_records(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["startup"]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_main_prints_the_figures(tmp_path, monkeypatch, capsys):
+    write_all(tmp_path, SETTLES)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["startup"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[-1].startswith("settle_us = ")
+    assert len(lines) == len(post.STARTUP_CASES) + 1
