@@ -12,7 +12,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from waitra import measure, stimulus, trim
-from waitra.ngspice import Session
+from waitra.ngspice import Session, SimulationError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FIXTURE = os.path.join(ROOT, "benches", "fixture.sp")
@@ -43,6 +43,10 @@ SUPPLY_STEP     = 50e-9      # s
 CODE_BITS       = 5
 PASSBAND_DB     = 20 * math.log10(0.5)
 PASSBAND_WINDOW = 1.0        # dB, a response further off is no operating point of the filter
+
+# A few mismatch samples at ss_cold miss the operating point even through the transient
+# fallback; 1 TOhm from every node to ground (5 ppm on vb) or more Newton steps find it
+SOLVER_AIDS     = ("option rshunt=1e12", "option itl1=300")
 
 
 class BenchError(RuntimeError):
@@ -135,7 +139,7 @@ class Fixture:
 
     def response(self, sweep=AC_SWEEP):
         """Frequency and the differential response v(outp, outn) / v(sig)."""
-        self.session.ac(*sweep)
+        self._ac(sweep)
         frequency = self.session.vector("frequency").real
         response = self.session.vector("v(outp)") - self.session.vector("v(outn)")
         gain = 20 * math.log10(abs(measure.gain_at(frequency, response, REFERENCE)))
@@ -144,6 +148,18 @@ class Fixture:
                              f"{PASSBAND_WINDOW} dB of {PASSBAND_DB:.2f} dB: the filter is not at its "
                              f"operating point")
         return frequency, response
+
+    def _ac(self, sweep):
+        """The AC sweep, retried with each solver aid in turn where the operating point fails."""
+        for aid in (None,) + SOLVER_AIDS:
+            if aid:
+                self.session.command(aid)
+                self.session.note(f"operating point retried after '{aid}'")
+            try:
+                return self.session.ac(*sweep)
+            except SimulationError as error:
+                if "operating point" not in str(error).lower() or aid == SOLVER_AIDS[-1]:
+                    raise
 
     def corner(self, code):
         self.set_code(code)
