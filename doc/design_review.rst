@@ -11,7 +11,8 @@ Waitra design review table
 
 The plan was reviewed once before any design work, by hand calculation from the kit's model cards
 and with no simulation. Each finding below carries its fix, the test or run that covers it and its
-status on the schematic now. Figures name the bench and the corner that gave them.
+status on the schematic now. Figures come from the sign-off run of CI on a clean clone unless a
+block deck is named, and name the bench and the corner that gave them.
 
 .. list-table::
    :header-rows: 1
@@ -38,14 +39,16 @@ status on the schematic now. Figures name the bench and the corner that gave the
      - Settled means every node common mode within 20 mV of vcm and vb within 1 % of a final
        value that lies within 0.5 to 2 times its tt design value. The figure is the worst of a
        supply ramp and of node common modes started at either rail.
-     - startup bench, cases ramp10u, railhi and raillo. STARTUP_R2
+     - startup bench, cases ramp10u, railhi and raillo, five corners: worst 14.56 us against
+       50 us (ss_hot, ramp10u). Met.
    * - R3
      - No row ran the whole circuit with its code inputs in transient beyond tt, and the weakest
        level-shifter case (vddd 1.08 V against vdd 3.6 V at ss, -40 C) was in no corner.
      - blocks the check
      - Row function_corners loads codes 16, 0 and 31 in turn from power-up at every corner and at
        vdd 3.0 and 3.6 V.
-     - function bench, five corners at both supplies. FUNCTION_R3
+     - function bench, five corners at both supplies: gain -6.049 to -6.069 dB, vb stepping
+       by the design ratios at every load. Met.
    * - R4
      - A model that runs its own trim, or lacks the ota's excess phase, disagrees with the
        transistors by a code step or by 4 to 9 %.
@@ -58,7 +61,7 @@ status on the schematic now. Figures name the bench and the corner that gave the
      - Wide-swing cascodes only, body effect in the lower stack, vcm window shown with swing.
      - operating point of one ota at ss_cold, code 31, recorded in the transconductor datasheet:
        smallest margin 0.23 V on the output sink. thd at ss_cold -48.8 dBc, function at ss_cold
-       FUNCTION_SS. Met.
+       -6.063 dB. Met.
    * - R6
      - vb driving a source node makes the buffer's load change 23 : 1 between codes 0 and 31.
      - degrades margin
@@ -76,7 +79,8 @@ status on the schematic now. Figures name the bench and the corner that gave the
      - Buffer offset budget 3 mV (3 sigma), Vb(0) at least 0.30 V, mismatch row at tt, ss_cold
        and ff_hot.
      - trim known-answer tests with 3 mV on vb at codes 0 and 31 (pytest). vbbuf_offset over 20
-       seeds at tt: 3 sigma 2.02 mV. fc_trimmed_mismatch runs in the sign-off run. MISMATCH_R8
+       seeds at tt: 3 sigma 2.02 mV. fc_trimmed_mismatch, 20 samples at tt,
+       ss_cold and ff_hot: 1.4862 to 1.5177 MHz. Met.
    * - R9
      - Floating cap_cmim adds no common-mode load, so nodes 1 and 2 see an 11 : 1 spread of
        common-mode crossover.
@@ -111,4 +115,7 @@ A second reading of the plan found the case below.
      - blocks the check
      - The startup bench adds full supply with the reference released from zero current (nMOS
        gates at vss, pMOS gates at vdd) and a 10 ms supply ramp.
-     - startup bench, cases refdead and ramp10m. STARTUP_S1
+     - startup bench, cases refdead and ramp10m, five corners: refdead settles in 1.4 to
+       3.7 us, and ramp10m is settled at the end of the ramp with vb inside its window. With
+       the start-up devices removed from a copy of the dac both cases give no figure (dead
+       reference, tt). Fixed.

@@ -9,28 +9,17 @@ import sys
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-LEAF_CELLS = ("ota", "cmfb", "dac", "vbbuf", "bias")
 
 
 def response(corner_name, folder):
     """The trimmed code, and frequency, response and group delay of the filter at one corner."""
-    from waitra import bench, corner
+    from waitra import bench, ratios
     from waitra.ngspice import Session
 
-    os.makedirs(folder, exist_ok=True)
-    header = os.path.join(folder, "header.spice")
-    with open(header, "w") as handle:
-        handle.write(corner.header(corner_name))
-    netlist = os.path.join(folder, "cells.spice")
-    with open(netlist, "w") as handle:
-        for cell in LEAF_CELLS:
-            handle.write(f".include {os.path.join(ROOT, 'cells', cell + '.sp')}\n")
-    vddd = corner.corners()[corner_name]["params"]["vddd"]
-    setting = bench.Setting(header, netlist, os.path.abspath(folder), vddd, corner_name)
-
+    setting = ratios.kit_setting(folder, ROOT, corner_name)
     with Session(folder, log="plots.log", transient_op=True) as session:
         session.load_text(bench.deck(setting, ROOT, "datasheet plot"), "plots.sp")
-        fixture = bench.Fixture(session, vddd)
+        fixture = bench.Fixture(session, setting.vddd)
         result, (frequency, transfer) = bench.trimmed(fixture)
     return result.code, frequency, transfer
 

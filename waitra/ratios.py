@@ -78,19 +78,18 @@ def load(path=TABLE):
     return check(ratios)
 
 
-def sweep(folder, root, header=None, netlist=None):
-    """fc(k) / fc(16) of the filter at tt, one AC sweep a code in one session.
+def kit_setting(folder, root, corner_name="tt", header=None, netlist=None):
+    """A bench setting on the kit's corner and the leaf cells under root/cells, written to folder.
 
-    The header defaults to the kit's tt corner and the netlist to the leaf cells under root/cells.
+    A given header or netlist is used as it is.
     """
     from waitra import bench, corner
-    from waitra.ngspice import Session
 
     os.makedirs(folder, exist_ok=True)
     if header is None:
         header = os.path.join(folder, "header.spice")
         with open(header, "w") as handle:
-            handle.write(corner.header("tt"))
+            handle.write(corner.header(corner_name))
     if netlist is None:
         netlist = os.path.join(folder, "cells.spice")
         with open(netlist, "w") as handle:
@@ -99,13 +98,25 @@ def sweep(folder, root, header=None, netlist=None):
                 if not os.path.isfile(path):
                     raise TableError(f"the leaf cell {path} is missing")
                 handle.write(f".include {path}\n")
-    vddd = corner.corners()["tt"]["params"]["vddd"]
-    setting = bench.Setting(os.path.abspath(header), os.path.abspath(netlist), folder, vddd, "tt")
+    vddd = corner.corners()[corner_name]["params"]["vddd"]
+    return bench.Setting(os.path.abspath(header), os.path.abspath(netlist), os.path.abspath(folder),
+                         vddd, corner_name)
+
+
+def sweep(folder, root, header=None, netlist=None):
+    """fc(k) / fc(16) of the filter at tt, one AC sweep a code in one session.
+
+    The header defaults to the kit's tt corner and the netlist to the leaf cells under root/cells.
+    """
+    from waitra import bench
+    from waitra.ngspice import Session
+
+    setting = kit_setting(folder, root, "tt", header, netlist)
 
     corners = np.zeros(CODES)
     with Session(folder, log="ratios.log", transient_op=True) as session:
         session.load_text(bench.deck(setting, root, "ratio sweep"), "ratios.sp")
-        fixture = bench.Fixture(session, vddd)
+        fixture = bench.Fixture(session, setting.vddd)
         for code in range(CODES):
             corners[code] = fixture.corner(code)
     return corners / corners[CENTRE]

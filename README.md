@@ -28,16 +28,16 @@ Calgary, 2001, sections 3.2.1 and 3.5), whose gm = 2 K Vb carries no threshold t
 ## 1. Results
 
 The table below holds the locked rows of the specification on the schematic, with estimated wire
-loads and no layout. Each figure is the worst over the corners that its row names, from
-`signoff sim signoff/waitra.toml BENCH --corner CORNER --schematic --samples 0` (the bench and
-the corner are named). The mismatch row is judged in the sign-off run only.
+loads and no layout. Each figure is the worst over the corners that its row names, from the
+sign-off run (`signoff run signoff/waitra.toml`) that `.ci/run` made on a clean clone. The bench
+and the worst corner are named.
 
 | row | limit | worst figure (schematic) | run |
 |---|---|---|---|
 | fc_trimmed | 1.44 to 1.56 MHz | 1.4901 to 1.5143 MHz | trim, five corners (ff_cold, ss_cold) |
-| fc_trimmed_mismatch | 1.44 to 1.56 MHz, 20 samples | MISMATCH_FIGURE | trim, tt, ss_cold, ff_hot |
+| fc_trimmed_mismatch | 1.44 to 1.56 MHz, 20 samples | 1.4862 to 1.5177 MHz | trim, tt, ss_cold, ff_hot |
 | fc_code0 | at most 1.5 MHz | 1.343 MHz | bracket, ff_hot |
-| fc_code31 | at least 1.5 MHz | FC31_FIGURE | bracket, ss_cold |
+| fc_code31 | at least 1.5 MHz | 1.677 MHz | bracket, ss_cold |
 | group_delay_100k | at most 250 ns | 222.1 ns | trim, ss_hot |
 | atten_4p5M | at least 24 dB | 28.58 dB | trim, ss_cold |
 | thd | at most -40 dBc | -48.57 dBc | thd, ff_cold |
@@ -47,9 +47,13 @@ the corner are named). The mismatch row is judged in the sign-off run only.
 | function_corners | -6.52 to -5.52 dB | -6.069 dB | function, ff_cold, vdd 3.0 V |
 | buffer_phase_margin | at least 60 deg | 81.8 deg | buffer, ff_hot, code 31 |
 | cm_phase_margin | at least 60 deg | 74.1 deg | cmloop, ff_cold, node 2 |
-| cm_startup | at most 50 us | STARTUP_FIGURE | startup |
+| cm_startup | at most 50 us | 14.56 us | startup, ss_hot (worst of five cases) |
 | thd_stretch | at most -50 dBc | -48.57 dBc, missed at ss_cold and ff_cold | thd, ff_cold |
 | fc_trimmed_stretch | 1.47 to 1.53 MHz | 1.4901 to 1.5143 MHz | trim, five corners |
+
+The sign-off run notes that the buffer, cmloop and startup decks reach their operating point
+only through ngspice's transient fallback. Their figures are met, and the trim, thd, noise and
+supply benches check every response against the passband gain before they use it.
 
 The rows of the Verilog-A model, of the trim-register logic and of its flow are not built yet and
 stand in signoff/pending, together with the drawn core and the planted faults. The figure below
@@ -84,7 +88,9 @@ everything that failed is on the pending list, signoff/pending.
 
 The test command is `make test`. It runs pytest, prints signoff/pending and runs `signoff run`
 on every configuration in signoff/. `.ci/run` installs what the run uses and calls it. The last
-run of `.ci/run` on a clean clone took CI_TIME on this machine (8 cores).
+run of `.ci/run` on a clean clone took about 25 minutes on this machine (8 cores), 21.5 of them
+in the sign-off run's specification rows. On 2 cores the same run is expected to take about an
+hour, most of it the 60 mismatch trims and the ten function transients.
 
 | target | what it does |
 |---|---|
