@@ -168,7 +168,6 @@ class Session:
         _active = self
         self.loaded = False
         self.transient_op = transient_op
-        self.transient_ops = 0
         try:
             for line in self._init_lines():
                 self.command(line)
@@ -229,7 +228,6 @@ class Session:
         self._log.flush()
         found = errors(lines, self.transient_op)
         if self.transient_op and any(SETTLED.search(line) for line in lines):
-            self.transient_ops += 1
             self._log.write("# operating point from the transient fallback\n")
         if library.exited is not None:
             shown = "; ".join(found[:3]) or f"exit status {library.exited}"

@@ -10,10 +10,10 @@ import sys
 import numpy as np
 
 from waitra import measure
+from waitra.bench import PASSBAND_DB
 from waitra.ratios import CENTRE, STEP, VB0
 
 VB_DESIGN = VB0 * STEP ** CENTRE          # vb at code 16, tt design
-PASSBAND_DB = 20 * math.log10(0.5)        # doubly terminated ladder
 TONE = 100e3
 
 # code windows of the function deck: (code, start, stop), two tone periods before each load
