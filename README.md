@@ -88,8 +88,8 @@ everything that failed is on the pending list, signoff/pending.
 
 The test command is `make test`. It runs pytest, prints signoff/pending and runs `signoff run`
 on every configuration in signoff/. `.ci/run` installs what the run uses and calls it. The last
-run of `.ci/run` on a clean clone took about 25 minutes on this machine (8 cores), 21.5 of them
-in the sign-off run's specification rows. On 2 cores the same run is expected to take about an
+run of `.ci/run` on a clean clone took 1522 s on this machine (8 cores), 1486 s of them in the
+sign-off run's specification rows. On 2 cores the same run is expected to take about an
 hour, most of it the 60 mismatch trims and the ten function transients.
 
 | target | what it does |
