@@ -67,8 +67,9 @@ def fails_quietly(done):
 # ------------------------------------------------------------------------------------------------
 def test_trim_bench_at_code_16(cases, root, tmp_path):
     found = figures(run_bench("trim", cases, root, environment(cases, tmp_path)))
-    assert list(found) == ["fc_mhz", "gd_ns", "atten_db", "shape_err_db", "code"]
+    assert list(found) == ["fc_mhz", "gd_ns", "atten_db", "shape_err_db", "code", "cm_err_mv"]
     assert found["code"] == 16
+    assert found["cm_err_mv"] == pytest.approx(7.0, abs=1e-3)
     assert found["fc_mhz"] == pytest.approx(1.5, abs=1e-4)
     assert found["gd_ns"] == pytest.approx(butterworth_delay(100e3, 1.5e6) * 1e9, abs=0.02)
     assert found["atten_db"] == pytest.approx(10 * math.log10(1 + 3 ** 6), abs=0.01)
@@ -92,10 +93,21 @@ def test_trim_bench_moves_code(cases, root, tmp_path):
 
 def test_trim_bench_with_kit_header(cases, root, tmp_path):
     header = tmp_path / "header.spice"
-    header.write_text(corner.header("tt") + ".param standin_cap_scale=1\n.param standin_a3=2.25\n")
+    header.write_text(corner.header("tt") + ".param standin_cap_scale=1\n.param standin_a3=2.25\n"
+                      ".param standin_cm1=0\n.param standin_cm2=0\n")
     found = figures(run_bench("trim", cases, root, environment(cases, tmp_path, str(header))))
     assert found["code"] == 16
     assert found["fc_mhz"] == pytest.approx(1.5, abs=1e-4)
+
+
+@pytest.mark.parametrize("first, second, worst", [("3m", "-7m", 7.0), ("-9m", "4m", 9.0), ("0", "0", 0.0)])
+def test_trim_bench_node_error(cases, root, tmp_path, first, second, worst):
+    header = tmp_path / "header.spice"
+    text = open(os.path.join(cases, "header_tt.spice")).read()
+    text = text.replace("standin_cm1=3m", f"standin_cm1={first}").replace("standin_cm2=-7m", f"standin_cm2={second}")
+    header.write_text(text)
+    found = figures(run_bench("trim", cases, root, environment(cases, tmp_path, str(header))))
+    assert found["cm_err_mv"] == pytest.approx(worst, abs=1e-3)
 
 
 def test_thd_bench(cases, root, tmp_path):

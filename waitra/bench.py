@@ -49,6 +49,14 @@ PASSBAND_WINDOW = 1.0        # dB, a response further off is no operating point 
 SOLVER_AIDS     = ("option rshunt=1e12", "option itl1=300")
 
 
+# A probe's AC value is its operating-point value: the product with a unit source that is 0 at
+# dc and 1 in AC differentiates to the other factor
+NODES = (("xip.xlad.n1p", "xip.xlad.n1n"), ("xip.xlad.n2p", "xip.xlad.n2n"), ("outp", "outn"))
+PROBES = ["vunit unit 0 dc 0 ac 1"] + [
+    f"bcmerr{index} cmerr{index} 0 v = ((v({positive}) + v({negative})) / 2 - v(vcm)) * v(unit)"
+    for index, (positive, negative) in enumerate(NODES, start=1)]
+
+
 class BenchError(RuntimeError):
     """The bench cannot run as asked."""
 
@@ -88,8 +96,12 @@ def setting(environment=os.environ):
 # ------------------------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------------------------
-def deck(setting, root, title, signal=None):
-    """The bench deck: corner, cells, top level and the shared fixture around one waitra."""
+def deck(setting, root, title, signal=None, probes=False):
+    """The bench deck: corner, cells, top level and the shared fixture around one waitra.
+
+    With probes, each node's common-mode error against vcm appears in an AC run as the constant
+    vector v(cmerrN), N = 1 to 3.
+    """
     lines = [
         f"* waitra {title} bench, corner {setting.corner or 'unnamed'}"
         + (f" sample {setting.seed}" if setting.seed else ""),
@@ -112,6 +124,9 @@ def deck(setting, root, title, signal=None):
         lines.append("vsig sig 0 dc 0 ac 1")
     lines += ["", "* code inputs"]
     lines += [f"vd{bit} d{bit}s 0 dc 0" for bit in range(CODE_BITS)]
+    if probes:
+        lines += ["", "* node common-mode probes, no load on the IP"]
+        lines += PROBES
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
@@ -181,16 +196,24 @@ def trimmed(fixture):
 # ------------------------------------------------------------------------------------------------
 # Benches
 # ------------------------------------------------------------------------------------------------
+def node_errors(session):
+    """Common-mode error of nodes 1 to 3 against vcm at the last AC run's operating point, in V."""
+    return [float(session.vector(f"v(cmerr{index})")[0].real) for index in range(1, len(NODES) + 1)]
+
+
 def run_trim(fixture):
     result, (frequency, response) = trimmed(fixture)
     corner = measure.corner_frequency(frequency, response, REFERENCE)
     gain = measure.gain_at(frequency, response, REFERENCE)
+    errors = node_errors(fixture.session)
+    fixture.session.note("node common-mode errors (mV): " + ", ".join(f"{1e3 * error:.3f}" for error in errors))
     return [
         ("fc_mhz", f"{corner / 1e6:.4f}"),
         ("gd_ns", f"{measure.group_delay(frequency, response, DELAY_AT) * 1e9:.2f}"),
         ("atten_db", f"{measure.attenuation(frequency, response, STOP_AT, REFERENCE):.2f}"),
         ("shape_err_db", f"{measure.response_error(frequency, response, corner, gain, REFERENCE):.4f}"),
         ("code", f"{result.code:d}"),
+        ("cm_err_mv", f"{1e3 * max(abs(error) for error in errors):.3f}"),
     ]
 
 
@@ -249,7 +272,7 @@ def run(name, setting, root=ROOT):
     # solver's last state. The only latches are the level shifters, driven on both sides by the
     # code, and every response is checked against the passband gain before it is used.
     with Session(setting.folder, log=f"{name}.log", transient_op=True) as session:
-        session.load_text(deck(setting, root, name, signal), f"{name}.sp")
+        session.load_text(deck(setting, root, name, signal, probes=name == "trim"), f"{name}.sp")
         return BENCHES[name](Fixture(session, setting.vddd))
 
 

@@ -5,3 +5,5 @@
 .param vddd=1.08
 .param standin_cap_scale=1.25
 .param standin_a3=2.25
+.param standin_cm1=3m
+.param standin_cm2=-7m

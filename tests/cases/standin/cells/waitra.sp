@@ -15,6 +15,9 @@ bin din 0 v = v(inp, inn)
 boutp outp vss v = v(vcm, vss) + 0.5 * (v(out) - {standin_a3} * pwr(v(out), 3))
 boutn outn vss v = v(vcm, vss) - 0.5 * (v(out) - {standin_a3} * pwr(v(out), 3))
 
+* ---- ladder nodes 1 and 2, common modes off vcm by the header's standin_cm1 and standin_cm2 ----
+xlad vcm vss standin_nodes
+
 * ---- common mode and bias ----
 vref ref vss dc 1.0
 rvcm ref vcm 1k
@@ -24,3 +27,10 @@ rbias ibias vss 50k
 idd vdd vss dc 1.2m
 iddd vddd vss dc 50u
 .ends waitra
+
+.subckt standin_nodes vcm vss
+bn1p n1p vss v = v(vcm, vss) + {standin_cm1} + 0.01
+bn1n n1n vss v = v(vcm, vss) + {standin_cm1} - 0.01
+bn2p n2p vss v = v(vcm, vss) + {standin_cm2} + 0.02
+bn2n n2n vss v = v(vcm, vss) + {standin_cm2} - 0.02
+.ends standin_nodes
