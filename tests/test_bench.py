@@ -10,7 +10,8 @@ import sys
 import numpy as np
 import pytest
 
-from waitra import bench, corner, ratios, stimulus
+from waitra import bench, corner, stimulus
+from waitra import table as ratio_table
 from waitra.ngspice import Session
 
 BOLTZMANN = 1.380649e-23
@@ -81,7 +82,7 @@ def test_trim_bench_moves_code(cases, root, tmp_path):
     values = environment(cases, tmp_path, "header_slow.spice", vddd="1.08")
     found = figures(run_bench("trim", cases, root, values))
     # the stand-in follows the geometric law; the trim reads the committed ratio table
-    table = ratios.load()
+    table = ratio_table.load()
     code = int(np.argmin(np.abs(1.2e6 * table - 1.5e6)))
     assert 28 <= code <= 31
     expected = 1.2e6 * R ** (code - 16)

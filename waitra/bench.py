@@ -11,11 +11,12 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from waitra import measure, stimulus, trim
+from waitra import corner, measure, stimulus, trim
 from waitra.ngspice import Session, SimulationError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FIXTURE = os.path.join(ROOT, "benches", "fixture.sp")
+LEAF_CELLS = ("ota", "cmfb", "dac", "vbbuf", "bias")
 
 # ------------------------------------------------------------------------------------------------
 # Conditions
@@ -91,6 +92,29 @@ def setting(environment=os.environ):
         raise BenchError(f"SIGNOFF_VDDD = {vddd} V is not a core supply")
     return Setting(os.path.abspath(header), os.path.abspath(netlist), os.path.abspath(folder), vddd,
                    environment.get("SIGNOFF_CORNER", ""), environment.get("SIGNOFF_SEED", ""))
+
+
+def kit_setting(folder, root, corner_name="tt", header=None, netlist=None):
+    """A bench setting on the kit's corner and the leaf cells under root/cells, written to folder.
+
+    A given header or netlist is used as it is.
+    """
+    os.makedirs(folder, exist_ok=True)
+    if header is None:
+        header = os.path.join(folder, "header.spice")
+        with open(header, "w") as handle:
+            handle.write(corner.header(corner_name))
+    if netlist is None:
+        netlist = os.path.join(folder, "cells.spice")
+        with open(netlist, "w") as handle:
+            for cell in LEAF_CELLS:
+                path = os.path.join(root, "cells", cell + ".sp")
+                if not os.path.isfile(path):
+                    raise BenchError(f"the leaf cell {path} is missing")
+                handle.write(f".include {path}\n")
+    vddd = corner.corners()[corner_name]["params"]["vddd"]
+    return Setting(os.path.abspath(header), os.path.abspath(netlist), os.path.abspath(folder),
+                   vddd, corner_name)
 
 
 # ------------------------------------------------------------------------------------------------

@@ -13,10 +13,10 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 def response(corner_name, folder):
     """The trimmed code, and frequency, response and group delay of the filter at one corner."""
-    from waitra import bench, ratios
+    from waitra import bench
     from waitra.ngspice import Session
 
-    setting = ratios.kit_setting(folder, ROOT, corner_name)
+    setting = bench.kit_setting(folder, ROOT, corner_name)
     with Session(folder, log="plots.log", transient_op=True) as session:
         session.load_text(bench.deck(setting, ROOT, "datasheet plot"), "plots.sp")
         fixture = bench.Fixture(session, setting.vddd)

@@ -11,7 +11,7 @@ import numpy as np
 
 from waitra import measure
 from waitra.bench import PASSBAND_DB
-from waitra.ratios import CENTRE, STEP, VB0
+from waitra.table import CENTRE, STEP, VB0
 
 VB_DESIGN = VB0 * STEP ** CENTRE          # vb at code 16, tt design
 TONE = 100e3

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from waitra import ratios as ratio_table
+from waitra import table as ratio_table
 
 TARGET = 1.5e6
 
