@@ -1,19 +1,30 @@
 # ------------------------------------------------------------------------------------------------
 # Makefile: tests, sign-off, simulation and generated files
 # ------------------------------------------------------------------------------------------------
-PYTHON   ?= python3
+VENV     := build/venv
+PYTHON   := $(VENV)/bin/python
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt
 
+# The sign-off run starts the command benches as python3, so the environment's own comes first
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
 .PHONY: test pytest signoff sim blocks stimulus ratios plots clean
+
+# ---- the Python environment, made once from requirements.txt ----
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --upgrade pip
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
 
 # ---- the test command: pytest, then every sign-off configuration ----
 test: pytest signoff
 
-pytest:
+pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: $(VENV)/ready
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
@@ -22,14 +33,14 @@ signoff:
 	done
 
 # ---- the filter at one corner, with its results table ----
-sim:
-	signoff sim signoff/waitra.toml trim --corner $(CORNER)
+sim: $(VENV)/ready
+	signoff sim signoff/waitra.toml trim --corner $(CORNER) --samples 0
 	signoff sim signoff/waitra.toml bracket --corner $(CORNER)
 	@cat build/signoff/waitra.sim.bracket/spec/table.md build/signoff/waitra.sim.trim/spec/table.md
 
 # ---- block characterisation decks (benches/blocks), one run folder each ----
 BLOCKS := $(wildcard benches/blocks/*.sp)
-blocks:
+blocks: $(VENV)/ready
 	@for deck in $(BLOCKS); do \
 	    name=$$(basename $$deck .sp); dir=build/blocks/$(CORNER)/$$name; mkdir -p $$dir; \
 	    $(PYTHON) -m waitra.corner $(CORNER) --spiceinit $$dir > $$dir/corner.spice; \
@@ -39,13 +50,13 @@ blocks:
 	done
 
 # ---- generated files ----
-stimulus:
+stimulus: $(VENV)/ready
 	$(PYTHON) -m waitra.stimulus --frequency 100e3 --stop 130e-6 --amplitude 0.1 --out benches/stimulus/stair_100k.sp
 
-ratios:
+ratios: $(VENV)/ready
 	$(PYTHON) -m waitra.ratios
 
-plots:
+plots: $(VENV)/ready
 	$(PYTHON) -m waitra.plots --corner tt --output doc/response_tt.png
 
 clean:
