@@ -9,7 +9,7 @@ CORNER   ?= tt
 # The sign-off run starts the command benches as python3, so the environment's own comes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: test pytest signoff sim blocks stimulus ratios plots clean
+.PHONY: test pytest signoff sim blocks crossings stimulus ratios plots clean
 
 # ---- the Python environment, made once from requirements.txt ----
 $(VENV)/ready: requirements.txt
@@ -49,9 +49,13 @@ blocks: $(VENV)/ready
 	    echo "---- $$name $(CORNER)"; grep -E '^[a-z_0-9]+ += ' $$dir/run.log || true; \
 	done
 
+# ---- each block's shortest deck and the filter's trim and bracket at the crossings ----
+crossings: $(VENV)/ready
+	$(PYTHON) -m waitra.crossings
+
 # ---- generated files ----
 stimulus: $(VENV)/ready
-	$(PYTHON) -m waitra.stimulus --frequency 100e3 --stop 130e-6 --amplitude 0.1 --out benches/stimulus/stair_100k.sp
+	$(PYTHON) -m waitra.stimulus --frequency 100e3 --stop 115e-6 --amplitude 0.1 --out benches/stimulus/stair_100k.sp
 
 ratios: $(VENV)/ready
 	$(PYTHON) -m waitra.ratios

@@ -27,7 +27,12 @@ def header(name, seed=None, path=LIMITS):
     table = corners(path)
     if name not in table:
         raise KeyError(f"no corner {name!r} in {path}")
-    corner = table[name]
+    return corner_header(table[name], seed)
+
+
+def corner_header(corner, seed=None):
+    """The header of a corner given as a locked file's [[corner]] table."""
+    name = corner["name"]
     process = corner.get("process", "tt")
     res = corner.get("res", "typ")
     cap = corner.get("cap", "typ")

@@ -16,9 +16,10 @@ from waitra.table import CENTRE, STEP, VB0
 VB_DESIGN = VB0 * STEP ** CENTRE          # vb at code 16, tt design
 TONE = 100e3
 
-# code windows of the function deck: (code, start, stop), two tone periods before each load
-FUNCTION_WINDOWS = ((16, 30e-6, 50e-6), (0, 70e-6, 90e-6), (31, 110e-6, 130e-6))
-RATIO_TOLERANCE = 0.05
+# code windows of the function deck: (code, start, stop), the tone period before each load
+FUNCTION_WINDOWS = ((16, 30e-6, 40e-6), (15, 45e-6, 55e-6), (0, 60e-6, 70e-6), (31, 75e-6, 85e-6),
+                    (21, 90e-6, 100e-6), (10, 105e-6, 115e-6))
+HALF_STEP = math.sqrt(STEP) - 1           # half an LSB of vb, relative
 
 # start-up cases of the startup deck: (name, release or end of ramp, from which it is judged)
 STARTUP_CASES = (("ramp10u", 0.0), ("railhi", 10e-6), ("raillo", 10e-6),
@@ -49,7 +50,8 @@ def read_record(path, names):
 
 
 def function(folder):
-    """Gain at 100 kHz furthest from -6.02 dB over the three codes; vb must step by design."""
+    """Gain at 100 kHz furthest from -6.02 dB over the loaded codes; vb at each code must stand in
+    the design ratio to vb at code 16 within half an LSB."""
     time, signals = read_record(os.path.join(folder, "function.dat"), ("out", "sig", "vb"))
     gains, levels = {}, {}
     for code, start, stop in FUNCTION_WINDOWS:
@@ -57,21 +59,25 @@ def function(folder):
         source, _ = measure.tone(time, signals["sig"], TONE, start, stop)
         gains[code] = 20 * math.log10(output / source)
         levels[code] = measure.mean_current(time, signals["vb"], start, stop)
-    for code in (0, 31):
+    error = 0.0
+    for code, _, _ in FUNCTION_WINDOWS:
         ratio = levels[code] / levels[CENTRE]
         design = STEP ** (code - CENTRE)
-        if abs(ratio / design - 1) > RATIO_TOLERANCE:
-            raise PostError(f"vb moved by {ratio:.4f} from code {CENTRE} to code {code}, against "
-                            f"{design:.4f} by design: the code did not load")
+        error = max(error, abs(ratio / design - 1))
+        if abs(ratio / design - 1) > HALF_STEP:
+            raise PostError(f"vb moved by {ratio:.5f} from code {CENTRE} to code {code}, against "
+                            f"{design:.5f} by design, more than half an LSB off: the code did not load")
     worst = max(gains, key=lambda code: abs(gains[code] - PASSBAND_DB))
     figures = {f"gain{code}_db": gains[code] for code in sorted(gains)}
+    figures["vb_step_err_lsb"] = error / (STEP - 1)
     figures["gain_db"] = gains[worst]
     return figures
 
 
 def startup(folder):
-    """Worst settle time over the start-up cases, from the time each case is judged."""
-    names = ("cm1", "cm2", "cm3", "vcm", "vb", "vdd")
+    """Worst settle time over the start-up cases, from the time each case is judged; vb must end at
+    the string's tap 16 within half an LSB."""
+    names = ("cm1", "cm2", "cm3", "vcm", "vb", "vdd", "tap")
     figures = {}
     for case, judged in STARTUP_CASES:
         time, signals = read_record(os.path.join(folder, f"startup_{case}.dat"), names)
@@ -79,6 +85,10 @@ def startup(folder):
         if not 0.5 * VB_DESIGN <= final <= 2 * VB_DESIGN:
             raise PostError(f"{case}: vb ends at {final:.4f} V, outside 0.5 to 2 times its "
                             f"design value {VB_DESIGN:.4f} V (a dead reference)")
+        tap = signals["tap"][-1]
+        if abs(final / tap - 1) > HALF_STEP:
+            raise PostError(f"{case}: vb ends at {final:.5f} V against {tap:.5f} V at tap {CENTRE} of "
+                            f"the string, more than half an LSB off: code {CENTRE} did not load")
         keep = time >= judged
         errors = [signals[node][keep] - signals["vcm"][keep] for node in ("cm1", "cm2", "cm3")]
         settled = measure.settle_time(
