@@ -60,7 +60,7 @@ sdeadp xip.xdac.vp   vdd  ctldead 0  hold
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xip.xlad.n1p) v(xip.xlad.n1n) v(xip.xlad.n2p) v(xip.xlad.n2n) v(outp) v(outn) v(vcm) v(xip.vb) v(vdd)
+save v(xip.xlad.n1p) v(xip.xlad.n1n) v(xip.xlad.n2p) v(xip.xlad.n2n) v(outp) v(outn) v(vcm) v(xip.vb) v(vdd) v(xip.xdac.t16)
 
 * ---- ramp10u: 10 us supply ramp, judged from t = 0 ----
 * The supply ramps integrate with backward Euler (gear, order 1, set after each reset). The
@@ -72,7 +72,7 @@ tran 10n 60u 0 200n
 let cm1 = (v(xip.xlad.n1p)+v(xip.xlad.n1n))/2
 let cm2 = (v(xip.xlad.n2p)+v(xip.xlad.n2n))/2
 let cm3 = (v(outp)+v(outn))/2
-wrdata startup_ramp10u.dat cm1 cm2 cm3 v(vcm) v(xip.vb) v(vdd)
+wrdata startup_ramp10u.dat cm1 cm2 cm3 v(vcm) v(xip.vb) v(vdd) v(xip.xdac.t16)
 
 * ---- railhi: every node held at vdd, released at 10 us ----
 * vdd ramps in 1 us under the hold, since the operating point with every node at a rail fails
@@ -88,7 +88,7 @@ tran 10n 70u 0 200n
 let cm1 = (v(xip.xlad.n1p)+v(xip.xlad.n1n))/2
 let cm2 = (v(xip.xlad.n2p)+v(xip.xlad.n2n))/2
 let cm3 = (v(outp)+v(outn))/2
-wrdata startup_railhi.dat cm1 cm2 cm3 v(vcm) v(xip.vb) v(vdd)
+wrdata startup_railhi.dat cm1 cm2 cm3 v(vcm) v(xip.vb) v(vdd) v(xip.xdac.t16)
 
 * ---- raillo: every node held at vss, released at 10 us ----
 alterparam hi=0
@@ -99,7 +99,7 @@ tran 10n 70u 0 200n
 let cm1 = (v(xip.xlad.n1p)+v(xip.xlad.n1n))/2
 let cm2 = (v(xip.xlad.n2p)+v(xip.xlad.n2n))/2
 let cm3 = (v(outp)+v(outn))/2
-wrdata startup_raillo.dat cm1 cm2 cm3 v(vcm) v(xip.vb) v(vdd)
+wrdata startup_raillo.dat cm1 cm2 cm3 v(vcm) v(xip.vb) v(vdd) v(xip.xdac.t16)
 
 * ---- refdead: full supply, reference held at zero current, released at 0.2 us ----
 * reset restores second-order gear from the .option line
@@ -113,7 +113,7 @@ tran 10n 60u 0 200n
 let cm1 = (v(xip.xlad.n1p)+v(xip.xlad.n1n))/2
 let cm2 = (v(xip.xlad.n2p)+v(xip.xlad.n2n))/2
 let cm3 = (v(outp)+v(outn))/2
-wrdata startup_refdead.dat cm1 cm2 cm3 v(vcm) v(xip.vb) v(vdd)
+wrdata startup_refdead.dat cm1 cm2 cm3 v(vcm) v(xip.vb) v(vdd) v(xip.xdac.t16)
 
 * ---- ramp10m: 10 ms ramp of vdd, judged from the end of the ramp ----
 * A line card's slow ramp couples only about 0.1 nA into the reference through its gate
@@ -130,6 +130,6 @@ tran 1u 10.1m 0 20u
 let cm1 = (v(xip.xlad.n1p)+v(xip.xlad.n1n))/2
 let cm2 = (v(xip.xlad.n2p)+v(xip.xlad.n2n))/2
 let cm3 = (v(outp)+v(outn))/2
-wrdata startup_ramp10m.dat cm1 cm2 cm3 v(vcm) v(xip.vb) v(vdd)
+wrdata startup_ramp10m.dat cm1 cm2 cm3 v(vcm) v(xip.vb) v(vdd) v(xip.xdac.t16)
 .endc
 .end

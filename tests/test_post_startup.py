@@ -9,19 +9,21 @@ from waitra.measure import MeasurementError
 from waitra.post import PostError
 
 VCM = 1.0
-NAMES = ("cm1", "cm2", "cm3", "vcm", "vb", "vdd")
+NAMES = ("cm1", "cm2", "cm3", "vcm", "vb", "vdd", "tap")
 
 
 def write_case(folder, case, start, settle, vb_final=post.VB_DESIGN, cm_offset=0.0,
-               vb_start=0.0, stop=None):
+               vb_start=0.0, stop=None, tap_error=0.0):
     """One record as the deck writes it: each node CM and vb move linearly from their start
-    values and arrive exactly at start + settle, then stay (cm_offset away from vcm)."""
+    values and arrive exactly at start + settle, then stay (cm_offset away from vcm). The string's
+    tap 16 stands at vb_final (1 + tap_error) throughout."""
     stop = start + 60e-6 if stop is None else stop
     time = np.union1d(np.linspace(0.0, start, 50), np.linspace(start, stop, 4001))
     fraction = np.clip((time - start) / settle, 0.0, 1.0)
     cm = VCM + cm_offset + (3.3 - VCM - cm_offset) * (1.0 - fraction)
     vb = vb_start + (vb_final - vb_start) * fraction
-    columns = [time, cm, cm, cm, np.full_like(time, VCM), vb, np.full_like(time, 3.3)]
+    columns = [time, cm, cm, cm, np.full_like(time, VCM), vb, np.full_like(time, 3.3),
+               np.full_like(time, vb_final * (1 + tap_error))]
     path = folder / f"startup_{case}.dat"
     header = " ".join(("time",) + NAMES)
     np.savetxt(path, np.column_stack(columns), header=header, comments="")
@@ -92,6 +94,20 @@ def test_dead_or_wild_reference_gives_no_figure(tmp_path, vb_final):
     write_all(tmp_path, SETTLES, ramp10m={"vb_final": vb_final})
     with pytest.raises(PostError, match="ramp10m"):
         post.startup(str(tmp_path))
+
+
+@pytest.mark.parametrize("tap_error", [0.0086, -0.0086, 0.017])
+def test_vb_away_from_its_tap_gives_no_figure(tmp_path, tap_error):
+    # half an LSB is 0.84 %; a stuck d0 moves vb one LSB (1.69 %) from the tap that was loaded
+    write_all(tmp_path, SETTLES, railhi={"tap_error": tap_error})
+    with pytest.raises(PostError, match="railhi.*tap 16"):
+        post.startup(str(tmp_path))
+
+
+@pytest.mark.parametrize("tap_error", [0.008, -0.008])
+def test_vb_near_its_tap_stands(tmp_path, tap_error):
+    write_all(tmp_path, SETTLES, railhi={"tap_error": tap_error})
+    assert "settle_us" in post.startup(str(tmp_path))
 
 
 @pytest.mark.parametrize("offset", [0.03, -0.03])
