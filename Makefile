@@ -9,7 +9,7 @@ CORNER   ?= tt
 # The sign-off run starts the command benches as python3, so the environment's own comes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: test pytest signoff sim blocks crossings stimulus ratios plots clean
+.PHONY: test pytest signoff sim blocks crossings samples stimulus ratios plots clean
 
 # ---- the Python environment, made once from requirements.txt ----
 $(VENV)/ready: requirements.txt
@@ -52,6 +52,12 @@ blocks: $(VENV)/ready
 # ---- each block's shortest deck and the filter's trim and bracket at the crossings ----
 crossings: $(VENV)/ready
 	$(PYTHON) -m waitra.crossings
+
+# ---- one command bench over fixed mismatch seeds (BENCH=thd CORNER=ff_cold SAMPLES=20) ----
+BENCH   ?= thd
+SAMPLES ?= 20
+samples: $(VENV)/ready
+	$(PYTHON) -m waitra.samples $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
 
 # ---- generated files ----
 stimulus: $(VENV)/ready
