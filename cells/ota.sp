@@ -6,30 +6,32 @@
 * ------------------------------------------------------------------------------------------------
 * Bias from ib
 * ------------------------------------------------------------------------------------------------
-* ib diode and quad tail, 2.5 um fingers so the tail is a plain ratio of ib
-xib       ib     ib     vss    vss    sg13_hv_nmos w=10u   l=1u ng=4  as=2.65p  ad=1.9p   ps=17.12u  pd=11.52u
-xtail     tail   ib     vss    vss    sg13_hv_nmos w=100u  l=1u ng=40 as=19.75p ad=19p    ps=120.8u  pd=115.2u  $ 100 uA, sets the quad current
+* The tail and the fold leg are made of the ib diode's 5/2 finger. The output branch carries the
+* small difference of the fold current and half the tail, so the two must scale from one device.
+xib       ib     ib     vss    vss    sg13_hv_nmos w=20u   l=2u ng=4  as=5.3p   ad=3.8p   ps=32.12u  pd=21.52u
+xtail     tail   ib     vss    vss    sg13_hv_nmos w=260u  l=2u ng=52 as=50.9p  ad=49.4p  ps=290.36u pd=279.76u $ 130 uA, sets the quad current
 
 * legs to the pMOS bias diodes
-xlegps    psleg  ib     vss    vss    sg13_hv_nmos w=2.5u  l=1u ng=1  as=0.85p  ad=0.85p  ps=5.68u   pd=5.68u
-xcasps    vps    vcn    psleg  vss    sg13_hv_nmos w=2.5u  l=1u ng=1  as=0.85p  ad=0.85p  ps=5.68u   pd=5.68u   $ fixes the leg's vds, so the source current does not follow vdd
-xlegpf    vpf    ib     vss    vss    sg13_hv_nmos w=2.5u  l=1u ng=1  as=0.85p  ad=0.85p  ps=5.68u   pd=5.68u
-xlegcp    vcp    ib     vss    vss    sg13_hv_nmos w=2.5u  l=2u ng=1  as=0.85p  ad=0.85p  ps=5.68u   pd=5.68u   $ about 1.4 uA
+xlegps    psleg  ib     vss    vss    sg13_hv_nmos w=20u   l=2u ng=4  as=5.3p   ad=3.8p   ps=32.12u  pd=21.52u  $ a whole copy of the ib diode, 10 uA
+xcasps    vps    vcn    psleg  vss    sg13_hv_nmos w=20u   l=1u ng=4  as=5.3p   ad=3.8p   ps=32.12u  pd=21.52u  $ fixes the leg's vds, so the source current does not follow vdd
+xlegpf    vpf    ib     vss    vss    sg13_hv_nmos w=5u    l=2u ng=1  as=1.7p   ad=1.7p   ps=10.68u  pd=10.68u
+xlegcp    vcp    ib     vss    vss    sg13_hv_nmos w=5u    l=4u ng=1  as=1.7p   ad=1.7p   ps=10.68u  pd=10.68u
 
-* follower source bias (5/8 units at about 2.9 uA)
+* follower source bias (5/8 units at 2.5 uA)
 xpfbias   vpf    vpf    vdd    vdd    sg13_hv_pmos w=5u    l=8u ng=1  as=1.7p   ad=1.7p   ps=10.68u  pd=10.68u
 
 * nMOS cascode bias
 xcnfeed   vcn    vpf    vdd    vdd    sg13_hv_pmos w=2.5u  l=8u ng=1  as=0.85p  ad=0.85p  ps=5.68u   pd=5.68u
 xcndiode  vcn    vcn    vss    vss    sg13_hv_nmos w=0.5u  l=8u ng=1  as=0.17p  ad=0.17p  ps=1.68u   pd=1.68u   $ long and narrow, so vcn sits about 0.3 V above the cascode's vgs
 
-* degenerated diode for the output sources, one unit with 29 times the source resistor
-xpsdeg    vdd    psdeg  vss    rppd w=1u l=900.3u b=0
-xpsdiode  vps    vps    psdeg  psdeg  sg13_hv_pmos w=5u    l=1u ng=1  as=1.7p   ad=1.7p   ps=10.68u  pd=10.68u
+* fold sources' diode, 4 of their fingers with 8.5 times their resistor
+xpsdeg1   vdd    psdeg1 vss    rppd w=1u l=38.25u b=0
+xpsdeg2   psdeg1 psdeg2 vss    rppd w=1u l=38.25u b=0
+xpsdeg3   psdeg2 psdeg  vss    rppd w=1u l=38.25u b=0
+xpsdiode  vps    vps    psdeg  psdeg  sg13_hv_pmos w=20u   l=1u ng=4  as=5.3p   ad=3.8p   ps=32.12u  pd=21.52u
 
-* pMOS cascode bias, the resistor drop stands for the source's own drop and vsd
-xcpdeg    vdd    cpdeg  vss    rppd w=1u l=2950u b=0
-xcpdiode  vcp    vcp    cpdeg  cpdeg  sg13_hv_pmos w=1.25u l=1u ng=1  as=0.425p ad=0.425p ps=3.18u   pd=3.18u
+* pMOS cascode bias
+xcpdiode  vcp    vcp    vdd    vdd    sg13_hv_pmos w=0.5u  l=10u ng=1  as=0.17p  ad=0.17p  ps=1.68u   pd=1.68u   $ long and narrow, its overdrive stands for the fold source's drop and vsd
 
 * ------------------------------------------------------------------------------------------------
 * Input followers and level shift
@@ -38,38 +40,45 @@ xcpdiode  vcp    vcp    cpdeg  cpdeg  sg13_hv_pmos w=1.25u l=1u ng=1  as=0.425p 
 * Noise of the shift then lands on the low pair, whose gm is the smaller one.
 xsourcep  highp  vpf    vdd    vdd    sg13_hv_pmos w=35u   l=8u ng=7  as=7.4p   ad=7.4p   ps=42.96u  pd=42.96u  $ 20 uA, long for low noise
 xfollowp  vss    inp    highp  highp  sg13_hv_pmos w=20u   l=2u ng=1  as=6.8p   ad=6.8p   ps=40.68u  pd=40.68u  $ well at its source, gain near 1
-xshiftp   highp  lowp   vss    rppd w=1u l=129.4u b=0
+xshiftp1  highp  shiftp1 vss    rppd w=1u l=48.86u b=0
+xshiftp2  shiftp1 shiftp2 vss    rppd w=1u l=48.86u b=0
+xshiftp3  shiftp2 shiftp3 vss    rppd w=1u l=48.86u b=0
+xshiftp4  shiftp3 lowp   vss    rppd w=1u l=48.86u b=0
 
 xsourcen  highn  vpf    vdd    vdd    sg13_hv_pmos w=35u   l=8u ng=7  as=7.4p   ad=7.4p   ps=42.96u  pd=42.96u
 xfollown  vss    inn    highn  highn  sg13_hv_pmos w=20u   l=2u ng=1  as=6.8p   ad=6.8p   ps=40.68u  pd=40.68u
-xshiftn   highn  lown   vss    rppd w=1u l=129.4u b=0
+xshiftn1  highn  shiftn1 vss    rppd w=1u l=48.86u b=0
+xshiftn2  shiftn1 shiftn2 vss    rppd w=1u l=48.86u b=0
+xshiftn3  shiftn2 shiftn3 vss    rppd w=1u l=48.86u b=0
+xshiftn4  shiftn3 lown   vss    rppd w=1u l=48.86u b=0
 
 * ------------------------------------------------------------------------------------------------
 * Cross-coupled quad
 * ------------------------------------------------------------------------------------------------
-* M1 to M4 are two 5/2 fingers each: one finger per device would need Vo near 0.45 V, and the
-* low pair then turns off above vb = 0.65 V at ff_cold.
-xm1a      foldp  lowp   tail   vss    sg13_hv_nmos w=5u    l=2u ng=1  as=1.7p   ad=1.7p   ps=10.68u  pd=10.68u
-xm1b      foldp  lowp   tail   vss    sg13_hv_nmos w=5u    l=2u ng=1  as=1.7p   ad=1.7p   ps=10.68u  pd=10.68u
-xm2a      foldn  lown   tail   vss    sg13_hv_nmos w=5u    l=2u ng=1  as=1.7p   ad=1.7p   ps=10.68u  pd=10.68u
-xm2b      foldn  lown   tail   vss    sg13_hv_nmos w=5u    l=2u ng=1  as=1.7p   ad=1.7p   ps=10.68u  pd=10.68u
-xm3a      foldn  highp  tail   vss    sg13_hv_nmos w=5u    l=2u ng=1  as=1.7p   ad=1.7p   ps=10.68u  pd=10.68u
-xm3b      foldn  highp  tail   vss    sg13_hv_nmos w=5u    l=2u ng=1  as=1.7p   ad=1.7p   ps=10.68u  pd=10.68u
-xm4a      foldp  highn  tail   vss    sg13_hv_nmos w=5u    l=2u ng=1  as=1.7p   ad=1.7p   ps=10.68u  pd=10.68u
-xm4b      foldp  highn  tail   vss    sg13_hv_nmos w=5u    l=2u ng=1  as=1.7p   ad=1.7p   ps=10.68u  pd=10.68u
+* M1 to M4 are two 3/2 fingers each. Narrower devices need a larger Vo, and the low pair then
+* turns off below code 31.
+xm1a      foldp  lowp   tail   vss    sg13_hv_nmos w=3u    l=2u ng=1  as=1.02p  ad=1.02p  ps=6.68u   pd=6.68u
+xm1b      foldp  lowp   tail   vss    sg13_hv_nmos w=3u    l=2u ng=1  as=1.02p  ad=1.02p  ps=6.68u   pd=6.68u
+xm2a      foldn  lown   tail   vss    sg13_hv_nmos w=3u    l=2u ng=1  as=1.02p  ad=1.02p  ps=6.68u   pd=6.68u
+xm2b      foldn  lown   tail   vss    sg13_hv_nmos w=3u    l=2u ng=1  as=1.02p  ad=1.02p  ps=6.68u   pd=6.68u
+xm3a      foldn  highp  tail   vss    sg13_hv_nmos w=3u    l=2u ng=1  as=1.02p  ad=1.02p  ps=6.68u   pd=6.68u
+xm3b      foldn  highp  tail   vss    sg13_hv_nmos w=3u    l=2u ng=1  as=1.02p  ad=1.02p  ps=6.68u   pd=6.68u
+xm4a      foldp  highn  tail   vss    sg13_hv_nmos w=3u    l=2u ng=1  as=1.02p  ad=1.02p  ps=6.68u   pd=6.68u
+xm4b      foldp  highn  tail   vss    sg13_hv_nmos w=3u    l=2u ng=1  as=1.02p  ad=1.02p  ps=6.68u   pd=6.68u
 
 * ------------------------------------------------------------------------------------------------
 * Folded output with wide-swing cascodes
 * ------------------------------------------------------------------------------------------------
-* Each source carries half the tail plus about 20 uA for its output branch.
-xdegp     vdd    degp   vss    rppd w=1u l=30.8u b=0
-xsrcp     foldp  vps    degp   degp   sg13_hv_pmos w=145u  l=1u ng=29 as=28.3p  ad=28.3p  ps=161.32u pd=161.32u $ 29 units of the bias diode
+* Each source carries half the tail plus about 20 uA for its output branch, with 0.3 V across
+* its resistor.
+xdegp     vdd    degp   vss    rppd w=1u l=13.5u b=0
+xsrcp     foldp  vps    degp   degp   sg13_hv_pmos w=170u  l=1u ng=34 as=33.8p  ad=32.3p  ps=193.52u pd=182.92u $ 34 units of the bias diode's finger
 xpcasp    outp   vcp    foldp  foldp  sg13_hv_pmos w=20u   l=1u ng=4  as=5.3p   ad=3.8p   ps=32.12u  pd=21.52u
 xncasp    outp   vcn    casp   vss    sg13_hv_nmos w=20u   l=1u ng=4  as=5.3p   ad=3.8p   ps=32.12u  pd=21.52u
 xoutsinkp casp   cmc    vss    vss    sg13_hv_nmos w=15u   l=2u ng=3  as=3.6p   ad=3.6p   ps=21.44u  pd=21.44u  $ vdsat below 0.25 V, L = 2 for flicker
 
-xdegn     vdd    degn   vss    rppd w=1u l=30.8u b=0
-xsrcn     foldn  vps    degn   degn   sg13_hv_pmos w=145u  l=1u ng=29 as=28.3p  ad=28.3p  ps=161.32u pd=161.32u
+xdegn     vdd    degn   vss    rppd w=1u l=13.5u b=0
+xsrcn     foldn  vps    degn   degn   sg13_hv_pmos w=170u  l=1u ng=34 as=33.8p  ad=32.3p  ps=193.52u pd=182.92u
 xpcasn    outn   vcp    foldn  foldn  sg13_hv_pmos w=20u   l=1u ng=4  as=5.3p   ad=3.8p   ps=32.12u  pd=21.52u
 xncasn    outn   vcn    casn   vss    sg13_hv_nmos w=20u   l=1u ng=4  as=5.3p   ad=3.8p   ps=32.12u  pd=21.52u
 xoutsinkn casn   cmc    vss    vss    sg13_hv_nmos w=15u   l=2u ng=3  as=3.6p   ad=3.6p   ps=21.44u  pd=21.44u
@@ -84,38 +93,67 @@ xshift    vb     ref    ref    lowp   lown   ib     vpf    vdd    vss    ota_shi
 * ------------------------------------------------------------------------------------------------
 * Shift-current loop
 * ------------------------------------------------------------------------------------------------
-* The loop holds ref at vb across eight R_vi, and the shift sinks copy it with one R_vi each,
-* so Vo = vb R' / R_vi and vb sees one gate only. The ota ties sense to ref; a testbench drives
-* sense alone to break the loop.
+* The loop holds ref at vb across R_ref = 20 unit segments, and the shift sinks copy it with
+* R_vi = 5 segments each, so Vo = vb R' / R_vi and vb sees one gate only. The ota ties sense to
+* ref; a testbench drives sense alone to break the loop.
 .subckt ota_shift vb sense ref lowp lown ib vpf vdd vss
 
 * amplifier tail from ib
-xlegamp   amptail ib    vss    vss    sg13_hv_nmos w=1.25u l=4u ng=1  as=0.425p ad=0.425p ps=3.18u   pd=3.18u   $ about 0.3 uA, keeps the shift amplifier slow
+xlegamp   amptail ib     vss    vss    sg13_hv_nmos w=1.25u l=4u ng=1  as=0.425p ad=0.425p ps=3.18u   pd=3.18u   $ about 0.3 uA, keeps the shift amplifier slow
 
 * shift sinks
-xsinkp    lowp   shiftgate shiftp vss sg13_hv_nmos w=5u  l=2u ng=1  as=1.7p   ad=1.7p   ps=10.68u  pd=10.68u
-xsinkdegp shiftp vss    vss    rppd w=1u l=244.3u b=0
-xsinkn    lown   shiftgate shiftn vss sg13_hv_nmos w=5u  l=2u ng=1  as=1.7p   ad=1.7p   ps=10.68u  pd=10.68u
-xsinkdegn shiftn vss    vss    rppd w=1u l=244.3u b=0
+xsinkp    lowp   shiftgate shiftp vss    sg13_hv_nmos w=20u   l=2u ng=4  as=5.3p   ad=3.8p   ps=32.12u  pd=21.52u  $ wide, its drain is the low gate at ss_hot code 31
+xsinkdegp1 shiftp sinkdegp1 vss    rppd w=1u l=48.86u b=0
+xsinkdegp2 sinkdegp1 sinkdegp2 vss    rppd w=1u l=48.86u b=0
+xsinkdegp3 sinkdegp2 sinkdegp3 vss    rppd w=1u l=48.86u b=0
+xsinkdegp4 sinkdegp3 sinkdegp4 vss    rppd w=1u l=48.86u b=0
+xsinkdegp5 sinkdegp4 vss    vss    rppd w=1u l=48.86u b=0
+xsinkn    lown   shiftgate shiftn vss    sg13_hv_nmos w=20u   l=2u ng=4  as=5.3p   ad=3.8p   ps=32.12u  pd=21.52u
+xsinkdegn1 shiftn sinkdegn1 vss    rppd w=1u l=48.86u b=0
+xsinkdegn2 sinkdegn1 sinkdegn2 vss    rppd w=1u l=48.86u b=0
+xsinkdegn3 sinkdegn2 sinkdegn3 vss    rppd w=1u l=48.86u b=0
+xsinkdegn4 sinkdegn3 sinkdegn4 vss    rppd w=1u l=48.86u b=0
+xsinkdegn5 sinkdegn4 vss    vss    rppd w=1u l=48.86u b=0
 
 * amplifier
 xampfeeda vbcopy vpf    vdd    vdd    sg13_hv_pmos w=2.5u  l=8u ng=1  as=0.85p  ad=0.85p  ps=5.68u   pd=5.68u
-xampfeedb refcopy vpf   vdd    vdd    sg13_hv_pmos w=2.5u  l=8u ng=1  as=0.85p  ad=0.85p  ps=5.68u   pd=5.68u
+xampfeedb refcopy vpf    vdd    vdd    sg13_hv_pmos w=2.5u  l=8u ng=1  as=0.85p  ad=0.85p  ps=5.68u   pd=5.68u
 xampfola  vss    vb     vbcopy vbcopy sg13_hv_pmos w=5u    l=2u ng=1  as=1.7p   ad=1.7p   ps=10.68u  pd=10.68u  $ lifts vb into the nMOS pair's range
-xampfolb  vss    sense  refcopy refcopy sg13_hv_pmos w=5u  l=2u ng=1  as=1.7p   ad=1.7p   ps=10.68u  pd=10.68u
-xampa     ampout vbcopy amptail vss   sg13_hv_nmos w=5u    l=2u ng=1  as=1.7p   ad=1.7p   ps=10.68u  pd=10.68u
-xampb     ampmir refcopy amptail vss  sg13_hv_nmos w=5u    l=2u ng=1  as=1.7p   ad=1.7p   ps=10.68u  pd=10.68u
+xampfolb  vss    sense  refcopy refcopy sg13_hv_pmos w=5u    l=2u ng=1  as=1.7p   ad=1.7p   ps=10.68u  pd=10.68u
+xampa     ampout vbcopy amptail vss    sg13_hv_nmos w=5u    l=2u ng=1  as=1.7p   ad=1.7p   ps=10.68u  pd=10.68u
+xampb     ampmir refcopy amptail vss    sg13_hv_nmos w=5u    l=2u ng=1  as=1.7p   ad=1.7p   ps=10.68u  pd=10.68u
 xampmira  ampout ampmir vdd    vdd    sg13_hv_pmos w=5u    l=2u ng=1  as=1.7p   ad=1.7p   ps=10.68u  pd=10.68u
 xampmirb  ampmir ampmir vdd    vdd    sg13_hv_pmos w=5u    l=2u ng=1  as=1.7p   ad=1.7p   ps=10.68u  pd=10.68u
 
 * reference branch
-xrefsrc   shiftgate ampout vdd vdd    sg13_hv_pmos w=5u    l=2u ng=1  as=1.7p   ad=1.7p   ps=10.68u  pd=10.68u
-xrefdiode shiftgate shiftgate ref vss sg13_hv_nmos w=0.625u l=2u ng=1 as=0.2125p ad=0.2125p ps=1.93u pd=1.93u $ one eighth of a shift sink
-xrefres   ref    vss    vss    rppd w=1u l=1956.3u b=0
+xrefsrc   shiftgate ampout vdd    vdd    sg13_hv_pmos w=5u    l=2u ng=1  as=1.7p   ad=1.7p   ps=10.68u  pd=10.68u
+xrefdiode shiftgate shiftgate ref    vss    sg13_hv_nmos w=5u    l=2u ng=1  as=1.7p   ad=1.7p   ps=10.68u  pd=10.68u  $ one finger of a shift sink, so R_ref is 4 R_vi
+xrefres1  ref    refres1 vss    rppd w=1u l=48.86u b=0
+xrefres2  refres1 refres2 vss    rppd w=1u l=48.86u b=0
+xrefres3  refres2 refres3 vss    rppd w=1u l=48.86u b=0
+xrefres4  refres3 refres4 vss    rppd w=1u l=48.86u b=0
+xrefres5  refres4 refres5 vss    rppd w=1u l=48.86u b=0
+xrefres6  refres5 refres6 vss    rppd w=1u l=48.86u b=0
+xrefres7  refres6 refres7 vss    rppd w=1u l=48.86u b=0
+xrefres8  refres7 refres8 vss    rppd w=1u l=48.86u b=0
+xrefres9  refres8 refres9 vss    rppd w=1u l=48.86u b=0
+xrefres10 refres9 refres10 vss    rppd w=1u l=48.86u b=0
+xrefres11 refres10 refres11 vss    rppd w=1u l=48.86u b=0
+xrefres12 refres11 refres12 vss    rppd w=1u l=48.86u b=0
+xrefres13 refres12 refres13 vss    rppd w=1u l=48.86u b=0
+xrefres14 refres13 refres14 vss    rppd w=1u l=48.86u b=0
+xrefres15 refres14 refres15 vss    rppd w=1u l=48.86u b=0
+xrefres16 refres15 refres16 vss    rppd w=1u l=48.86u b=0
+xrefres17 refres16 refres17 vss    rppd w=1u l=48.86u b=0
+xrefres18 refres17 refres18 vss    rppd w=1u l=48.86u b=0
+xrefres19 refres18 refres19 vss    rppd w=1u l=48.86u b=0
+xrefres20 refres19 vss    vss    rppd w=1u l=48.86u b=0
 
 * Loop compensation: the zero cancels the pole at ref. The resistor sets the loop gain above
 * the zero, so it is kept small (and the capacitor large) to hold the crossover below 5 MHz.
-xzero     ampout ampzero vss   rppd w=1u l=291u b=0
+xzero1    ampout zero1  vss    rppd w=1u l=48.5u b=0
+xzero2    zero1  zero2  vss    rppd w=1u l=48.5u b=0
+xzero3    zero2  ampzero vss    rppd w=1u l=48.5u b=0
 xcomp     ampzero vdd   cap_cmim w=36.51u l=36.51u $ 2 pF
 
 .ends ota_shift
