@@ -9,7 +9,7 @@ CORNER   ?= tt
 # The sign-off run starts the command benches as python3, so the environment's own comes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: test pytest signoff sim blocks crossings samples stimulus ratios plots clean
+.PHONY: test pytest layout rules signoff sim blocks crossings samples stimulus ratios plots clean
 
 # ---- the Python environment, made once from requirements.txt ----
 $(VENV)/ready: requirements.txt
@@ -18,13 +18,22 @@ $(VENV)/ready: requirements.txt
 	$(PYTHON) -m pip install -q -r requirements.txt
 	touch $@
 
-# ---- the test command: pytest, then every sign-off configuration ----
-test: pytest signoff
+# ---- the test command: pytest, the drawn core's rules, then every sign-off configuration ----
+test: pytest rules signoff
 
 pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(VENV)/ready
+# ---- drawn core: ota and cmfb in Magic, and the LU.b and wide-metal measure ----
+LAYOUTS := build/layout/ota.gds build/layout/cmfb.gds
+
+layout: $(VENV)/ready
+	$(PYTHON) layout/draw.py ota cmfb
+
+rules: layout
+	$(PYTHON) -m waitra.rules $(LAYOUTS)
+
+signoff: $(VENV)/ready layout
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
@@ -33,7 +42,7 @@ signoff: $(VENV)/ready
 	done
 
 # ---- the filter at one corner, with its results table ----
-sim: $(VENV)/ready
+sim: $(VENV)/ready layout
 	signoff sim signoff/waitra.toml trim --corner $(CORNER) --samples 0
 	signoff sim signoff/waitra.toml bracket --corner $(CORNER)
 	@cat build/signoff/waitra.sim.bracket/spec/table.md build/signoff/waitra.sim.trim/spec/table.md
@@ -66,8 +75,9 @@ stimulus: $(VENV)/ready
 ratios: $(VENV)/ready
 	$(PYTHON) -m waitra.ratios
 
-plots: $(VENV)/ready
+plots: $(VENV)/ready layout
 	$(PYTHON) -m waitra.plots --corner tt --output doc/response_tt.png
+	$(PYTHON) layout/picture.py ota cmfb
 
 clean:
 	rm -rf build

@@ -6,6 +6,12 @@ Waitra bracket: corner frequency at codes 0 and 31, untrimmed
 .include cells/waitra.sp
 .include benches/fixture.sp
 
+* ---- starting point of the operating point ----
+* Newton misses the whole filter's operating point at ss_cold from its default start; a start
+* with every ladder node at the design vcm lets gmin stepping find it. The state reached is
+* still checked before any figure is printed.
+.nodeset v(xip.xlad.n1p)=1.0 v(xip.xlad.n1n)=1.0 v(xip.xlad.n2p)=1.0 v(xip.xlad.n2n)=1.0 v(outp)=1.0 v(outn)=1.0
+
 * ---- supplies and stimulus ----
 .param b0=0 b1=0 b2=0 b3=0 b4=0
 vdd    vdd  0 {vdd}

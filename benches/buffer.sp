@@ -56,12 +56,33 @@ xcurr0  vdd vddd vbench bufcopy code=0 iinject=1
 xvolt31 vdd vddd vbench bufcopy code=1 vinject=1
 xcurr31 vdd vddd vbench bufcopy code=1 iinject=1
 
+* ---- starting point of the operating point ----
+* Newton misses the whole filter's operating point at ss_cold from its default start; a start
+* with every ladder node at the design vcm lets gmin stepping find it. The state reached is
+* still checked before any figure is printed.
+.nodeset v(xvolt0.xlad.n1p)=1.0 v(xvolt0.xlad.n1n)=1.0 v(xvolt0.xlad.n2p)=1.0 v(xvolt0.xlad.n2n)=1.0 v(xvolt0.outp)=1.0 v(xvolt0.outn)=1.0
+.nodeset v(xcurr0.xlad.n1p)=1.0 v(xcurr0.xlad.n1n)=1.0 v(xcurr0.xlad.n2p)=1.0 v(xcurr0.xlad.n2n)=1.0 v(xcurr0.outp)=1.0 v(xcurr0.outn)=1.0
+.nodeset v(xvolt31.xlad.n1p)=1.0 v(xvolt31.xlad.n1n)=1.0 v(xvolt31.xlad.n2p)=1.0 v(xvolt31.xlad.n2n)=1.0 v(xvolt31.outp)=1.0 v(xvolt31.outn)=1.0
+.nodeset v(xcurr31.xlad.n1p)=1.0 v(xcurr31.xlad.n1n)=1.0 v(xcurr31.xlad.n2p)=1.0 v(xcurr31.xlad.n2n)=1.0 v(xcurr31.outp)=1.0 v(xcurr31.outn)=1.0
+
 * ---- vb probes, no load on vb ----
 * The product with a unit that is 0 at DC and 1 in AC makes each probe's AC value the operating
 * point of its vb, so the codes are checked without a second operating point.
 vunit    unit    0 dc 0 ac 1
 bprobe0  probe0  0 v = v(xvolt0.vb)*v(unit)
 bprobe31 probe31 0 v = v(xvolt31.vb)*v(unit)
+
+* ---- operating-point probes ----
+* largest node common-mode error of each copy, vb against the loaded code's tap, and the step
+* between that tap and its neighbour
+bcm_xvolt0   cm_xvolt0   0 v = max(max(abs(v(xvolt0.xlad.n1p) + v(xvolt0.xlad.n1n) - 2*v(xvolt0.vcm)), abs(v(xvolt0.xlad.n2p) + v(xvolt0.xlad.n2n) - 2*v(xvolt0.vcm))), abs(v(xvolt0.outp) + v(xvolt0.outn) - 2*v(xvolt0.vcm)))/2*v(unit)
+bcm_xcurr0   cm_xcurr0   0 v = max(max(abs(v(xcurr0.xlad.n1p) + v(xcurr0.xlad.n1n) - 2*v(xcurr0.vcm)), abs(v(xcurr0.xlad.n2p) + v(xcurr0.xlad.n2n) - 2*v(xcurr0.vcm))), abs(v(xcurr0.outp) + v(xcurr0.outn) - 2*v(xcurr0.vcm)))/2*v(unit)
+bcm_xvolt31  cm_xvolt31  0 v = max(max(abs(v(xvolt31.xlad.n1p) + v(xvolt31.xlad.n1n) - 2*v(xvolt31.vcm)), abs(v(xvolt31.xlad.n2p) + v(xvolt31.xlad.n2n) - 2*v(xvolt31.vcm))), abs(v(xvolt31.outp) + v(xvolt31.outn) - 2*v(xvolt31.vcm)))/2*v(unit)
+bcm_xcurr31  cm_xcurr31  0 v = max(max(abs(v(xcurr31.xlad.n1p) + v(xcurr31.xlad.n1n) - 2*v(xcurr31.vcm)), abs(v(xcurr31.xlad.n2p) + v(xcurr31.xlad.n2n) - 2*v(xcurr31.vcm))), abs(v(xcurr31.outp) + v(xcurr31.outn) - 2*v(xcurr31.vcm)))/2*v(unit)
+bvberr0  vberr0  0 v = max(abs(v(xvolt0.vb)/v(xvolt0.xdac.t0) - 1), abs(v(xcurr0.vb)/v(xcurr0.xdac.t0) - 1))*v(unit)
+bvberr31 vberr31 0 v = max(abs(v(xvolt31.vb)/v(xvolt31.xdac.t31) - 1), abs(v(xcurr31.vb)/v(xcurr31.xdac.t31) - 1))*v(unit)
+btap0    tap0    0 v = (v(xvolt0.xdac.t1)/v(xvolt0.xdac.t0) - 1)*v(unit)
+btap31   tap31   0 v = (v(xvolt31.xdac.t31)/v(xvolt31.xdac.t30) - 1)*v(unit)
 
 .control
 set num_threads=1
@@ -73,6 +94,26 @@ let vb0_v = real(v(probe0)[0])
 let vb31_v = real(v(probe31)[0])
 let vb_ratio = vb31_v/vb0_v
 print vb0_v vb31_v vb_ratio
+
+* ---- state at the operating point ----
+* every node common mode within 20 mV of vcm, and vb at the loaded code's tap within half a step
+let cm_list = vector(4)
+let cm_list[0] = real(v(cm_xvolt0)[0])
+let cm_list[1] = real(v(cm_xcurr0)[0])
+let cm_list[2] = real(v(cm_xvolt31)[0])
+let cm_list[3] = real(v(cm_xcurr31)[0])
+let cm_worst_mv = 1e3*vecmax(cm_list)
+let vb_err0_pct = 100*real(v(vberr0)[0])
+let vb_err31_pct = 100*real(v(vberr31)[0])
+let tap_step0_pct = 100*real(v(tap0)[0])
+let tap_step31_pct = 100*real(v(tap31)[0])
+print cm_worst_mv vb_err0_pct vb_err31_pct tap_step0_pct tap_step31_pct
+let state_ok = 0
+if cm_worst_mv < 20 & vb_err0_pct < tap_step0_pct/2 & vb_err31_pct < tap_step31_pct/2 & tap_step0_pct > 1 & tap_step31_pct > 1
+  let state_ok = 1
+else
+  echo "buffer: the operating point is not the filter's (node common mode or vb off its tap)"
+end
 
 * ------------------------------------------------------------------------------------------------
 * Loop gain, T = (Tv Ti - 1) / (Tv + Ti + 2)
@@ -112,7 +153,7 @@ meas ac dc31 find t31db at=1
 * ------------------------------------------------------------------------------------------------
 * A code that did not load (a latch left undecided by the operating point) pulls the ratio toward
 * 1, away from the string's span of about 1.7, and then no figure is printed.
-if fu0 > 0 & fu31 > 0 & ph0 > -900 & ph31 > -900 & dc0 > -900 & dc31 > -900 & vb_ratio > 1.4 & vb_ratio < 2
+if fu0 > 0 & fu31 > 0 & ph0 > -900 & ph31 > -900 & dc0 > -900 & dc31 > -900 & vb_ratio > 1.4 & vb_ratio < 2 & state_ok = 1
   let pm0_deg = 180 + ph0 - 360*ceil(ph0/360)
   let pm31_deg = 180 + ph31 - 360*ceil(ph31/360)
   let pm_deg = (pm0_deg + pm31_deg - abs(pm0_deg - pm31_deg))/2
@@ -129,7 +170,7 @@ if fu0 > 0 & fu31 > 0 & ph0 > -900 & ph31 > -900 & dc0 > -900 & dc31 > -900 & vb
   print fu_mhz
   print gain_db
 else
-  echo "buffer: a loop measure failed or a code did not load, no figure"
+  echo "buffer: a loop measure failed, a code did not load or the state is wrong, no figure"
 end
 .endc
 .end

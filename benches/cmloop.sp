@@ -1,18 +1,26 @@
-Waitra cmloop: common-mode loop margin, broken at cmc of each node
+Waitra cmloop: common-mode loop margin by double injection, and steps at the ends of the correction range
 * ------------------------------------------------------------------------------------------------
-* cmloop.sp: common-mode loop margin of nodes 1 to 3
+* cmloop.sp: common-mode loop margin and steps of nodes 1 to 3
 * ------------------------------------------------------------------------------------------------
-* Three copies of the filter, each with one node's loop opened by a series source between the
-* cmfb output and the ota cmc gates. The gates look like an open circuit against the cmfb's
-* diode, so -v(cmo)/v(cmi) is the loop gain, with every load kept in place.
 .include cells/ladder.sp
 
-* ---- supplies and code 16 ----
-vdd    vdd  0 {vdd}
-vddd   vddd 0 {vddd}
+* ---- supplies ----
+vdd    vdd    0 {vdd}
+vddd   vddd   0 {vddd}
 vbench vbench 0 {vdd}
 
-.subckt cmcopy vdd vddd vbench node1=0 node2=0 node3=0
+* ---- bench load of each node's common mode, per side ----
+* 10 uA per ota output on the node, into it (load = 1) or out of it (load = -1), takes the cmfb
+* toward either end of its range, which is +11.9 and -19.0 uA an ota sink at ss_hot, the narrowest
+* (cmfb_range). The step follows at 5 us.
+.param load=0 step=2u tstep=5u
+.param unit_load=10u
+
+* ------------------------------------------------------------------------------------------------
+* One copy of the IP at code 16
+* ------------------------------------------------------------------------------------------------
+* The cmfb of node k drives cmok and that node's ota read cmik; the deck ties or breaks each pair.
+.subckt cmcopy cmo1 cmi1 cmo2 cmi2 cmo3 cmi3 vdd vddd vbench
 ibias  vbench ibias 10u
 bsrcp  srcp 0 v = v(vcm)
 bsrcn  srcn 0 v = v(vcm)
@@ -30,47 +38,200 @@ xdac   d0 d1 d2 d3 d4 vdac vdd vddd 0 dac
 xbuf   vdac vb vb ib11 vdd 0 vbbuf
 xlad   inp inn outp outn vb vcm ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10
 +      cmo1 cmi1 cmo2 cmi2 cmo3 cmi3 vdd 0 ladder
-vinj1  cmi1 cmo1 dc 0 ac {node1}
-vinj2  cmi2 cmo2 dc 0 ac {node2}
-vinj3  cmi3 cmo3 dc 0 ac {node3}
+cwvdac vdac 0 50f
+cwvcm  vcm  0 200f
 .ends cmcopy
 
-xn1 vdd vddd vbench cmcopy node1=1
-xn2 vdd vddd vbench cmcopy node2=1
-xn3 vdd vddd vbench cmcopy node3=1
+* ------------------------------------------------------------------------------------------------
+* Three copies, node k's loop broken in copy k
+* ------------------------------------------------------------------------------------------------
+* break: cmo, vinj, x, vsense, cmi; current injected at x (Middlebrook)
+xn1 cmo1 cmi1 c12  c12  c13  c13  vdd vddd vbench cmcopy
+xn2 c21  c21  cmo2 cmi2 c23  c23  vdd vddd vbench cmcopy
+xn3 c31  c31  c32  c32  cmo3 cmi3 vdd vddd vbench cmcopy
+
+vinj1   x1 cmo1 dc 0 ac 1
+vsense1 x1 cmi1 dc 0
+iinj1   0  x1   dc 0 ac 0
+vinj2   x2 cmo2 dc 0 ac 1
+vsense2 x2 cmi2 dc 0
+iinj2   0  x2   dc 0 ac 0
+vinj3   x3 cmo3 dc 0 ac 1
+vsense3 x3 cmi3 dc 0
+iinj3   0  x3   dc 0 ac 0
+
+* ---- starting point of the operating point ----
+* Newton misses the whole filter's operating point at ss_cold from its default start; a start
+* with every ladder node at the design vcm lets gmin stepping find it. The state reached is
+* still checked before any figure is printed.
+.nodeset v(xn1.xlad.n1p)=1.0 v(xn1.xlad.n1n)=1.0 v(xn1.xlad.n2p)=1.0 v(xn1.xlad.n2n)=1.0 v(xn1.outp)=1.0 v(xn1.outn)=1.0
+.nodeset v(xn2.xlad.n1p)=1.0 v(xn2.xlad.n1n)=1.0 v(xn2.xlad.n2p)=1.0 v(xn2.xlad.n2n)=1.0 v(xn2.outp)=1.0 v(xn2.outn)=1.0
+.nodeset v(xn3.xlad.n1p)=1.0 v(xn3.xlad.n1n)=1.0 v(xn3.xlad.n2p)=1.0 v(xn3.xlad.n2n)=1.0 v(xn3.outp)=1.0 v(xn3.outn)=1.0
+
+* ---- node loads, bench sources outside the IP ----
+iload1p 0 xn1.xlad.n1p dc {3*load*unit_load} pulse({3*load*unit_load} {3*load*unit_load+step} {tstep} 10n 10n 1 2)
+iload1n 0 xn1.xlad.n1n dc {3*load*unit_load} pulse({3*load*unit_load} {3*load*unit_load+step} {tstep} 10n 10n 1 2)
+iload2p 0 xn2.xlad.n2p dc {2*load*unit_load} pulse({2*load*unit_load} {2*load*unit_load+step} {tstep} 10n 10n 1 2)
+iload2n 0 xn2.xlad.n2n dc {2*load*unit_load} pulse({2*load*unit_load} {2*load*unit_load+step} {tstep} 10n 10n 1 2)
+iload3p 0 xn3.outp     dc {2*load*unit_load} pulse({2*load*unit_load} {2*load*unit_load+step} {tstep} 10n 10n 1 2)
+iload3n 0 xn3.outn     dc {2*load*unit_load} pulse({2*load*unit_load} {2*load*unit_load+step} {tstep} 10n 10n 1 2)
+
+* ---- operating-point probes ----
+* The product with a unit that is 0 at DC and 1 in AC makes each probe's AC value the operating
+* point of its expression, so the state is checked without a separate operating point.
+vunit  unit   0 dc 0 ac 1
+bcm1   cm1    0 v = ((v(xn1.xlad.n1p) + v(xn1.xlad.n1n))/2 - v(xn1.vcm))*v(unit)
+bcm2   cm2    0 v = ((v(xn2.xlad.n2p) + v(xn2.xlad.n2n))/2 - v(xn2.vcm))*v(unit)
+bcm3   cm3    0 v = ((v(xn3.outp) + v(xn3.outn))/2 - v(xn3.vcm))*v(unit)
+bcmall cmall  0 v = max(max(max(abs(v(xn1.xlad.n1p) + v(xn1.xlad.n1n) - 2*v(xn1.vcm)), abs(v(xn1.xlad.n2p) + v(xn1.xlad.n2n) - 2*v(xn1.vcm))), max(abs(v(xn1.outp) + v(xn1.outn) - 2*v(xn1.vcm)), abs(v(xn2.xlad.n1p) + v(xn2.xlad.n1n) - 2*v(xn2.vcm)))), max(max(abs(v(xn2.xlad.n2p) + v(xn2.xlad.n2n) - 2*v(xn2.vcm)), abs(v(xn2.outp) + v(xn2.outn) - 2*v(xn2.vcm))), max(max(abs(v(xn3.xlad.n1p) + v(xn3.xlad.n1n) - 2*v(xn3.vcm)), abs(v(xn3.xlad.n2p) + v(xn3.xlad.n2n) - 2*v(xn3.vcm))), abs(v(xn3.outp) + v(xn3.outn) - 2*v(xn3.vcm)))))/2*v(unit)
+bvb    vberr  0 v = max(max(abs(v(xn1.vb)/v(xn1.xdac.t16) - 1), abs(v(xn2.vb)/v(xn2.xdac.t16) - 1)), abs(v(xn3.vb)/v(xn3.xdac.t16) - 1))*v(unit)
+btap   tap    0 v = v(xn1.xdac.t16)/v(xn1.xdac.t15)*v(unit)
 
 .control
 set num_threads=1
-ac dec 40 1k 1g
-let t1 = -v(xn1.cmo1)/v(xn1.cmi1)
-let t2 = -v(xn2.cmo2)/v(xn2.cmi2)
-let t3 = -v(xn3.cmo3)/v(xn3.cmi3)
-let t1db = db(t1)
-let t2db = db(t2)
-let t3db = db(t3)
-let t1ph = 180/pi*cph(t1)
-let t2ph = 180/pi*cph(t2)
-let t3ph = 180/pi*cph(t3)
-meas ac fu1 when t1db=0 fall=1
-meas ac fu2 when t2db=0 fall=1
-meas ac fu3 when t3db=0 fall=1
-meas ac ph1 find t1ph at=fu1
-meas ac ph2 find t2ph at=fu2
-meas ac ph3 find t3ph at=fu3
-meas ac dc1 find t1db at=1k
-meas ac dc2 find t2db at=1k
-meas ac dc3 find t3db at=1k
-* cph starts from the 1 kHz phase, which lies past -180 degrees on some nodes and corners, so
-* the crossover phase is brought into (-360, 0] first
-let pm1 = 180 + ph1 - 360*ceil(ph1/360)
-let pm2 = 180 + ph2 - 360*ceil(ph2/360)
-let pm3 = 180 + ph3 - 360*ceil(ph3/360)
-let pm12 = (pm1 + pm2 - abs(pm1 - pm2))/2
-let pm_deg = (pm12 + pm3 - abs(pm12 - pm3))/2
-let dc12 = (dc1 + dc2 - abs(dc1 - dc2))/2
-let gain_db = (dc12 + dc3 - abs(dc12 - dc3))/2
-print pm1 pm2 pm3
-print pm_deg
-print gain_db
+
+* ------------------------------------------------------------------------------------------------
+* Loop gain by double injection, T = (Tv Ti - 1) / (Tv + Ti + 2)
+* ------------------------------------------------------------------------------------------------
+ac dec 20 1u 1g
+foreach k 1 2 3
+  alter vinj$k acmag = 0
+  alter iinj$k acmag = 1
+end
+ac dec 20 1u 1g
+
+* ---- state at the operating point ----
+* every node common mode within 20 mV of vcm, and vb at tap 16 within half a code step; a
+* string that is not fed gives no step between taps
+let cm_worst_mv = 1e3*real(ac2.v(cmall)[0])
+let vb_err_pct = 100*real(ac2.v(vberr)[0])
+let tap_step_pct = 100*(real(ac2.v(tap)[0]) - 1)
+print cm_worst_mv vb_err_pct tap_step_pct
+let state_ok = 0
+if cm_worst_mv < 20 & vb_err_pct < tap_step_pct/2 & tap_step_pct > 1
+  let state_ok = 1
+else
+  echo "cmloop: the operating point is not the filter's (node common mode or vb off)"
+end
+
+* ---- margin of each node ----
+* The sweep starts at 1 uHz, below the slow integrator's pole and the node's, where the phase
+* lies near 0 and cph follows it from there without a wrap; a start outside -90 to +30 degrees
+* gives no figure. A phase below -180 degrees anywhere below crossover is a conditionally stable
+* loop, which a Bode margin cannot judge, and gives no figure.
+let loop_ok = 1
+let pm_deg = 1e3
+let gain_db = 1e3
+let fu_mhz = 1e3
+foreach k 1 2 3
+  let tv = -ac1.v(cmo$k)/ac1.v(x$k)
+  let ti = ac2.i(vinj$k)/ac2.i(vsense$k)
+  let t = (tv*ti - 1)/(tv + ti + 2)
+  let tdb = db(t)
+  let tph = 180/pi*cph(t)
+  let fu = -1
+  let ph = -1e3
+  let dc = -1e3
+  meas ac fu when tdb=0 fall=1
+  meas ac ph find tph at=fu
+  meas ac dc find tdb at=1e3
+  let below = tph*(real(frequency) lt fu)
+  let lowest = vecmin(below)
+  let start = tph[0]
+  if fu > 0 & ph > -900 & dc > -900 & lowest > -180 & start > -90 & start < 30
+    let pm$k = 180 + ph
+    let fu$k = fu/1e6
+    let gain$k = dc
+    echo "node $k: crossover $&fu Hz, phase $&ph deg, lowest phase below crossover $&lowest deg, gain at 1 kHz $&dc dB"
+    if pm$k < pm_deg
+      let pm_deg = pm$k
+    end
+    if gain$k < gain_db
+      let gain_db = gain$k
+    end
+    if fu$k < fu_mhz
+      let fu_mhz = fu$k
+    end
+  else
+    echo "cmloop: node $k has no crossover, an unanchored phase ($&start deg at 1 uHz) or a phase below -180 degrees before crossover ($&lowest deg)"
+    let loop_ok = 0
+  end
+end
+
+* ------------------------------------------------------------------------------------------------
+* Common-mode steps at either end of the correction range
+* ------------------------------------------------------------------------------------------------
+* Each node carries its load from t = 0 and a 2 uA step per side at 5 us. Settled means the node
+* common mode stays within 1 mV of its final value over the last 5 us, which a loop with growing
+* or lasting ringing never reaches, and lies within 20 mV of vcm before and after the step. The
+* results cross from the transient plots to the figures as variables.
+set steps_ok = 1
+set settle_max = 0
+set peak_max = 0
+option noinit
+save v(xn1.xlad.n1p) v(xn1.xlad.n1n) v(xn2.xlad.n2p) v(xn2.xlad.n2n) v(xn3.outp) v(xn3.outn) v(xn1.vcm) v(xn2.vcm) v(xn3.vcm)
+foreach side 1 -1
+  alterparam load = $side
+  reset
+  tran 20n 25u 0 100n
+  let e1 = (v(xn1.xlad.n1p) + v(xn1.xlad.n1n))/2 - v(xn1.vcm)
+  let e2 = (v(xn2.xlad.n2p) + v(xn2.xlad.n2n))/2 - v(xn2.vcm)
+  let e3 = (v(xn3.outp) + v(xn3.outn))/2 - v(xn3.vcm)
+  foreach k 1 2 3
+    let e = e$k
+    let cm_rest = -1
+    let cm_final = -1
+    let peak = -1
+    let last = -1
+    meas tran cm_rest find e at=4.9u
+    meas tran cm_final find e at=25u
+    let dev = abs(e - cm_final)
+    meas tran peak max dev from=5u to=25u
+    meas tran last max dev from=20u to=25u
+    if cm_rest > -1 & cm_final > -1 & peak > -1 & last > -1
+      let rest_mv = 1e3*cm_rest
+      let final_mv = 1e3*cm_final
+      let peak_mv = 1e3*peak
+      let last_mv = 1e3*last
+      let tsettle = 5u
+      if peak > 1m
+        meas tran tsettle when dev=1m cross=last
+      end
+      let tsettle_us = (tsettle - 5u)*1e6
+      echo "step node $k load $side: cm at rest $&rest_mv mV, final $&final_mv mV, peak $&peak_mv mV, last 5 us $&last_mv mV, settled in $&tsettle_us us"
+      if abs(rest_mv) < 20 & abs(final_mv) < 20 & last_mv < 1 & peak_mv > 1
+        if tsettle_us > $settle_max
+          set settle_max = "$&tsettle_us"
+        end
+        if peak_mv > $peak_max
+          set peak_max = "$&peak_mv"
+        end
+      else
+        echo "cmloop: the step on node $k with load $side did not settle near vcm"
+        set steps_ok = 0
+      end
+    else
+      echo "cmloop: a step measure on node $k with load $side did not run"
+      set steps_ok = 0
+    end
+  end
+end
+
+* ------------------------------------------------------------------------------------------------
+* Figures
+* ------------------------------------------------------------------------------------------------
+setplot ac2
+if state_ok = 1 & loop_ok = 1 & $steps_ok = 1
+  let settle_us = $settle_max
+  let step_peak_mv = $peak_max
+  print pm1 pm2 pm3
+  print fu1 fu2 fu3
+  print settle_us step_peak_mv
+  print pm_deg
+  print gain_db
+  print fu_mhz
+else
+  echo "cmloop: no figure"
+end
 .endc
 .end
