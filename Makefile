@@ -42,7 +42,7 @@ signoff: $(VENV)/ready layout
 	done
 
 # ---- the filter at one corner, with its results table ----
-sim: $(VENV)/ready layout
+sim: $(VENV)/ready
 	signoff sim signoff/waitra.toml trim --corner $(CORNER) --samples 0
 	signoff sim signoff/waitra.toml bracket --corner $(CORNER)
 	@cat build/signoff/waitra.sim.bracket/spec/table.md build/signoff/waitra.sim.trim/spec/table.md
@@ -72,8 +72,12 @@ samples: $(VENV)/ready
 stimulus: $(VENV)/ready
 	$(PYTHON) -m waitra.stimulus --frequency 100e3 --stop 115e-6 --amplitude 0.1 --out benches/stimulus/stair_100k.sp
 
-ratios: $(VENV)/ready
-	$(PYTHON) -m waitra.ratios
+# the ratio table is swept on the filter as signed off: ota and cmfb extracted, the rest schematic
+ratios: $(VENV)/ready layout
+	signoff extract signoff/waitra.toml ota cmfb
+	mkdir -p build/ratios
+	printf '.include %s\n' $(abspath build/extracted/ota.spice build/extracted/cmfb.spice cells/dac.sp cells/vbbuf.sp cells/bias.sp) > build/ratios/cells.spice
+	$(PYTHON) -m waitra.ratios --netlist build/ratios/cells.spice --dir build/ratios
 
 plots: $(VENV)/ready layout
 	$(PYTHON) -m waitra.plots --corner tt --output doc/response_tt.png

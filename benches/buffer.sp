@@ -3,8 +3,9 @@ Waitra buffer: vb buffer loop gain with the real dac, bias and seven ota loads, 
 * buffer.sp: vb buffer loop margin at codes 0 and 31
 * ------------------------------------------------------------------------------------------------
 * The loop is opened between the buffer output (vb, with every ota load) and its fb gate. At each
-* code one copy of the IP takes a voltage and another a current injection at that point, and the
-* loop gain follows from both (Middlebrook), so the fb gate's own load counts exactly.
+* code a voltage and then a current is injected at that point, and the loop gain follows from both
+* (Middlebrook), so the fb gate's own load counts exactly. One copy of the IP runs the four AC
+* sweeps in turn, codes 0 and 31.
 .include cells/ladder.sp
 
 * ---- supplies ----
@@ -13,10 +14,8 @@ vddd   vddd  0 {vddd}
 vbench vbench 0 {vdd}
 
 * ------------------------------------------------------------------------------------------------
-* One copy of the trim path and ladder
+* The trim path and ladder, buffer loop opened
 * ------------------------------------------------------------------------------------------------
-* code 0 or 1 sets every code bit, so the copy runs at code 0 or code 31
-.subckt bufcopy vdd vddd vbench code=0 vinject=0 iinject=0
 ibias  vbench ibias 10u
 
 * ---- transmit dac at vcm through 500 ohm a leg, line-driver load ----
@@ -27,15 +26,16 @@ rsrcn  srcn inn 500
 cloadp outp 0 2p
 cloadn outn 0 2p
 
-* ---- code inputs through 1 kOhm ----
-vcode  dcode 0 {code*vddd}
+* ---- code inputs through 1 kOhm; vsel 0 gives code 0, vsel 1 code 31 ----
+vsel   sel   0 dc 0
+bcode  dcode 0 v = v(sel)*v(vddd)
 rd0    dcode d0 1k
 rd1    dcode d1 1k
 rd2    dcode d2 1k
 rd3    dcode d3 1k
 rd4    dcode d4 1k
 
-* ---- the IP as in the top level, buffer loop opened ----
+* ---- the IP as in the top level ----
 xbias  ibias ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 vcm vdd 0 bias
 xdac   d0 d1 d2 d3 d4 vdac vdd vddd 0 dac
 xbuf   vdac fb vb ib11 vdd 0 vbbuf
@@ -45,68 +45,62 @@ cwvdac vdac 0 50f
 cwvcm  vcm  0 200f
 
 * ---- break: vb, vinj, x, vsense, fb; current injected at x ----
-vinj   x    vb   dc 0 ac {vinject}
+vinj   x    vb   dc 0 ac 1
 vsense x    fb   dc 0
-iinj   0    x    dc 0 ac {iinject}
-.ends bufcopy
-
-* ---- voltage and current injection at codes 0 and 31 ----
-xvolt0  vdd vddd vbench bufcopy code=0 vinject=1
-xcurr0  vdd vddd vbench bufcopy code=0 iinject=1
-xvolt31 vdd vddd vbench bufcopy code=1 vinject=1
-xcurr31 vdd vddd vbench bufcopy code=1 iinject=1
+iinj   0    x    dc 0 ac 0
 
 * ---- starting point of the operating point ----
 * Newton misses the whole filter's operating point at ss_cold from its default start; a start
 * with every ladder node at the design vcm lets gmin stepping find it. The state reached is
 * still checked before any figure is printed.
-.nodeset v(xvolt0.xlad.n1p)=1.0 v(xvolt0.xlad.n1n)=1.0 v(xvolt0.xlad.n2p)=1.0 v(xvolt0.xlad.n2n)=1.0 v(xvolt0.outp)=1.0 v(xvolt0.outn)=1.0
-.nodeset v(xcurr0.xlad.n1p)=1.0 v(xcurr0.xlad.n1n)=1.0 v(xcurr0.xlad.n2p)=1.0 v(xcurr0.xlad.n2n)=1.0 v(xcurr0.outp)=1.0 v(xcurr0.outn)=1.0
-.nodeset v(xvolt31.xlad.n1p)=1.0 v(xvolt31.xlad.n1n)=1.0 v(xvolt31.xlad.n2p)=1.0 v(xvolt31.xlad.n2n)=1.0 v(xvolt31.outp)=1.0 v(xvolt31.outn)=1.0
-.nodeset v(xcurr31.xlad.n1p)=1.0 v(xcurr31.xlad.n1n)=1.0 v(xcurr31.xlad.n2p)=1.0 v(xcurr31.xlad.n2n)=1.0 v(xcurr31.outp)=1.0 v(xcurr31.outn)=1.0
+.nodeset v(xlad.n1p)=1.0 v(xlad.n1n)=1.0 v(xlad.n2p)=1.0 v(xlad.n2n)=1.0 v(outp)=1.0 v(outn)=1.0
 
-* ---- vb probes, no load on vb ----
+* ---- operating-point probes, no load on the IP ----
 * The product with a unit that is 0 at DC and 1 in AC makes each probe's AC value the operating
-* point of its vb, so the codes are checked without a second operating point.
-vunit    unit    0 dc 0 ac 1
-bprobe0  probe0  0 v = v(xvolt0.vb)*v(unit)
-bprobe31 probe31 0 v = v(xvolt31.vb)*v(unit)
-
-* ---- operating-point probes ----
-* largest node common-mode error of each copy, vb against the loaded code's tap, and the step
-* between that tap and its neighbour
-bcm_xvolt0   cm_xvolt0   0 v = max(max(abs(v(xvolt0.xlad.n1p) + v(xvolt0.xlad.n1n) - 2*v(xvolt0.vcm)), abs(v(xvolt0.xlad.n2p) + v(xvolt0.xlad.n2n) - 2*v(xvolt0.vcm))), abs(v(xvolt0.outp) + v(xvolt0.outn) - 2*v(xvolt0.vcm)))/2*v(unit)
-bcm_xcurr0   cm_xcurr0   0 v = max(max(abs(v(xcurr0.xlad.n1p) + v(xcurr0.xlad.n1n) - 2*v(xcurr0.vcm)), abs(v(xcurr0.xlad.n2p) + v(xcurr0.xlad.n2n) - 2*v(xcurr0.vcm))), abs(v(xcurr0.outp) + v(xcurr0.outn) - 2*v(xcurr0.vcm)))/2*v(unit)
-bcm_xvolt31  cm_xvolt31  0 v = max(max(abs(v(xvolt31.xlad.n1p) + v(xvolt31.xlad.n1n) - 2*v(xvolt31.vcm)), abs(v(xvolt31.xlad.n2p) + v(xvolt31.xlad.n2n) - 2*v(xvolt31.vcm))), abs(v(xvolt31.outp) + v(xvolt31.outn) - 2*v(xvolt31.vcm)))/2*v(unit)
-bcm_xcurr31  cm_xcurr31  0 v = max(max(abs(v(xcurr31.xlad.n1p) + v(xcurr31.xlad.n1n) - 2*v(xcurr31.vcm)), abs(v(xcurr31.xlad.n2p) + v(xcurr31.xlad.n2n) - 2*v(xcurr31.vcm))), abs(v(xcurr31.outp) + v(xcurr31.outn) - 2*v(xcurr31.vcm)))/2*v(unit)
-bvberr0  vberr0  0 v = max(abs(v(xvolt0.vb)/v(xvolt0.xdac.t0) - 1), abs(v(xcurr0.vb)/v(xcurr0.xdac.t0) - 1))*v(unit)
-bvberr31 vberr31 0 v = max(abs(v(xvolt31.vb)/v(xvolt31.xdac.t31) - 1), abs(v(xcurr31.vb)/v(xcurr31.xdac.t31) - 1))*v(unit)
-btap0    tap0    0 v = (v(xvolt0.xdac.t1)/v(xvolt0.xdac.t0) - 1)*v(unit)
-btap31   tap31   0 v = (v(xvolt31.xdac.t31)/v(xvolt31.xdac.t30) - 1)*v(unit)
+* point of its expression: vb, the largest node common-mode error, vb against the taps of codes 0
+* and 31, and the step from each of those taps to its neighbour.
+vunit  unit  0 dc 0 ac 1
+bvb    vbop  0 v = v(vb)*v(unit)
+bcm    cmerr 0 v = max(max(abs(v(xlad.n1p) + v(xlad.n1n) - 2*v(vcm)), abs(v(xlad.n2p) + v(xlad.n2n) - 2*v(vcm))), abs(v(outp) + v(outn) - 2*v(vcm)))/2*v(unit)
+bvb0   vberr0  0 v = abs(v(vb)/v(xdac.t0) - 1)*v(unit)
+bvb31  vberr31 0 v = abs(v(vb)/v(xdac.t31) - 1)*v(unit)
+btap0  tap0  0 v = (v(xdac.t1)/v(xdac.t0) - 1)*v(unit)
+btap31 tap31 0 v = (v(xdac.t31)/v(xdac.t30) - 1)*v(unit)
 
 .control
 set num_threads=1
 
+* ---- code 0, voltage then current injection; code 31 the same ----
+ac dec 20 1 1g
+alter vinj acmag = 0
+alter iinj acmag = 1
+ac dec 20 1 1g
+alter vsel dc = 1
+alter vinj acmag = 1
+alter iinj acmag = 0
+ac dec 20 1 1g
+alter vinj acmag = 0
+alter iinj acmag = 1
 ac dec 20 1 1g
 
 * ---- vb at both codes and their ratio ----
-let vb0_v = real(v(probe0)[0])
-let vb31_v = real(v(probe31)[0])
+let vb0_v = real(ac1.v(vbop)[0])
+let vb31_v = real(ac3.v(vbop)[0])
 let vb_ratio = vb31_v/vb0_v
 print vb0_v vb31_v vb_ratio
 
 * ---- state at the operating point ----
 * every node common mode within 20 mV of vcm, and vb at the loaded code's tap within half a step
 let cm_list = vector(4)
-let cm_list[0] = real(v(cm_xvolt0)[0])
-let cm_list[1] = real(v(cm_xcurr0)[0])
-let cm_list[2] = real(v(cm_xvolt31)[0])
-let cm_list[3] = real(v(cm_xcurr31)[0])
+let cm_list[0] = real(ac1.v(cmerr)[0])
+let cm_list[1] = real(ac2.v(cmerr)[0])
+let cm_list[2] = real(ac3.v(cmerr)[0])
+let cm_list[3] = real(ac4.v(cmerr)[0])
 let cm_worst_mv = 1e3*vecmax(cm_list)
-let vb_err0_pct = 100*real(v(vberr0)[0])
-let vb_err31_pct = 100*real(v(vberr31)[0])
-let tap_step0_pct = 100*real(v(tap0)[0])
-let tap_step31_pct = 100*real(v(tap31)[0])
+let vb_err0_pct = 100*real(ac1.v(vberr0)[0])
+let vb_err31_pct = 100*real(ac3.v(vberr31)[0])
+let tap_step0_pct = 100*real(ac1.v(tap0)[0])
+let tap_step31_pct = 100*real(ac3.v(tap31)[0])
 print cm_worst_mv vb_err0_pct vb_err31_pct tap_step0_pct tap_step31_pct
 let state_ok = 0
 if cm_worst_mv < 20 & vb_err0_pct < tap_step0_pct/2 & vb_err31_pct < tap_step31_pct/2 & tap_step0_pct > 1 & tap_step31_pct > 1
@@ -118,14 +112,14 @@ end
 * ------------------------------------------------------------------------------------------------
 * Loop gain, T = (Tv Ti - 1) / (Tv + Ti + 2)
 * ------------------------------------------------------------------------------------------------
-let tv0 = -v(xvolt0.vb)/v(xvolt0.x)
-let ti0 = i(v.xcurr0.vinj)/i(v.xcurr0.vsense)
+let tv0 = -ac1.v(vb)/ac1.v(x)
+let ti0 = ac2.i(vinj)/ac2.i(vsense)
 let t0 = (tv0*ti0 - 1)/(tv0 + ti0 + 2)
 let t0db = db(t0)
 let t0ph = 180/pi*cph(t0)
 
-let tv31 = -v(xvolt31.vb)/v(xvolt31.x)
-let ti31 = i(v.xcurr31.vinj)/i(v.xcurr31.vsense)
+let tv31 = -ac3.v(vb)/ac3.v(x)
+let ti31 = ac4.i(vinj)/ac4.i(vsense)
 let t31 = (tv31*ti31 - 1)/(tv31 + ti31 + 2)
 let t31db = db(t31)
 let t31ph = 180/pi*cph(t31)

@@ -17,10 +17,10 @@ vbench vbench 0 {vdd}
 .param unit_load=10u
 
 * ------------------------------------------------------------------------------------------------
-* One copy of the IP at code 16
+* The IP at code 16, each node's loop broken between its cmfb and its ota
 * ------------------------------------------------------------------------------------------------
-* The cmfb of node k drives cmok and that node's ota read cmik; the deck ties or breaks each pair.
-.subckt cmcopy cmo1 cmi1 cmo2 cmi2 cmo3 cmi3 vdd vddd vbench
+* At DC every break is a pair of 0 V sources, so the three loops are closed; each AC sweep drives
+* one break at a time.
 ibias  vbench ibias 10u
 bsrcp  srcp 0 v = v(vcm)
 bsrcn  srcn 0 v = v(vcm)
@@ -40,23 +40,15 @@ xlad   inp inn outp outn vb vcm ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10
 +      cmo1 cmi1 cmo2 cmi2 cmo3 cmi3 vdd 0 ladder
 cwvdac vdac 0 50f
 cwvcm  vcm  0 200f
-.ends cmcopy
 
-* ------------------------------------------------------------------------------------------------
-* Three copies, node k's loop broken in copy k
-* ------------------------------------------------------------------------------------------------
 * break: cmo, vinj, x, vsense, cmi; current injected at x (Middlebrook)
-xn1 cmo1 cmi1 c12  c12  c13  c13  vdd vddd vbench cmcopy
-xn2 c21  c21  cmo2 cmi2 c23  c23  vdd vddd vbench cmcopy
-xn3 c31  c31  c32  c32  cmo3 cmi3 vdd vddd vbench cmcopy
-
-vinj1   x1 cmo1 dc 0 ac 1
+vinj1   x1 cmo1 dc 0 ac 0
 vsense1 x1 cmi1 dc 0
 iinj1   0  x1   dc 0 ac 0
-vinj2   x2 cmo2 dc 0 ac 1
+vinj2   x2 cmo2 dc 0 ac 0
 vsense2 x2 cmi2 dc 0
 iinj2   0  x2   dc 0 ac 0
-vinj3   x3 cmo3 dc 0 ac 1
+vinj3   x3 cmo3 dc 0 ac 0
 vsense3 x3 cmi3 dc 0
 iinj3   0  x3   dc 0 ac 0
 
@@ -64,28 +56,23 @@ iinj3   0  x3   dc 0 ac 0
 * Newton misses the whole filter's operating point at ss_cold from its default start; a start
 * with every ladder node at the design vcm lets gmin stepping find it. The state reached is
 * still checked before any figure is printed.
-.nodeset v(xn1.xlad.n1p)=1.0 v(xn1.xlad.n1n)=1.0 v(xn1.xlad.n2p)=1.0 v(xn1.xlad.n2n)=1.0 v(xn1.outp)=1.0 v(xn1.outn)=1.0
-.nodeset v(xn2.xlad.n1p)=1.0 v(xn2.xlad.n1n)=1.0 v(xn2.xlad.n2p)=1.0 v(xn2.xlad.n2n)=1.0 v(xn2.outp)=1.0 v(xn2.outn)=1.0
-.nodeset v(xn3.xlad.n1p)=1.0 v(xn3.xlad.n1n)=1.0 v(xn3.xlad.n2p)=1.0 v(xn3.xlad.n2n)=1.0 v(xn3.outp)=1.0 v(xn3.outn)=1.0
+.nodeset v(xlad.n1p)=1.0 v(xlad.n1n)=1.0 v(xlad.n2p)=1.0 v(xlad.n2n)=1.0 v(outp)=1.0 v(outn)=1.0
 
 * ---- node loads, bench sources outside the IP ----
-iload1p 0 xn1.xlad.n1p dc {3*load*unit_load} pulse({3*load*unit_load} {3*load*unit_load+step} {tstep} 10n 10n 1 2)
-iload1n 0 xn1.xlad.n1n dc {3*load*unit_load} pulse({3*load*unit_load} {3*load*unit_load+step} {tstep} 10n 10n 1 2)
-iload2p 0 xn2.xlad.n2p dc {2*load*unit_load} pulse({2*load*unit_load} {2*load*unit_load+step} {tstep} 10n 10n 1 2)
-iload2n 0 xn2.xlad.n2n dc {2*load*unit_load} pulse({2*load*unit_load} {2*load*unit_load+step} {tstep} 10n 10n 1 2)
-iload3p 0 xn3.outp     dc {2*load*unit_load} pulse({2*load*unit_load} {2*load*unit_load+step} {tstep} 10n 10n 1 2)
-iload3n 0 xn3.outn     dc {2*load*unit_load} pulse({2*load*unit_load} {2*load*unit_load+step} {tstep} 10n 10n 1 2)
+iload1p 0 xlad.n1p dc {3*load*unit_load} pulse({3*load*unit_load} {3*load*unit_load+step} {tstep} 10n 10n 1 2)
+iload1n 0 xlad.n1n dc {3*load*unit_load} pulse({3*load*unit_load} {3*load*unit_load+step} {tstep} 10n 10n 1 2)
+iload2p 0 xlad.n2p dc {2*load*unit_load} pulse({2*load*unit_load} {2*load*unit_load+step} {tstep} 10n 10n 1 2)
+iload2n 0 xlad.n2n dc {2*load*unit_load} pulse({2*load*unit_load} {2*load*unit_load+step} {tstep} 10n 10n 1 2)
+iload3p 0 outp     dc {2*load*unit_load} pulse({2*load*unit_load} {2*load*unit_load+step} {tstep} 10n 10n 1 2)
+iload3n 0 outn     dc {2*load*unit_load} pulse({2*load*unit_load} {2*load*unit_load+step} {tstep} 10n 10n 1 2)
 
 * ---- operating-point probes ----
 * The product with a unit that is 0 at DC and 1 in AC makes each probe's AC value the operating
 * point of its expression, so the state is checked without a separate operating point.
 vunit  unit   0 dc 0 ac 1
-bcm1   cm1    0 v = ((v(xn1.xlad.n1p) + v(xn1.xlad.n1n))/2 - v(xn1.vcm))*v(unit)
-bcm2   cm2    0 v = ((v(xn2.xlad.n2p) + v(xn2.xlad.n2n))/2 - v(xn2.vcm))*v(unit)
-bcm3   cm3    0 v = ((v(xn3.outp) + v(xn3.outn))/2 - v(xn3.vcm))*v(unit)
-bcmall cmall  0 v = max(max(max(abs(v(xn1.xlad.n1p) + v(xn1.xlad.n1n) - 2*v(xn1.vcm)), abs(v(xn1.xlad.n2p) + v(xn1.xlad.n2n) - 2*v(xn1.vcm))), max(abs(v(xn1.outp) + v(xn1.outn) - 2*v(xn1.vcm)), abs(v(xn2.xlad.n1p) + v(xn2.xlad.n1n) - 2*v(xn2.vcm)))), max(max(abs(v(xn2.xlad.n2p) + v(xn2.xlad.n2n) - 2*v(xn2.vcm)), abs(v(xn2.outp) + v(xn2.outn) - 2*v(xn2.vcm))), max(max(abs(v(xn3.xlad.n1p) + v(xn3.xlad.n1n) - 2*v(xn3.vcm)), abs(v(xn3.xlad.n2p) + v(xn3.xlad.n2n) - 2*v(xn3.vcm))), abs(v(xn3.outp) + v(xn3.outn) - 2*v(xn3.vcm)))))/2*v(unit)
-bvb    vberr  0 v = max(max(abs(v(xn1.vb)/v(xn1.xdac.t16) - 1), abs(v(xn2.vb)/v(xn2.xdac.t16) - 1)), abs(v(xn3.vb)/v(xn3.xdac.t16) - 1))*v(unit)
-btap   tap    0 v = v(xn1.xdac.t16)/v(xn1.xdac.t15)*v(unit)
+bcmall cmall  0 v = max(max(abs(v(xlad.n1p) + v(xlad.n1n) - 2*v(vcm)), abs(v(xlad.n2p) + v(xlad.n2n) - 2*v(vcm))), abs(v(outp) + v(outn) - 2*v(vcm)))/2*v(unit)
+bvb    vberr  0 v = abs(v(vb)/v(xdac.t16) - 1)*v(unit)
+btap   tap    0 v = v(xdac.t16)/v(xdac.t15)*v(unit)
 
 .control
 set num_threads=1
@@ -93,19 +80,22 @@ set num_threads=1
 * ------------------------------------------------------------------------------------------------
 * Loop gain by double injection, T = (Tv Ti - 1) / (Tv + Ti + 2)
 * ------------------------------------------------------------------------------------------------
-ac dec 20 1u 1g
+* ac1, ac3 and ac5 take the voltage injection of nodes 1 to 3, ac2, ac4 and ac6 the current
 foreach k 1 2 3
+  alter vinj$k acmag = 1
+  ac dec 20 1u 1g
   alter vinj$k acmag = 0
   alter iinj$k acmag = 1
+  ac dec 20 1u 1g
+  alter iinj$k acmag = 0
 end
-ac dec 20 1u 1g
 
 * ---- state at the operating point ----
 * every node common mode within 20 mV of vcm, and vb at tap 16 within half a code step; a
 * string that is not fed gives no step between taps
-let cm_worst_mv = 1e3*real(ac2.v(cmall)[0])
-let vb_err_pct = 100*real(ac2.v(vberr)[0])
-let tap_step_pct = 100*(real(ac2.v(tap)[0]) - 1)
+let cm_worst_mv = 1e3*real(ac1.v(cmall)[0])
+let vb_err_pct = 100*real(ac1.v(vberr)[0])
+let tap_step_pct = 100*(real(ac1.v(tap)[0]) - 1)
 print cm_worst_mv vb_err_pct tap_step_pct
 let state_ok = 0
 if cm_worst_mv < 20 & vb_err_pct < tap_step_pct/2 & tap_step_pct > 1
@@ -123,9 +113,13 @@ let loop_ok = 1
 let pm_deg = 1e3
 let gain_db = 1e3
 let fu_mhz = 1e3
+set volt = ( ac1 ac3 ac5 )
+set curr = ( ac2 ac4 ac6 )
 foreach k 1 2 3
-  let tv = -ac1.v(cmo$k)/ac1.v(x$k)
-  let ti = ac2.i(vinj$k)/ac2.i(vsense$k)
+  set vplot = $volt[$k]
+  set cplot = $curr[$k]
+  let tv = -{$vplot}.v(cmo$k)/{$vplot}.v(x$k)
+  let ti = {$cplot}.i(vinj$k)/{$cplot}.i(vsense$k)
   let t = (tv*ti - 1)/(tv + ti + 2)
   let tdb = db(t)
   let tph = 180/pi*cph(t)
@@ -169,14 +163,14 @@ set steps_ok = 1
 set settle_max = 0
 set peak_max = 0
 option noinit
-save v(xn1.xlad.n1p) v(xn1.xlad.n1n) v(xn2.xlad.n2p) v(xn2.xlad.n2n) v(xn3.outp) v(xn3.outn) v(xn1.vcm) v(xn2.vcm) v(xn3.vcm)
+save v(xlad.n1p) v(xlad.n1n) v(xlad.n2p) v(xlad.n2n) v(outp) v(outn) v(vcm)
 foreach side 1 -1
   alterparam load = $side
   reset
   tran 20n 25u 0 100n
-  let e1 = (v(xn1.xlad.n1p) + v(xn1.xlad.n1n))/2 - v(xn1.vcm)
-  let e2 = (v(xn2.xlad.n2p) + v(xn2.xlad.n2n))/2 - v(xn2.vcm)
-  let e3 = (v(xn3.outp) + v(xn3.outn))/2 - v(xn3.vcm)
+  let e1 = (v(xlad.n1p) + v(xlad.n1n))/2 - v(vcm)
+  let e2 = (v(xlad.n2p) + v(xlad.n2n))/2 - v(vcm)
+  let e3 = (v(outp) + v(outn))/2 - v(vcm)
   foreach k 1 2 3
     let e = e$k
     let cm_rest = -1
@@ -220,7 +214,7 @@ end
 * ------------------------------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------------------------------
-setplot ac2
+setplot ac6
 if state_ok = 1 & loop_ok = 1 & $steps_ok = 1
   let settle_us = $settle_max
   let step_peak_mv = $peak_max

@@ -54,6 +54,38 @@ gain above the zero, so crossover landed at 4.6 to 7.6 MHz among the amplifier's
 Fix: half the resistor and twice the capacitor, the same zero. ota_loop now gives at least 66.0
 degrees at the five corners and three vb values.
 
+1.5 Transconductor with 4 um quad devices
+-----------------------------------------
+
+The first linearity attempt used 4/2 quad devices on a 130 uA tail. At tt and code 31 the low pair
+fell to 0.5 uA a finger, and G peaked at vb = 0.70 V and fell beyond it (ota_gm, tt). Fix: 6/2
+devices (two 3/2 fingers) on the same tail with Vo = 0.80 vb, which keeps G monotonic at every
+corner and met thd_stretch at the five corners (thd bench, schematic).
+
+1.6 Whole-filter operating point with the new transconductor at ss_cold
+-----------------------------------------------------------------------
+
+With the 6/2 quad and the new cmfb, Newton, gmin and source stepping missed the whole filter's
+operating point at ss_cold, and the transient fallback settled twice with node 2 at 0.155 V and its
+output sinks fully on (the trim bench read -7.45 and -7.91 dB in the passband), and once stopped
+with 'timestep too small' at code 31 (bracket, ss_cold). Every block alone converged. Fix: each
+whole-filter bench starts the operating point with every ladder node at the design vcm (.nodeset),
+from which dynamic gmin stepping reaches the filter's state in 20 s at ss_cold, code 31. The
+benches still check the state before they print (passband gain, node common modes, vb at its tap).
+
+1.7 cmfb correction range
+-------------------------
+
+The first two-way correction compared int with vcm in a pair that steered current into cmc, above a
+5 uA fixed sink. Its down range was only -10.4 uA an ota sink at tt (cmfb_range), because int is
+capped near 1.68 V and the pair's cmc side stayed on. Fix: a 10 uA fixed sink and 8 kOhm of
+degeneration. A later variant with int on the cmc side left node 2 at 0 V with the bench load
+pulling current out of the nodes (cmloop, tt), because int can only reach one Vsg above a node that
+is held low. Fix: the slow path's sense was reversed, so a low node pulls int down. With three
+slow-tail devices in series the whole filter's operating point at ss_cold was not found, and two
+devices with 12 kOhm of degeneration are kept. In one variant node 2's loop phase rose from 0 to
++250 degrees at ff_cold (a right half-plane pole near 700 Hz), which the cmloop deck now rejects.
+
 2. Benches
 ==========
 
@@ -95,3 +127,11 @@ or a wrong one.
    * - ota_quad
      - HD3 3 dB wrong at reltol 1e-4, since the output is a small difference of large currents
      - reltol 1e-6 (ota_gm moves by at most 0.015 dB between the two)
+   * - cmloop
+     - every operating point of the three-copy circuit at ss_cold came through the transient
+       fallback, about 6 minutes each, so the deck ran into the sign-off run's 30 minute limit
+     - the ladder nodesets of failure 1.6
+   * - startup
+     - with an intermediate cmfb the 10 ms ramp case ran for over 25 minutes at tt and 3 GB, where
+       the first cut took 3 minutes for the whole deck
+     - the intermediate cmfb was not kept; the final design's run time is in the sign-off run

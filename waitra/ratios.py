@@ -1,7 +1,10 @@
 # ------------------------------------------------------------------------------------------------
 # ratios.py: sweep of the trim's ratio table fc(k) / fc(16)
 # ------------------------------------------------------------------------------------------------
-"""Writes the trim's ratio table, swept on the transistor filter at tt or (--ideal) geometric."""
+"""Writes the trim's ratio table, swept on the transistor filter at tt or (--ideal) geometric.
+
+With --netlist, the sweep runs on the cells that file holds (the drawn cells extracted, the others
+as schematics) in place of the leaf cells under cells/."""
 import argparse
 import os
 import sys
@@ -36,6 +39,7 @@ def main(argv=None):
     parser.add_argument("--dir", default=os.path.join(tempfile.gettempdir(), "waitra_ratios"),
                         help="run folder of the sweep")
     parser.add_argument("--output", default=TABLE)
+    parser.add_argument("--netlist", help="cells to sweep, in place of the leaf cells under cells/")
     args = parser.parse_args(argv)
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
     if args.ideal:
@@ -43,9 +47,13 @@ def main(argv=None):
               "r = 1.68^(1/31), not yet swept on the transistor filter", args.output)
         return 0
     try:
-        ratios = sweep(args.dir, root)
-        write(ratios, "python3 -m waitra.ratios", "fc(k) / fc(16) swept on the transistor filter at tt",
-              args.output)
+        netlist = os.path.abspath(args.netlist) if args.netlist else None
+        if netlist and not os.path.isfile(netlist):
+            raise FileNotFoundError(f"no netlist {netlist}")
+        ratios = sweep(args.dir, root, netlist=netlist)
+        command = "python3 -m waitra.ratios" + (f" --netlist {args.netlist}" if args.netlist else "")
+        what = "the drawn cells extracted" if args.netlist else "the schematics"
+        write(ratios, command, f"fc(k) / fc(16) swept on the transistor filter at tt, {what}", args.output)
     except Exception as error:
         print(f"ratio sweep failed: {error}", file=sys.stderr)
         return 1
