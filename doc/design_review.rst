@@ -119,3 +119,74 @@ A second reading of the plan found the case below.
        3.7 us, and ramp10m is settled at the end of the ramp with vb inside its window. With
        the start-up devices removed from a copy of the dac both cases give no figure (dead
        reference, tt). Fixed.
+
+3. Review of the first cut
+==========================
+
+A reading of the first cut's netlists, benches and block records, with short operating-point and
+AC runs on copies, found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 12 26 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, status
+   * - V1
+     - The cmfb's slow path could only take current from the cmc diode (about 0 to 6 uA), while
+       each ota's output-branch current is the difference of 29 bias-leg copies and half the tail,
+       so leg mismatch is multiplied about 3.5 times. With mismatch, about half the samples left a
+       node common mode 50 to 550 mV off vcm with the integrator at a rail.
+     - blocks the check
+     - The cmfb steers a 35 uA tail into or away from its cmc diode against a fixed 10 uA sink, so the
+       correction adds and removes ota sink current (cmfb_range: +11.9 to +20.0 and -17.5 to
+       -19.0 uA a sink over the five corners). The ota's tail, fold sources and bias leg are copies
+       of one 5/2 finger, which cut the output-branch spread from 3.32 to 1.05 uA sigma at tt
+       (ota_branch, 40 seeds).
+     - @V1RUN@
+   * - V2
+     - The function bench accepted a code load within 5 % of the design ratio (one LSB is 1.69 %),
+       and codes 16, 0 and 31 toggle no bit in both directions. The startup bench accepted any
+       final vb from 0.5 to 2 times its design value.
+     - bench could pass a broken circuit
+     - The function bench loads codes 16, 15, 0, 31, 21 and 10, so every bit is set and cleared,
+       and holds vb at each load to the design ratio against code 16 within half an LSB. The
+       startup bench holds the final vb to the string's own tap 16, probed, within half an LSB.
+     - @V2RUN@
+   * - V3
+     - cmloop broke the loop with a voltage source only, which is wrong above a few MHz, and on
+       node 2 reported 78 degrees for a loop whose phase crosses -180 degrees at 100 kHz with
+       27 dB of gain.
+     - bench could pass a broken circuit
+     - Double injection at each node's break, one node at a time on one copy of the IP; no
+       figure where the loop phase passes -180 degrees below crossover or starts outside -90 to
+       +30 degrees at 1 uHz. A 2 uA common-mode step on every node with a 10 uA load an ota output
+       into and out of the node (the two ends of the correction range) must settle within 1 mV of
+       its final value.
+     - @V3RUN@
+   * - V4
+     - The buffer, cmloop and startup decks reached their operating point only by ngspice's
+       transient fallback, and cmloop printed a margin without checking the state it reached.
+     - bench could pass a broken circuit
+     - The buffer and cmloop decks check every node common mode within 20 mV of vcm and vb at the
+       loaded code's tap within half a step before they print. Both now run one copy of the IP, and
+       every whole-filter bench starts its operating point with the ladder nodes at vcm, from which
+       gmin stepping converges (failures log, 1.6). The multi-copy decks never converged by Newton
+       at ss_cold, and the cause in the circuit was not found.
+     - @V4RUN@
+   * - V5
+     - A part trimmed at 27 C keeps its code, and fc drifts about -700 ppm/K at a fixed code
+       because the quad's gm tracks the constant-gm reference imperfectly.
+     - degrades margin (product use)
+     - A datasheet figure of fc against temperature at a fixed code, from a make target outside
+       the sign-off run.
+     - Not built yet, listed in signoff/pending with the datasheet.
+   * - V6
+     - The bench, trim and ratio-table modules imported each other in a circle.
+     - style
+     - The table's reader (waitra/table.py) stands apart from its sweep (waitra/ratios.py), and
+       the kit setting of a bench moved into waitra/bench.py.
+     - pytest imports each module alone. Fixed.

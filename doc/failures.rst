@@ -86,6 +86,34 @@ slow-tail devices in series the whole filter's operating point at ss_cold was no
 devices with 12 kOhm of degeneration are kept. In one variant node 2's loop phase rose from 0 to
 +250 degrees at ff_cold (a right half-plane pole near 700 Hz), which the cmloop deck now rejects.
 
+1.8 Common-mode oscillation on a slow supply ramp (open)
+-------------------------------------------------------
+
+On a 2 ms supply ramp at tt the node common modes swing from rail to rail with a period near 5 us
+while vdd passes about 1.3 to 2.15 V, and the integrator nodes of the cmfbs of nodes 1 and 2 move in
+anti-phase. Above 2.15 V the loops settle, and every start-up case meets cm_startup. The first
+cut's cmfb did not do this, so the stronger trim pair of the slow path is the suspect, but the cause
+was not established and nothing was changed. The startup deck's 10 ms ramp runs at reltol 1e-3 to
+keep its run time within the sign-off run's limit (bench failures below).
+
+1.9 Whole-filter operating point with the extracted core
+--------------------------------------------------------
+
+One operating point of the whole filter with the ota and cmfb extracted (signoff extract) took
+239 s at tt, with other runs sharing the cores, and at ff_cold code 0 gmin stepping ran for over
+20 minutes, where the schematic takes about 20 s at ss_cold. The filter's rows therefore still run
+on the schematic, and the extracted run stands in signoff/pending. The cause was not found.
+
+1.10 Trim range margin at ff_cold (open)
+----------------------------------------
+
+The new transconductor spreads G more between the cold and hot corners, so fc at code 0 is
+1.4649 MHz at ff_cold (bracket, schematic), 2.4 % below 1.5 MHz against the 10 % that the range
+was set to keep, while code 31 keeps 9.9 % at ss_hot. With the core extracted, fc at code 0 at
+ff_cold is 1.4063 MHz (bracket, ff_cold, extracted, run once outside the sign-off run). The rows
+fc_code0 and fc_code31 are met. Re-centring the dac's span needs the string, the ratio table and
+the design constants together, and was not done.
+
 2. Benches
 ==========
 
@@ -132,6 +160,38 @@ or a wrong one.
        fallback, about 6 minutes each, so the deck ran into the sign-off run's 30 minute limit
      - the ladder nodesets of failure 1.6
    * - startup
-     - with an intermediate cmfb the 10 ms ramp case ran for over 25 minutes at tt and 3 GB, where
-       the first cut took 3 minutes for the whole deck
-     - the intermediate cmfb was not kept; the final design's run time is in the sign-off run
+     - the 10 ms ramp case ran for over 30 minutes at tt with the final cmfb, through the
+       oscillation of failure 1.8, where the first cut took 3 minutes for the whole deck
+     - reltol 1e-3 for that case alone: 11 minutes at tt, with the same state at the end of the
+       ramp as at 1e-4 (vb 0.47279 V, node common modes within 2.3 mV of vcm)
+   * - buffer
+     - four copies of the IP never converged by Newton at ss_cold, and the deck ran for over
+       15 minutes through the transient fallback
+     - one copy, with the codes and injections in turn: 2 minutes at ss_cold
+
+3. Layout
+=========
+
+These were met while writing the drawing script, layout/draw.py, each found by the kit's DRC or
+LVS through signoff run signoff/core.toml.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - failure and cause
+     - fix
+   * - with 1 um gates the drops left no room for the body tap on the top side of a guard ring
+     - the tap sits on the ring's top-left corner
+   * - pSD.i, i1, j and j1 (72 errors): without a bottom gate contact the generator drew the ring
+       too close to the gate end
+     - botc 1 on every transistor
+   * - V1.c and V1.c1 (504 errors): long-gate pads were one contact high, and the strip's
+       enclosure of Via1 was thin
+     - Metal1 patches under the vias
+   * - M3.d (3 errors): tracks with a single drop were below the minimum area
+     - tracks are at least 1 um long
+   * - halving the fingers of xsourcep and xsourcen made one row 235 um long and the ota
+       70781 um2
+     - the odd fingers go to the row ends, and the ota has seven rows (28885 um2)
+
