@@ -126,10 +126,9 @@ alterparam full=0
 alterparam tramp=10m
 reset
 option maxord=1
-* The node common modes oscillate while vdd passes about 1.3 to 2.15 V, which takes the solver to
-* nanosecond steps for milliseconds; reltol 1e-3 here cuts the run from over 30 to 11 minutes at
-* tt and leaves the state at the end of the ramp as at 1e-4.
-option reltol=1e-3
+* The node common modes oscillate while vdd passes about 1.3 to 2.15 V, which holds the solver
+* at nanosecond steps for milliseconds, so this case takes most of the deck's run time. reltol
+* 1e-3 stopped it with 'timestep too small' at four corners.
 tran 1u 10.1m 0 20u
 let cm1 = (v(xip.xlad.n1p)+v(xip.xlad.n1n))/2
 let cm2 = (v(xip.xlad.n2p)+v(xip.xlad.n2n))/2

@@ -93,8 +93,9 @@ On a 2 ms supply ramp at tt the node common modes swing from rail to rail with a
 while vdd passes about 1.3 to 2.15 V, and the integrator nodes of the cmfbs of nodes 1 and 2 move in
 anti-phase. Above 2.15 V the loops settle, and every start-up case meets cm_startup. The first
 cut's cmfb did not do this, so the stronger trim pair of the slow path is the suspect, but the cause
-was not established and nothing was changed. The startup deck's 10 ms ramp runs at reltol 1e-3 to
-keep its run time within the sign-off run's limit (bench failures below).
+was not established and nothing was changed. The startup deck's 10 ms ramp spends most of its run time in this
+window (bench failures below). Feeding the cmfb's fixed sink from the vpt side instead of ib was
+tried and left the oscillation as it was (2 ms ramp, tt and ss_cold), so it was not kept.
 
 1.9 Whole-filter operating point with the extracted core
 --------------------------------------------------------
@@ -162,8 +163,9 @@ or a wrong one.
    * - startup
      - the 10 ms ramp case ran for over 30 minutes at tt with the final cmfb, through the
        oscillation of failure 1.8, where the first cut took 3 minutes for the whole deck
-     - reltol 1e-3 for that case alone: 11 minutes at tt, with the same state at the end of the
-       ramp as at 1e-4 (vb 0.47279 V, node common modes within 2.3 mV of vcm)
+     - not mended: the deck's run limit is 100 minutes. reltol 1e-3 for that case ran in 11
+       minutes at tt with the same end state as 1e-4, but stopped with 'timestep too small' at
+       ss_cold, ss_hot, ff_cold and ff_hot, so it was not kept
    * - buffer
      - four copies of the IP never converged by Newton at ss_cold, and the deck ran for over
        15 minutes through the transient fallback
