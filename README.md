@@ -69,38 +69,45 @@ The project is organised as in the table below.
 | path | contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block: ota, cmfb, dac, vbbuf, bias, and the levels above, ladder and waitra |
-| benches/ | the sign-off decks (bracket, function, buffer, cmloop, startup) and the shared fixture |
+| layout/ | the script that draws the ota and the cmfb in Magic from the kit's device generators (draw.py), its floorplan and the layout picture |
+| benches/ | the sign-off decks (bracket, function, buffer, cmloop, startup, core_thd) and the shared fixture |
 | benches/blocks/ | block characterisation decks, run by `make blocks CORNER=tt` |
-| waitra/ | measurement, trim procedure and ratio table, the command benches (trim, thd, noise, supply) |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | datasheets of the blocks, the design note, the design review table and the failures log |
-| tests/ | pytest of the measurement, trim, ngspice session and benches, with their inputs in tests/cases/ |
+| waitra/ | measurement, trim procedure and ratio table, the command benches, the LU.b and wide-metal measure (rules.py), the crossings and mismatch runs |
+| signoff/ | the sign-off configurations (waitra.toml for the filter, core.toml for the drawn core), the locked limits and the pending list |
+| doc/ | datasheets of the blocks, the drawn core, the crossings, the design note, the design review table and the failures log |
+| tests/ | pytest of the measurement, trim, rules, ngspice session and benches, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 
 ## 3. Tools
 
-The project needs ngspice with its shared library (libngspice), the IHP SG13G2 kit under
-PDK_ROOT, Python 3 with numpy, scipy, matplotlib and pytest, and `signoff`, the sign-off command
-installed on the build machine (`signoff help`). `signoff run` holds every figure against the
-locked limits and ends with its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-everything that failed is on the pending list, signoff/pending.
+The project needs ngspice with its shared library (libngspice), Magic, Netgen and KLayout, the
+IHP SG13G2 kit under PDK_ROOT, Python 3 with numpy, scipy, matplotlib, pytest and the klayout
+module, and `signoff`, the sign-off command installed on the build machine (`signoff help`).
+`signoff run` holds every figure against the locked limits and ends with its verdict. Only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list,
+signoff/pending.
 
 ## 4. Use
 
-The test command is `make test`. It runs pytest, prints signoff/pending and runs `signoff run`
-on every configuration in signoff/. `.ci/run` installs what the run uses and calls it. The last
-run of `.ci/run` on a clean clone took 1522 s on this machine (8 cores), 1486 s of them in the
-sign-off run's specification rows. On 2 cores the same run is expected to take about an
-hour, most of it the 60 mismatch trims and the ten function transients.
+A user runs two commands, `make sim` and `make test`. Each makes its own Python environment in
+build/venv from requirements.txt on first use. The test command is `make test`: pytest, the
+drawing of the core and its LU.b and wide-metal measure, then `signoff run` on every
+configuration in signoff/ after signoff/pending is printed. `.ci/run` installs what the run uses
+and calls it. @CITIME@
 
 | target | what it does |
 |---|---|
-| make test | pytest, then the whole sign-off run |
 | make sim | the filter at tt (CORNER=...): trim and bracket with their table |
+| make test | pytest, the drawn core and its rules, then the whole sign-off run |
+| make layout | draws build/layout/ota.gds and cmfb.gds |
+| make rules | the project's own LU.b and wide-metal spacing measure on those GDS files |
 | make blocks | every block deck at one corner (CORNER=...) |
-| make ratios | sweeps the trim's ratio table on the transistor filter at tt |
+| make crossings | each block's shortest deck and the filter's trim and bracket at the crossings, into doc/crossings.rst |
+| make samples | one command bench over fixed mismatch seeds (BENCH=thd CORNER=ff_cold SAMPLES=20) |
+| make ratios | sweeps the trim's ratio table on the filter at tt, the ota and cmfb extracted |
 | make stimulus | writes the 100 kHz staircase of the function deck |
-| make plots | draws doc/response_tt.png |
+| make plots | draws doc/response_tt.png and doc/layout.png |
 
 The trim measures fc once at code 16, picks the code whose ratio in waitra/ratios.csv brings fc
 nearest 1.5 MHz, and measures again at that code, all in one ngspice session, so a mismatch
-sample keeps its draw.
+sample keeps its draw. The committed table was swept on the schematic of the first cut and has
+not been swept again (see section 1).
