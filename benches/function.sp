@@ -29,6 +29,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(sig) v(xip.vb)
+* Backward Euler, as in the startup deck: second-order gear stops with 'timestep too small' on the
+* supply ramp at ss_cold and ff_cold, where the node common modes swing while vdd is low.
+option maxord=1
 tran 5n 115u 0 20n
 wrdata function.dat v(outp)-v(outn) v(sig) v(xip.vb)
 .endc

@@ -166,6 +166,11 @@ or a wrong one.
      - not mended: the deck's run limit is 100 minutes. reltol 1e-3 for that case ran in 11
        minutes at tt with the same end state as 1e-4, but stopped with 'timestep too small' at
        ss_cold, ss_hot, ff_cold and ff_hot, so it was not kept
+   * - function
+     - with the final ota and cmfb the power-up stopped with 'timestep too small' (node ibias) at
+       4 to 7 us at ss_cold (both supplies) and ff_cold at 3.0 V, in the clean-clone run of
+       .ci/run
+     - backward Euler for the whole transient, as the startup deck does on its supply ramps
    * - buffer
      - four copies of the IP never converged by Newton at ss_cold, and the deck ran for over
        15 minutes through the transient fallback

@@ -44,6 +44,7 @@ SUPPLY_STEP     = 50e-9      # s
 CODE_BITS       = 5
 PASSBAND_DB     = 20 * math.log10(0.5)
 PASSBAND_WINDOW = 1.0        # dB, a response further off is no operating point of the filter
+STATE_WINDOW    = 0.2        # V, a node common mode further from vcm is a latched state
 
 # A few mismatch samples at ss_cold miss the operating point even through the transient
 # fallback; 1 TOhm from every node to ground (5 ppm on vb) or more Newton steps find it
@@ -199,10 +200,25 @@ class Fixture:
                 self.session.command(aid)
                 self.session.note(f"operating point retried after '{aid}'")
             try:
-                return self.session.ac(*sweep)
+                plot = self.session.ac(*sweep)
+                self._check_state()
+                return plot
             except SimulationError as error:
                 if "operating point" not in str(error).lower() or aid == SOLVER_AIDS[-1]:
                     raise
+
+    def _check_state(self):
+        """Where the deck has the node probes, a node common mode far from vcm is a wrong operating
+        point: the transient fallback once settled a mismatch sample at ss_cold with node 2 1.05 V
+        above vcm and the passband gain still within its window."""
+        names = {name.lower() for name in self.session.vectors()}
+        if not names & {"cmerr1", "v(cmerr1)"}:
+            return
+        errors = node_errors(self.session)
+        if max(abs(error) for error in errors) > STATE_WINDOW:
+            shown = ", ".join(f"{1e3 * error:.1f}" for error in errors)
+            raise SimulationError(f"the operating point is not the filter's: node common-mode errors "
+                                  f"{shown} mV")
 
     def corner(self, code):
         self.set_code(code)

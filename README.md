@@ -27,40 +27,59 @@ Calgary, 2001, sections 3.2.1 and 3.5), whose gm = 2 K Vb carries no threshold t
 
 ## 1. Results
 
-The table below holds the locked rows of the specification on the schematic, with estimated wire
-loads and no layout. Each figure is the worst over the corners that its row names, from the
-sign-off run (`signoff run signoff/waitra.toml`) that `.ci/run` made on a clean clone. The bench
-and the worst corner are named.
+The table below holds the locked rows of the specification. Each figure is the worst over the
+corners that its row names, from the sign-off run that `.ci/run` made on a clean clone of the
+commit before the last bench change (`signoff run signoff/waitra.toml`, schematic with estimated
+wire loads), except where the run column names another. The drawn core's row comes from `signoff
+run signoff/core.toml` in the same run, on the extracted ota and cmfb.
 
-| row | limit | worst figure (schematic) | run |
+| row | limit | worst figure | run |
 |---|---|---|---|
-| fc_trimmed | 1.44 to 1.56 MHz | 1.4901 to 1.5143 MHz | trim, five corners (ff_cold, ss_cold) |
-| fc_trimmed_mismatch | 1.44 to 1.56 MHz, 20 samples | 1.4862 to 1.5177 MHz | trim, tt, ss_cold, ff_hot |
-| fc_code0 | at most 1.5 MHz | 1.343 MHz | bracket, ff_hot |
-| fc_code31 | at least 1.5 MHz | 1.677 MHz | bracket, ss_cold |
-| group_delay_100k | at most 250 ns | 222.1 ns | trim, ss_hot |
-| atten_4p5M | at least 24 dB | 28.58 dB | trim, ss_cold |
-| thd | at most -40 dBc | -48.57 dBc | thd, ff_cold |
-| noise | at most 250 uVrms | 96.5 uVrms | noise, tt |
-| supply_current | at most 2.5 mA | 1.666 mA | supply, tt |
-| function_tt | at most 0.5 dB | 0.089 dB | trim, tt |
-| function_corners | -6.52 to -5.52 dB | -6.069 dB | function, ff_cold, vdd 3.0 V |
-| buffer_phase_margin | at least 60 deg | 81.8 deg | buffer, ff_hot, code 31 |
-| cm_phase_margin | at least 60 deg | 74.1 deg | cmloop, ff_cold, node 2 |
-| cm_startup | at most 50 us | 14.56 us | startup, ss_hot (worst of five cases) |
-| thd_stretch | at most -50 dBc | -48.57 dBc, missed at ss_cold and ff_cold | thd, ff_cold |
-| fc_trimmed_stretch | 1.47 to 1.53 MHz | 1.4901 to 1.5143 MHz | trim, five corners |
+| fc_trimmed | 1.44 to 1.56 MHz | 1.4873 to 1.5176 MHz | trim, five corners (ss_cold, ff_cold) |
+| fc_trimmed_mismatch | 1.44 to 1.56 MHz, 20 samples | 1.4882 to 1.5189 MHz at tt and ff_hot; one ss_cold sample (8) settled with node 2 1.05 V off vcm and read 0.285 MHz, see below | trim, tt, ss_cold, ff_hot |
+| fc_code0 | at most 1.5 MHz | 1.4649 MHz | bracket, ff_cold |
+| fc_code31 | at least 1.5 MHz | 1.6486 MHz | bracket, ss_hot |
+| group_delay_100k | at most 250 ns | 222.33 ns | trim, ss_hot |
+| atten_4p5M | at least 24 dB | 28.04 dB | trim, ff_cold |
+| thd | at most -40 dBc | -54.14 dBc | thd, ff_cold |
+| noise | at most 250 uVrms | 104.46 uVrms | noise, tt |
+| supply_current | at most 2.5 mA | 1.9548 mA | supply, tt |
+| function_tt | at most 0.5 dB | 0.0688 dB | trim, tt |
+| function_corners | -6.52 to -5.52 dB | -6.0533 dB | function, ff_cold, vdd 3.0 V, codes 16, 15, 0, 31, 21, 10 (run after the deck moved to backward Euler, ss_cold and ff_cold) |
+| buffer_phase_margin | at least 60 deg | 81.8 deg | buffer, ff_hot |
+| cm_phase_margin | at least 60 deg | 63.8 deg | cmloop, ff_hot, node 2 |
+| cm_startup | at most 50 us | 13.80 us at tt; the other corners had not finished | startup (a run of the deck alone, tt) |
+| thd_stretch | at most -50 dBc | -54.14 dBc, met at every corner | thd, ff_cold |
+| fc_trimmed_stretch | 1.47 to 1.53 MHz | 1.4873 to 1.5176 MHz | trim, five corners |
+| core_thd | at most -40 dBc | -51.61 dBc, extracted | core, ff_cold (core.toml) |
 
-The sign-off run notes that the buffer, cmloop and startup decks reach their operating point
-only through ngspice's transient fallback. Their figures are met, and the trim, thd, noise and
-supply benches check every response against the passband gain before they use it.
+The project's own row node_cm_error_mismatch holds the worst node common-mode error at the trimmed
+code to 20 mV across 20 mismatch samples at tt, ss_hot and ff_cold: at most 6.31 mV (ss_hot) over tt and ss_hot, and 4.62 mV over the first five ff_cold samples, which had finished when this was written. In ss_cold sample 8 the trim bench took an operating point from ngspice's transient fallback
+with node 2 1.05 V above vcm and a passband gain still within 1 dB, and read fc 0.285 MHz. The
+trim bench now rejects an operating point with any node common mode more than 200 mV from vcm and
+retries it with its solver aids; whether that sample then reaches the filter's state was not
+seen by the time of writing. The thd bench with 20
+mismatch samples at ff_cold (`make samples`) gave -53.06 to -54.42 dBc on 19 samples, and sample
+11 gave no figure, since the transient's operating point stopped with 'timestep too small'.
 
-The rows of the Verilog-A model, of the trim-register logic and of its flow are not built yet and
-stand in signoff/pending, together with the drawn core and the planted faults. The figure below
+Every filter row runs on the schematic. The ota and cmfb are drawn and pass DRC, LVS and the
+core's own row extracted, but the whole filter with those cells extracted takes minutes for one
+operating point, and that run stands in signoff/pending. Extracted once outside the sign-off run,
+fc at code 0 is 1.140 MHz at tt and 1.406 MHz at ff_cold, and at code 31 2.065 MHz at tt and
+1.745 MHz at ss_hot (bracket), against 1.187, 1.465, 1.987 and 1.649 MHz on the schematic, so the
+trim's ratio table, swept on the schematic, would have to be swept again (`make ratios`) before the
+extracted rows are run. The rows of the Verilog-A model, of the trim-register logic and of its
+flow are not built yet and stand in signoff/pending with the datasheet and two planted faults.
+Every crossing of the ranges held the trim and bracket rows (doc/crossings.rst). The figure below
 is the response after trim at tt against the ideal Butterworth at the measured corner (`make
 plots`, tt, schematic).
 
 ![Response after trim at tt](doc/response_tt.png)
+
+The drawn ota and cmfb are below (`make plots`), ota 163.35 x 176.83 um and cmfb 155.85 x
+126.93 um.
+
+![Drawn ota and cmfb](doc/layout.png)
 
 ## 2. Layout of the project
 
@@ -92,7 +111,10 @@ A user runs two commands, `make sim` and `make test`. Each makes its own Python 
 build/venv from requirements.txt on first use. The test command is `make test`: pytest, the
 drawing of the core and its LU.b and wide-metal measure, then `signoff run` on every
 configuration in signoff/ after signoff/pending is printed. `.ci/run` installs what the run uses
-and calls it. @CITIME@
+and calls it. The last clean-clone run of `.ci/run` had not finished when this was written. The core's
+configuration ended SIGNOFF PASS about 7 minutes into it, and the startup deck's 10 ms supply ramp
+runs 30 minutes or more at each corner (doc/failures.rst, 1.8), so CI takes well over the 30
+minutes aimed at.
 
 | target | what it does |
 |---|---|
