@@ -146,7 +146,11 @@ AC runs on copies, found the cases below.
        -19.0 uA a sink over the five corners). The ota's tail, fold sources and bias leg are copies
        of one 5/2 finger, which cut the output-branch spread from 3.32 to 1.05 uA sigma at tt
        (ota_branch, 40 seeds).
-     - @V1RUN@
+     - Row node_cm_error_mismatch of the project's configuration (trim.cm_err_mv at most 20 mV,
+       20 samples at tt, ss_hot and ff_cold): at most 6.31 mV over tt and ss_hot in the
+       clean-clone run of .ci/run, ff_cold not finished. thd with 20 samples at ff_cold (make
+       samples): -53.06 to -54.42 dBc on 19, one gave no figure. Open: one ss_cold sample of the
+       fc row settled latched (README, section 1).
    * - V2
      - The function bench accepted a code load within 5 % of the design ratio (one LSB is 1.69 %),
        and codes 16, 0 and 31 toggle no bit in both directions. The startup bench accepted any
@@ -155,7 +159,9 @@ AC runs on copies, found the cases below.
      - The function bench loads codes 16, 15, 0, 31, 21 and 10, so every bit is set and cleared,
        and holds vb at each load to the design ratio against code 16 within half an LSB. The
        startup bench holds the final vb to the string's own tap 16, probed, within half an LSB.
-     - @V2RUN@
+     - function at every corner and both supplies: -6.036 to -6.053 dB, vb within 0.049 LSB of
+       the design ratio at every load (clean-clone run and a run at ss_cold and ff_cold after the
+       move to backward Euler). A stuck bit gives no figure (pytest, test_post_function). Fixed.
    * - V3
      - cmloop broke the loop with a voltage source only, which is wrong above a few MHz, and on
        node 2 reported 78 degrees for a loop whose phase crosses -180 degrees at 100 kHz with
@@ -166,7 +172,8 @@ AC runs on copies, found the cases below.
        +30 degrees at 1 uHz. A 2 uA common-mode step on every node with a 10 uA load an ota output
        into and out of the node (the two ends of the correction range) must settle within 1 mV of
        its final value.
-     - @V3RUN@
+     - cmloop at the five corners: 63.8 to 66.4 degrees, steps settled in at most 2.6 us (node 2 is
+       the lowest everywhere). Fixed.
    * - V4
      - The buffer, cmloop and startup decks reached their operating point only by ngspice's
        transient fallback, and cmloop printed a margin without checking the state it reached.
@@ -176,7 +183,8 @@ AC runs on copies, found the cases below.
        every whole-filter bench starts its operating point with the ladder nodes at vcm, from which
        gmin stepping converges (failures log, 1.6). The multi-copy decks never converged by Newton
        at ss_cold, and the cause in the circuit was not found.
-     - @V4RUN@
+     - buffer at the five corners: 81.8 to 89.6 degrees with the state checked. Partly fixed: the
+       whole filter converges by gmin stepping, but the cause of the Newton failure is not known.
    * - V5
      - A part trimmed at 27 C keeps its code, and fc drifts about -700 ppm/K at a fixed code
        because the quad's gm tracks the constant-gm reference imperfectly.
