@@ -171,6 +171,11 @@ or a wrong one.
        4 to 7 us at ss_cold (both supplies) and ff_cold at 3.0 V, in the clean-clone run of
        .ci/run
      - backward Euler for the whole transient, as the startup deck does on its supply ramps
+   * - trim
+     - ss_cold mismatch sample 8 took its operating point from the transient fallback with node 2
+       1.05 V above vcm, a passband gain within 1 dB and fc 0.285 MHz (clean-clone run)
+     - an operating point with a node common mode over 200 mV from vcm is retried with the solver
+       aids; the sample then reads 1.4940 MHz (rerun alone)
    * - buffer
      - four copies of the IP never converged by Newton at ss_cold, and the deck ran for over
        15 minutes through the transient fallback

@@ -36,7 +36,7 @@ run signoff/core.toml` in the same run, on the extracted ota and cmfb.
 | row | limit | worst figure | run |
 |---|---|---|---|
 | fc_trimmed | 1.44 to 1.56 MHz | 1.4873 to 1.5176 MHz | trim, five corners (ss_cold, ff_cold) |
-| fc_trimmed_mismatch | 1.44 to 1.56 MHz, 20 samples | 1.4882 to 1.5189 MHz at tt and ff_hot; one ss_cold sample (8) settled with node 2 1.05 V off vcm and read 0.285 MHz, see below | trim, tt, ss_cold, ff_hot |
+| fc_trimmed_mismatch | 1.44 to 1.56 MHz, 20 samples | 1.4882 to 1.5189 MHz at tt and ff_hot; ss_cold sample 8 read 0.285 MHz with node 2 latched, and 1.4940 MHz after the fix below | trim, tt, ss_cold, ff_hot |
 | fc_code0 | at most 1.5 MHz | 1.4649 MHz | bracket, ff_cold |
 | fc_code31 | at least 1.5 MHz | 1.6486 MHz | bracket, ss_hot |
 | group_delay_100k | at most 250 ns | 222.33 ns | trim, ss_hot |
@@ -57,8 +57,9 @@ The project's own row node_cm_error_mismatch holds the worst node common-mode er
 code to 20 mV across 20 mismatch samples at tt, ss_hot and ff_cold: at most 6.31 mV (ss_hot) over tt and ss_hot, and 4.62 mV over the first five ff_cold samples, which had finished when this was written. In ss_cold sample 8 the trim bench took an operating point from ngspice's transient fallback
 with node 2 1.05 V above vcm and a passband gain still within 1 dB, and read fc 0.285 MHz. The
 trim bench now rejects an operating point with any node common mode more than 200 mV from vcm and
-retries it with its solver aids; whether that sample then reaches the filter's state was not
-seen by the time of writing. The thd bench with 20
+retries it with its solver aids. Rerun alone on the same sample's header, the old bench read the
+same 0.285 MHz, and the new one retried with rshunt and read fc 1.4940 MHz at code 17 with node
+errors of at most 2.17 mV. The other samples of the row were not run again. The thd bench with 20
 mismatch samples at ff_cold (`make samples`) gave -53.06 to -54.42 dBc on 19 samples, and sample
 11 gave no figure, since the transient's operating point stopped with 'timestep too small'.
 
