@@ -111,6 +111,16 @@ def test_trim_bench_node_error(cases, root, tmp_path, first, second, worst):
     assert found["cm_err_mv"] == pytest.approx(worst, abs=1e-3)
 
 
+def test_trim_bench_refuses_a_latched_node(cases, root, tmp_path):
+    # 300 mV off vcm stays there through every solver aid, so the bench gives no figure
+    header = tmp_path / "header.spice"
+    text = open(os.path.join(cases, "header_tt.spice")).read().replace("standin_cm2=-7m", "standin_cm2=300m")
+    header.write_text(text)
+    done = run_bench("trim", cases, root, environment(cases, tmp_path, str(header)))
+    fails_quietly(done)
+    assert "not the filter's" in done.stderr
+
+
 def test_thd_bench(cases, root, tmp_path):
     found = figures(run_bench("thd", cases, root, environment(cases, tmp_path)))
     assert list(found) == ["thd_dbc"]
