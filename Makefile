@@ -9,7 +9,7 @@ CORNER   ?= tt
 # The sign-off run starts the command benches as python3, so the environment's own comes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: test pytest layout rules signoff sim blocks crossings samples stimulus ratios plots clean
+.PHONY: test pytest layout rules signoff sim blocks crossings samples slowramp extracted stimulus ratios plots clean
 
 # ---- the Python environment, made once from requirements.txt ----
 $(VENV)/ready: requirements.txt
@@ -67,6 +67,15 @@ BENCH   ?= thd
 SAMPLES ?= 20
 samples: $(VENV)/ready
 	$(PYTHON) -m waitra.samples $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
+
+# ---- the 10 ms supply ramp at the corners that the sign-off run leaves to this target ----
+slowramp: $(VENV)/ready
+	signoff sim signoff/waitra.toml slowramp --corner tt,ss_hot,ff_cold,ff_hot -j 4 --out build/slowramp
+
+# ---- filter benches with the drawn ota and cmfb extracted (EXTRACTED=trim bracket) ----
+EXTRACTED ?= trim bracket
+extracted: $(VENV)/ready layout
+	$(PYTHON) -m waitra.extracted $(EXTRACTED)
 
 # ---- generated files ----
 stimulus: $(VENV)/ready

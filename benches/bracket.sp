@@ -25,6 +25,10 @@ vd4    d4s  0 {b4*vddd}
 
 .control
 set num_threads=1
+* The transient fallback of the operating point runs 200 us, not ngspice's 10 us: the cmfb's slow
+* integrator needs about 20 us to cross its range, and a 10 us run left a mismatch sample with node 2
+* 1.2 V above vcm
+optran 1 1 1 100n 200u 0
 
 * code 0
 ac dec 40 10k 20meg
@@ -42,6 +46,7 @@ alterparam b2=1
 alterparam b3=1
 alterparam b4=1
 reset
+optran 1 1 1 100n 200u 0
 ac dec 40 10k 20meg
 let hdb = db(v(outp)-v(outn))
 meas ac pass31 find hdb at=10k

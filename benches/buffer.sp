@@ -69,6 +69,10 @@ btap31 tap31 0 v = (v(xdac.t31)/v(xdac.t30) - 1)*v(unit)
 
 .control
 set num_threads=1
+* The transient fallback of the operating point runs 200 us, not ngspice's 10 us: the cmfb's slow
+* integrator needs about 20 us to cross its range, and a 10 us run left a mismatch sample with node 2
+* 1.2 V above vcm
+optran 1 1 1 100n 200u 0
 
 * ---- code 0, voltage then current injection; code 31 the same ----
 ac dec 20 1 1g

@@ -76,6 +76,10 @@ btap   tap    0 v = v(xdac.t16)/v(xdac.t15)*v(unit)
 
 .control
 set num_threads=1
+* The transient fallback of the operating point runs 200 us, not ngspice's 10 us: the cmfb's slow
+* integrator needs about 20 us to cross its range, and a 10 us run left a mismatch sample with node 2
+* 1.2 V above vcm
+optran 1 1 1 100n 200u 0
 
 * ------------------------------------------------------------------------------------------------
 * Loop gain by double injection, T = (Tv Ti - 1) / (Tv + Ti + 2)

@@ -115,24 +115,5 @@ let cm2 = (v(xip.xlad.n2p)+v(xip.xlad.n2n))/2
 let cm3 = (v(outp)+v(outn))/2
 wrdata startup_refdead.dat cm1 cm2 cm3 v(vcm) v(xip.vb) v(vdd) v(xip.xdac.t16)
 
-* ---- ramp10m: 10 ms ramp of vdd, judged from the end of the ramp ----
-* A line card's slow ramp couples only about 0.1 nA into the reference through its gate
-* lines, so this case starts from the start-up circuit alone. vddd is up before vdd here:
-* latches flipping mid-ramp stop the solver even in backward Euler at ss_cold, and the ramp10u
-* case keeps both supplies ramping together.
-alterparam dead=0
-alterparam hold=0
-alterparam full=0
-alterparam tramp=10m
-reset
-option maxord=1
-* The node common modes oscillate while vdd passes about 1.3 to 2.15 V, which holds the solver
-* at nanosecond steps for milliseconds, so this case takes most of the deck's run time. reltol
-* 1e-3 stopped it with 'timestep too small' at four corners.
-tran 1u 10.1m 0 20u
-let cm1 = (v(xip.xlad.n1p)+v(xip.xlad.n1n))/2
-let cm2 = (v(xip.xlad.n2p)+v(xip.xlad.n2n))/2
-let cm3 = (v(outp)+v(outn))/2
-wrdata startup_ramp10m.dat cm1 cm2 cm3 v(vcm) v(xip.vb) v(vdd) v(xip.xdac.t16)
 .endc
 .end

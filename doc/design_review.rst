@@ -115,7 +115,8 @@ A second reading of the plan found the case below.
      - blocks the check
      - The startup bench adds full supply with the reference released from zero current (nMOS
        gates at vss, pMOS gates at vdd) and a 10 ms supply ramp.
-     - startup bench, cases refdead and ramp10m, five corners: refdead settles in 1.4 to
+     - startup bench, case refdead, five corners, and the slowramp deck (ramp10m) at ss_cold in
+       the sign-off run and at the other corners by make slowramp: refdead settles in 1.4 to
        3.7 us, and ramp10m is settled at the end of the ramp with vb inside its window. With
        the start-up devices removed from a copy of the dac both cases give no figure (dead
        reference, tt). Fixed.

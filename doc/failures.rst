@@ -93,9 +93,19 @@ On a 2 ms supply ramp at tt the node common modes swing from rail to rail with a
 while vdd passes about 1.3 to 2.15 V, and the integrator nodes of the cmfbs of nodes 1 and 2 move in
 anti-phase. Above 2.15 V the loops settle, and every start-up case meets cm_startup. The first
 cut's cmfb did not do this, so the stronger trim pair of the slow path is the suspect, but the cause
-was not established and nothing was changed. The startup deck's 10 ms ramp spends most of its run time in this
-window (bench failures below). Feeding the cmfb's fixed sink from the vpt side instead of ib was
-tried and left the oscillation as it was (2 ms ramp, tt and ss_cold), so it was not kept.
+was not established and nothing was changed. The 10 ms ramp of the slowramp deck spends most of its
+run time in this window (bench failures below). Feeding the cmfb's fixed sink from the vpt side
+instead of ib was tried and left the oscillation as it was (2 ms ramp, tt and ss_cold), so it was
+not kept.
+
+The whole filter was then held at a fixed vdd (tt, 100 us from the operating point, copies of the
+startup deck's circuit). At 1.5 and 1.8 V every node sits near vdd with vcm at 34 and 225 mV, and
+nothing moves. At 2.0 V vcm is 0.45 V, and the node common modes swing between 0.07 and 1.82 V
+with a period near 5 us, nodes 1 and 3 together and node 2 against them. Each swing takes about
+0.1 us while the cmc lines move by only 30 mV. The cmfbs are therefore not the fast part of the
+cycle. The suspect is the coupling of one node's common mode into the next through the ota inputs,
+whose common-mode range vcm at 0.45 V and a node near vdd leave. This was not confirmed. The
+oscillation stops above about 2.15 V, below the 3.0 V bottom of the supply range.
 
 1.9 Whole-filter operating point with the extracted core
 --------------------------------------------------------
@@ -162,10 +172,13 @@ or a wrong one.
      - the ladder nodesets of failure 1.6
    * - startup
      - the 10 ms ramp case ran for over 30 minutes at tt with the final cmfb, through the
-       oscillation of failure 1.8, where the first cut took 3 minutes for the whole deck
-     - not mended: the deck's run limit is 100 minutes. reltol 1e-3 for that case ran in 11
-       minutes at tt with the same end state as 1e-4, but stopped with 'timestep too small' at
-       ss_cold, ss_hot, ff_cold and ff_hot, so it was not kept
+       oscillation of failure 1.8, where the first cut took 3 minutes for the whole deck. reltol
+       1e-3 for that case ran in 11 minutes at tt with the same end state as 1e-4, but stopped
+       with 'timestep too small' at ss_cold, ss_hot, ff_cold and ff_hot. With the run limit raised
+       to 100 minutes the five corners took 35 to 49 minutes each, and the sign-off run 79 minutes
+     - not mended at its cause. The case moved to its own deck, slowramp, which the sign-off run
+       holds at ss_cold (row cm_startup_slow_ramp) and `make slowramp` runs at the other four
+       corners. The deck ran at ss_cold only in the sign-off run, and this stands in signoff/pending
    * - function
      - with the final ota and cmfb the power-up stopped with 'timestep too small' (node ibias) at
        4 to 7 us at ss_cold (both supplies) and ff_cold at 3.0 V, in the clean-clone run of
@@ -176,6 +189,15 @@ or a wrong one.
        1.05 V above vcm, a passband gain within 1 dB and fc 0.285 MHz (clean-clone run)
      - an operating point with a node common mode over 200 mV from vcm is retried with the solver
        aids; the sample then reads 1.4940 MHz (rerun alone)
+   * - trim
+     - ss_cold mismatch sample 3 still gave no figure after the retries: each one ended in
+       ngspice's transient fallback with node 2 1.2 V above vcm. The fallback runs 10 us by
+       default, and the cmfb's slow integrator needs about 20 us to cross its range, so the state
+       was not settled. A transient started from that state reached node 2 within 0.6 mV of vcm
+     - the fallback runs 200 us (optran) in the trim, thd, noise and supply benches and in the
+       bracket, buffer and cmloop decks. The sample reads 1.4874 MHz at code 18 with node errors
+       of at most 2.56 mV (signoff sim, trim, ss_cold, samples 1 to 3), and the nominal ss_cold
+       node error fell from 3.18 to 0.54 mV
    * - buffer
      - four copies of the IP never converged by Newton at ss_cold, and the deck ran for over
        15 minutes through the transient fallback

@@ -13,7 +13,7 @@ NAMES = ("cm1", "cm2", "cm3", "vcm", "vb", "vdd", "tap")
 
 
 def write_case(folder, case, start, settle, vb_final=post.VB_DESIGN, cm_offset=0.0,
-               vb_start=0.0, stop=None, tap_error=0.0):
+               vb_start=0.0, stop=None, tap_error=0.0, deck="startup"):
     """One record as the deck writes it: each node CM and vb move linearly from their start
     values and arrive exactly at start + settle, then stay (cm_offset away from vcm). The string's
     tap 16 stands at vb_final (1 + tap_error) throughout."""
@@ -24,7 +24,7 @@ def write_case(folder, case, start, settle, vb_final=post.VB_DESIGN, cm_offset=0
     vb = vb_start + (vb_final - vb_start) * fraction
     columns = [time, cm, cm, cm, np.full_like(time, VCM), vb, np.full_like(time, 3.3),
                np.full_like(time, vb_final * (1 + tap_error))]
-    path = folder / f"startup_{case}.dat"
+    path = folder / f"{deck}_{case}.dat"
     header = " ".join(("time",) + NAMES)
     np.savetxt(path, np.column_stack(columns), header=header, comments="")
     return path
@@ -43,7 +43,7 @@ def crossing(settle, band):
 # ------------------------------------------------------------------------------------------------
 # Known answers
 # ------------------------------------------------------------------------------------------------
-SETTLES = {"ramp10u": 12e-6, "railhi": 6e-6, "raillo": 4e-6, "refdead": 2e-6, "ramp10m": 3e-6}
+SETTLES = {"ramp10u": 12e-6, "railhi": 6e-6, "raillo": 4e-6, "refdead": 2e-6}
 
 
 def test_each_case_and_the_worst(tmp_path):
@@ -55,7 +55,7 @@ def test_each_case_and_the_worst(tmp_path):
     assert figures["settle_us"] == pytest.approx(figures["settle_ramp10u_us"])
 
 
-@pytest.mark.parametrize("worst", ["railhi", "ramp10m"])
+@pytest.mark.parametrize("worst", ["railhi", "refdead"])
 def test_worst_case_in_either_place(tmp_path, worst):
     settles = dict(SETTLES, ramp10u=3e-6)
     settles[worst] = 20e-6
@@ -91,8 +91,8 @@ def test_vb_can_set_the_figure(tmp_path):
 # ------------------------------------------------------------------------------------------------
 @pytest.mark.parametrize("vb_final", [0.02, 0.5 * post.VB_DESIGN * 0.98, 2.05 * post.VB_DESIGN])
 def test_dead_or_wild_reference_gives_no_figure(tmp_path, vb_final):
-    write_all(tmp_path, SETTLES, ramp10m={"vb_final": vb_final})
-    with pytest.raises(PostError, match="ramp10m"):
+    write_all(tmp_path, SETTLES, refdead={"vb_final": vb_final})
+    with pytest.raises(PostError, match="refdead"):
         post.startup(str(tmp_path))
 
 
@@ -150,3 +150,26 @@ def test_main_prints_the_figures(tmp_path, monkeypatch, capsys):
     lines = capsys.readouterr().out.splitlines()
     assert lines[-1].startswith("settle_us = ")
     assert len(lines) == len(post.STARTUP_CASES) + 1
+
+
+# ------------------------------------------------------------------------------------------------
+# Slow ramp: one case, judged from the end of the 10 ms ramp
+# ------------------------------------------------------------------------------------------------
+def test_slow_ramp_counts_from_the_end_of_the_ramp(tmp_path):
+    write_case(tmp_path, "ramp10m", 10e-3, 5e-6, deck="slowramp")
+    figures = post.slowramp(str(tmp_path))
+    assert figures["settle_ramp10m_us"] == pytest.approx(crossing(5e-6, post.CM_TOLERANCE) * 1e6, rel=2e-3)
+    assert figures["settle_us"] == pytest.approx(figures["settle_ramp10m_us"])
+
+
+def test_slow_ramp_with_a_dead_reference_gives_no_figure(tmp_path):
+    write_case(tmp_path, "ramp10m", 10e-3, 5e-6, vb_final=0.0183, deck="slowramp")
+    with pytest.raises(PostError, match="ramp10m.*dead reference"):
+        post.slowramp(str(tmp_path))
+
+
+def test_slow_ramp_reads_its_own_record(tmp_path):
+    # the startup deck's records are no slow-ramp record
+    write_all(tmp_path, SETTLES)
+    with pytest.raises(PostError, match="no record.*slowramp_ramp10m"):
+        post.slowramp(str(tmp_path))

@@ -50,6 +50,11 @@ STATE_WINDOW    = 0.2        # V, a node common mode further from vcm is a latch
 # fallback; 1 TOhm from every node to ground (5 ppm on vb) or more Newton steps find it
 SOLVER_AIDS     = ("option rshunt=1e12", "option itl1=300")
 
+# The transient fallback runs 200 us, not ngspice's 10 us: the cmfb's slow integrator needs about
+# 20 us to cross its range, and a 10 us run left a mismatch sample at ss_cold with node 2 1.2 V
+# above vcm
+OPTRAN          = "optran 1 1 1 100n 200u 0"
+
 
 # A probe's AC value is its operating-point value: the product with a unit source that is 0 at
 # dc and 1 in AC differentiates to the other factor
@@ -317,6 +322,7 @@ def run(name, setting, root=ROOT):
     # code, and every response is checked against the passband gain before it is used.
     with Session(setting.folder, log=f"{name}.log", transient_op=True) as session:
         session.load_text(deck(setting, root, name, signal, probes=name == "trim"), f"{name}.sp")
+        session.command(OPTRAN)
         return BENCHES[name](Fixture(session, setting.vddd))
 
 

@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------------------------------
-# post.py: figures of the function and startup decks
+# post.py: figures of the function and start-up decks
 # ------------------------------------------------------------------------------------------------
-"""Reads the records that the function and startup decks write into their run folder and prints
+"""Reads the records that the function, startup and slowramp decks write into their run folder and prints
 their figures as `name = value`. A record that cannot be judged prints no figure and exits 1."""
 import math
 import os
@@ -21,9 +21,9 @@ FUNCTION_WINDOWS = ((16, 30e-6, 40e-6), (15, 45e-6, 55e-6), (0, 60e-6, 70e-6), (
                     (21, 90e-6, 100e-6), (10, 105e-6, 115e-6))
 HALF_STEP = math.sqrt(STEP) - 1           # half an LSB of vb, relative
 
-# start-up cases of the startup deck: (name, release or end of ramp, from which it is judged)
-STARTUP_CASES = (("ramp10u", 0.0), ("railhi", 10e-6), ("raillo", 10e-6),
-                 ("refdead", 0.2e-6), ("ramp10m", 10e-3))
+# start-up cases: (name, release or end of ramp, from which it is judged)
+STARTUP_CASES = (("ramp10u", 0.0), ("railhi", 10e-6), ("raillo", 10e-6), ("refdead", 0.2e-6))
+SLOW_RAMP_CASES = (("ramp10m", 10e-3),)
 CM_TOLERANCE = 0.020
 VB_TOLERANCE = 0.01
 SETTLED_HOLD = 5e-6
@@ -74,13 +74,13 @@ def function(folder):
     return figures
 
 
-def startup(folder):
-    """Worst settle time over the start-up cases, from the time each case is judged; vb must end at
-    the string's tap 16 within half an LSB."""
+def settle(folder, deck, cases):
+    """Worst settle time over a deck's start-up cases, from the time each case is judged; vb must
+    end at the string's tap 16 within half an LSB."""
     names = ("cm1", "cm2", "cm3", "vcm", "vb", "vdd", "tap")
     figures = {}
-    for case, judged in STARTUP_CASES:
-        time, signals = read_record(os.path.join(folder, f"startup_{case}.dat"), names)
+    for case, judged in cases:
+        time, signals = read_record(os.path.join(folder, f"{deck}_{case}.dat"), names)
         final = signals["vb"][-1]
         if not 0.5 * VB_DESIGN <= final <= 2 * VB_DESIGN:
             raise PostError(f"{case}: vb ends at {final:.4f} V, outside 0.5 to 2 times its "
@@ -99,7 +99,15 @@ def startup(folder):
     return figures
 
 
-POSTS = {"function": function, "startup": startup}
+def startup(folder):
+    return settle(folder, "startup", STARTUP_CASES)
+
+
+def slowramp(folder):
+    return settle(folder, "slowramp", SLOW_RAMP_CASES)
+
+
+POSTS = {"function": function, "startup": startup, "slowramp": slowramp}
 
 
 def main(argv=None):
