@@ -99,7 +99,7 @@ vss     supply     ground
 3. Results
 ==========
 
-Every figure below comes from the schematic without mismatch. The block decks were run by hand
+Every figure below comes from the schematic without mismatch. The block decks were run directly
 in ngspice from a folder that holds the corner header, and the startup bench through the
 sign-off command with --schematic.
 

@@ -9,7 +9,7 @@ Waitra design review table
 1. Review of the plan
 =====================
 
-The plan was reviewed once before any design work, by hand calculation from the kit's model cards
+The plan was reviewed once before any design work, by calculation from the kit's model cards
 and with no simulation. Each finding below carries its fix, the test or run that covers it and its
 status on the schematic now. Figures come from the sign-off run of CI on a clean clone unless a
 block deck is named, and name the bench and the corner that gave them.

@@ -153,7 +153,7 @@ floating cap_cmim of 5.4 pF in two anti-parallel halves, 2 pF of cap_cmim a side
 gets 10 uA. THD of v(outp) - v(outn) is taken over four whole periods after 10 us, and the
 script gives no figure if the output common mode is more than 50 mV from vcm or the output tone
 is below 30 mV peak. The limit is -40 dBc at every corner. A 43.3 us transient of the same
-deck at ff_cold, run by hand on the extracted layout of the previous sign-off run
+deck at ff_cold, run alone on the extracted layout of the previous sign-off run
 (build/work/layout/run2, -51.57 dBc), gives -51.57, -51.56 and -51.57 dBc over windows that
 start at 10, 20 and 30 us, so 10 us of settling is enough. The table below holds the figure at
 each corner from the extracted layout (the sign-off run) and from the schematic (``signoff sim
