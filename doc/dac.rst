@@ -178,7 +178,7 @@ The startup bench runs the whole IP with its fixture at code 16 and gives the fi
 locked row cm_startup. A case has settled when every node's common mode is within 20 mV of vcm
 and vb is within 1 % of its final value. The bench gives no figure when that final vb lies
 outside 0.5 to 2 times its tt design value of 0.4747 V. It has four cases, and a fifth, the
-slow ramp, runs in its own deck, slowramp, which gives the project's row cm_startup_slow_ramp.
+slow ramp, runs in its own deck, slowramp, outside the sign-off run.
 
 - ramp10u: both supplies ramp from 0 V in 10 us, judged from t = 0.
 - railhi and raillo: every node of the ladder is held at vdd or at vss while vdd ramps in 1 us,
@@ -186,9 +186,11 @@ slow ramp, runs in its own deck, slowramp, which gives the project's row cm_star
 - refdead: full supply, the reference held at zero current (nMOS gates at vss, pMOS gates at
   vdd) and released at 0.2 us, from which the case is judged.
 - ramp10m (slowramp deck): vdd ramps from 0 V in 10 ms with vddd up, judged from the end of the
-  ramp. The sign-off run holds it at ss_cold only, because each run takes about 40 minutes
-  through the common-mode oscillation at low supply (failures log, section 1.8), and `make
-  slowramp` runs it at the other four corners.
+  ramp, with the same settling rule and the same checks on vb. Each run takes about 40 minutes
+  through the common-mode oscillation at low supply (failures log, section 1.8), and the sign-off
+  runs its rows in the order of the specification, so this deck would start last and hold the
+  whole run for those 40 minutes. It therefore runs by `make slowramp` at the five corners, and
+  stands in signoff/pending.
 
 The hold switches are bench elements outside the IP that reach its nets by name. The table below
 gives each case's settle time at the five corners (startup, schematic).

@@ -115,8 +115,8 @@ A second reading of the plan found the case below.
      - blocks the check
      - The startup bench adds full supply with the reference released from zero current (nMOS
        gates at vss, pMOS gates at vdd) and a 10 ms supply ramp.
-     - startup bench, case refdead, five corners, and the slowramp deck (ramp10m) at ss_cold in
-       the sign-off run and at the other corners by make slowramp: refdead settles in 1.4 to
+     - startup bench, case refdead, five corners, and the slowramp deck (ramp10m) by make
+       slowramp at the five corners, outside the sign-off run: refdead settles in 1.4 to
        3.7 us, and ramp10m is settled at the end of the ramp with vb inside its window. With
        the start-up devices removed from a copy of the dac both cases give no figure (dead
        reference, tt). Fixed.
@@ -150,8 +150,10 @@ AC runs on copies, found the cases below.
      - Row node_cm_error_mismatch of the project's configuration (trim.cm_err_mv at most 20 mV,
        20 samples at tt, ss_hot and ff_cold): at most 6.31 mV over tt and ss_hot in the
        clean-clone run of .ci/run, ff_cold not finished. thd with 20 samples at ff_cold (make
-       samples): -53.06 to -54.42 dBc on 19, one gave no figure. Open: one ss_cold sample of the
-       fc row settled latched (README, section 1).
+       samples): -53.06 to -54.42 dBc on 19, one gave no figure. The ss_cold samples of the fc row
+       that read a node far off vcm had taken an unsettled state from ngspice's 10 us transient
+       fallback. The fallback now runs 200 us (failures log, section 2), and the figures of the
+       last clean-clone run are in the README, section 1.
    * - V2
      - The function bench accepted a code load within 5 % of the design ratio (one LSB is 1.69 %),
        and codes 16, 0 and 31 toggle no bit in both directions. The startup bench accepted any
@@ -183,7 +185,8 @@ AC runs on copies, found the cases below.
        loaded code's tap within half a step before they print. Both now run one copy of the IP, and
        every whole-filter bench starts its operating point with the ladder nodes at vcm, from which
        gmin stepping converges (failures log, 1.6). The multi-copy decks never converged by Newton
-       at ss_cold, and the cause in the circuit was not found.
+       at ss_cold, and the cause in the circuit was not found. Where the transient fallback is
+       still used it runs 200 us, long enough for the cmfb's slow integrator to settle.
      - buffer at the five corners: 81.8 to 89.6 degrees with the state checked. Partly fixed: the
        whole filter converges by gmin stepping, but the cause of the Newton failure is not known.
    * - V5

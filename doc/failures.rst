@@ -112,8 +112,21 @@ oscillation stops above about 2.15 V, below the 3.0 V bottom of the supply range
 
 One operating point of the whole filter with the ota and cmfb extracted (signoff extract) took
 239 s at tt, with other runs sharing the cores, and at ff_cold code 0 gmin stepping ran for over
-20 minutes, where the schematic takes about 20 s at ss_cold. The filter's rows therefore still run
-on the schematic, and the extracted run stands in signoff/pending. The cause was not found.
+20 minutes, where the schematic takes about 20 s at ss_cold.
+
+The extracted cells hold each finger as its own device, 93 devices in the cmfb against 35 in its
+schematic, and every sg13_hv device brings seven internal nodes of the PSP model, so the
+filter's matrix grows about threefold. Newton from the default start fails on it, and gmin
+stepping then takes minutes. Started from the node voltages of an earlier operating point of the
+same extracted filter, the operating point took 17 s at tt against 180 s. The trim bench now
+takes a warm start when asked (--warm): it finds the schematic filter's operating point at the
+same corner and draw (about 25 s), and loads the extracted filter with those node voltages as
+nodesets, about 40 % of whose nodes the extracted cells hold by the same name. At ss_cold and
+ff_cold the extracted trim then took about 11 minutes in all, where the cold start had not
+finished the first operating point after 20 minutes. At ff_hot the warm and the cold start gave
+the same code and fc (code 7, 1.4750 MHz). The trimmed response with the extracted core now runs
+at the five corners in core.toml, while the other filter rows still run on the schematic
+(signoff/pending).
 
 1.10 Trim range margin at ff_cold (open)
 ----------------------------------------
@@ -176,9 +189,10 @@ or a wrong one.
        1e-3 for that case ran in 11 minutes at tt with the same end state as 1e-4, but stopped
        with 'timestep too small' at ss_cold, ss_hot, ff_cold and ff_hot. With the run limit raised
        to 100 minutes the five corners took 35 to 49 minutes each, and the sign-off run 79 minutes
-     - not mended at its cause. The case moved to its own deck, slowramp, which the sign-off run
-       holds at ss_cold (row cm_startup_slow_ramp) and `make slowramp` runs at the other four
-       corners. The deck ran at ss_cold only in the sign-off run, and this stands in signoff/pending
+     - not mended at its cause. The case moved to its own deck, slowramp, which `make slowramp`
+       runs at the five corners outside the sign-off run, and this stands in signoff/pending.
+       Held in the sign-off run at ss_cold alone, it started last, after every other run, since
+       the runs follow the order of the rows, and ran to the end of the whole run
    * - function
      - with the final ota and cmfb the power-up stopped with 'timestep too small' (node ibias) at
        4 to 7 us at ss_cold (both supplies) and ff_cold at 3.0 V, in the clean-clone run of

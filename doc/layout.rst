@@ -169,6 +169,34 @@ ff_cold    -51.61                  -51.37
 ff_hot     -60.96                  -59.90
 =========  ======================  ==================
 
+5.1 The core in the filter
+--------------------------
+
+core.toml also runs the trim bench on the whole filter with every ota and cmfb extracted and the
+dac, vb buffer and bias cell from their schematics (rows fc_trimmed_extracted,
+group_delay_100k_extracted, atten_4p5M_extracted and the stretch row
+fc_trimmed_stretch_extracted, all of the project's own). The bench starts Newton from the
+schematic filter's operating point at the same corner (failures log, section 1.9). The table
+below holds its figures from the clean-clone run of .ci/run on the commit that added these rows
+(dd8eb0a), without mismatch.
+
+=========  ====  ========  ========  ===========  ============  ===========
+corner     code  fc (MHz)  gd (ns)   atten (dB)   shape (dB)    cm err (mV)
+=========  ====  ========  ========  ===========  ============  ===========
+tt         14    1.4918    221.54    29.07        0.1532        0.932
+ss_cold    18    1.4922    216.47    28.24        0.0315        0.775
+ss_hot     24    1.5231    235.07    31.54        0.7159        1.064
+ff_cold    2     1.4628    208.03    26.63        0.2193        0.780
+ff_hot     7     1.4750    227.93    30.02        0.2567        1.102
+=========  ====  ========  ========  ===========  ============  ===========
+
+Every binding limit is met. The stretch row misses at ff_cold (1.4628 MHz against 1.47 MHz),
+because the trim's ratio table was swept on the schematic and the extracted filter spans a
+wider fc range over the codes. The shape error grows to 0.72 dB at ss_hot against 0.15 dB at
+tt, and the group delay there is 235 ns against the 250 ns limit. The mismatch run, the bracket,
+the transient benches and the loops were not run with the extracted core in the sign-off run
+(signoff/pending).
+
 6. Limitations
 ==============
 
