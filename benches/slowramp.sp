@@ -23,7 +23,10 @@ vd2    d2s    0  dc 0
 vd3    d3s    0  dc 0
 bd4    d4s    0  v = v(vddd)
 
-.option method=gear reltol=1e-4
+* 1 TOhm from every node to ground: without it the ramp stopped with 'timestep too small' at node
+* ibias near vdd = 1.6 V at ff_hot, where the startup deck's hold switches (1 TOhm when open) had
+* carried the same case through
+.option method=gear reltol=1e-4 rshunt=1e12
 
 * ------------------------------------------------------------------------------------------------
 * One case, judged from the end of the ramp

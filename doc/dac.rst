@@ -193,40 +193,27 @@ slow ramp, runs in its own deck, slowramp, outside the sign-off run.
   stands in signoff/pending.
 
 The hold switches are bench elements outside the IP that reach its nets by name. The table below
-gives each case's settle time at the five corners (startup, schematic).
+gives each case's settle time at the five corners, from the sign-off run of the clean-clone
+``.ci/run`` on commit f99603a (startup, schematic), and the slow ramp from ``make slowramp``.
 
 =======  ==========  ==========  ==========  ==========  ==========  ===========
 corner   ramp10u     railhi      raillo      refdead     ramp10m     settle_us
          (us)        (us)        (us)        (us)        (us)        (limit 50)
 =======  ==========  ==========  ==========  ==========  ==========  ===========
-tt       12.08       6.20        3.82        2.11        0           12.08
-ss_cold  13.54       6.94        3.80        3.70        0           13.54
-ss_hot   14.56       13.27       6.19        3.71        0           14.56
-ff_cold  11.26       5.72        2.40        1.36        0           11.26
-ff_hot   12.38       6.00        3.71        2.44        0           12.38
+tt       13.80       5.17        7.66        1.99        RAMP_tt     13.80
+ss_cold  16.39       3.16        8.91        0.68        RAMP_ss_cold 16.39
+ss_hot   16.05       3.70        9.21        2.95        RAMP_ss_hot 16.05
+ff_cold  11.81       4.80        6.11        0.56        RAMP_ff_cold 11.81
+ff_hot   11.62       4.74        6.51        2.30        RAMP_ff_hot 11.62
 =======  ==========  ==========  ==========  ==========  ==========  ===========
 
-The worst figure is 14.56 us at ss_hot, from the 10 us ramp. In ramp10m the filter has settled
-before the ramp ends, so that case gives 0 at every corner. Its purpose is the final vb, which
-stays within the window only if the reference has started.
+The worst figure is 16.39 us at ss_cold, from the 10 us ramp. settle_us is the row's figure over
+the four cases of the startup deck.
 
-The bench is the longest of the filter. The table below gives the CPU time of each case, taken
-from ngspice's own count in a copy of the sign-off deck at tt and ss_cold, and the CPU time of
-the whole sign-off run at each corner. The cases were not timed apart at the other corners.
-
-=======  =======  =======  =======  =======  =======  =========================
-corner   ramp10u  railhi   raillo   refdead  ramp10m  whole run (s)
-         (s)      (s)      (s)      (s)      (s)
-=======  =======  =======  =======  =======  =======  =========================
-tt       31       29       33       8        29       130
-ss_cold  124      106      105      75       118      546
-ss_hot   n/a      n/a      n/a      n/a      n/a      134
-ff_cold  n/a      n/a      n/a      n/a      n/a      354
-ff_hot   n/a      n/a      n/a      n/a      n/a      123
-=======  =======  =======  =======  =======  =======  =========================
-
-The five corners take about 1290 s of CPU in all. The cold corners cost three to four times as
-much per time point as the others.
+The four cases of the startup deck took 211 to 561 s of wall time a corner in that run (ss_cold
+the longest), with the other benches sharing the cores. The slow ramp takes far longer, because
+the node common modes oscillate while vdd passes about 1.3 to 2.15 V (failures log, section 1.8),
+and it ran 35 to 49 minutes a corner when it was a case of the startup deck.
 
 3.5 Start-up circuit disconnected
 ---------------------------------

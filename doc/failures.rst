@@ -136,7 +136,11 @@ The new transconductor spreads G more between the cold and hot corners, so fc at
 was set to keep, while code 31 keeps 9.9 % at ss_hot. With the core extracted, fc at code 0 at
 ff_cold is 1.4063 MHz (bracket, ff_cold, extracted, run once outside the sign-off run). The rows
 fc_code0 and fc_code31 are met. Re-centring the dac's span needs the string, the ratio table and
-the design constants together, and was not done.
+the design constants together, and was not done. Under mismatch the margin is not enough: in
+the trim runs of the row node_cm_error_mismatch at ff_cold, sample 1 reached code 0 and read
+1.5735 MHz (clean-clone run of .ci/run, commit f99603a). ff_cold is not a corner of the locked
+mismatch row, and the case stands in signoff/pending. With the core extracted, fc at code 0 falls
+by about 4 % at ff_cold, so the drawn filter has more margin here than its schematic.
 
 2. Benches
 ==========
