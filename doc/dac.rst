@@ -200,15 +200,23 @@ gives each case's settle time at the five corners, from the sign-off run of the 
 corner   ramp10u     railhi      raillo      refdead     ramp10m     settle_us
          (us)        (us)        (us)        (us)        (us)        (limit 50)
 =======  ==========  ==========  ==========  ==========  ==========  ===========
-tt       13.80       5.17        7.66        1.99        RAMP_tt     13.80
-ss_cold  16.39       3.16        8.91        0.68        RAMP_ss_cold 16.39
-ss_hot   16.05       3.70        9.21        2.95        RAMP_ss_hot 16.05
-ff_cold  11.81       4.80        6.11        0.56        RAMP_ff_cold 11.81
-ff_hot   11.62       4.74        6.51        2.30        RAMP_ff_hot 11.62
+tt       13.80       5.17        7.66        1.99        0 (a)       13.80
+ss_cold  16.39       3.16        8.91        0.68        0 (b)       16.39
+ss_hot   16.05       3.70        9.21        2.95        0 (a)       16.05
+ff_cold  11.81       4.80        6.11        0.56        0 (a)       11.81
+ff_hot   11.62       4.74        6.51        2.30        0 (c)       11.62
 =======  ==========  ==========  ==========  ==========  ==========  ===========
 
 The worst figure is 16.39 us at ss_cold, from the 10 us ramp. settle_us is the row's figure over
-the four cases of the startup deck.
+the four cases of the startup deck. In ramp10m the filter has settled before the ramp ends at
+every corner, with vb at tap 16 within half an LSB. Its runs were made as follows.
+
+- (a) make slowramp, on the deck before its 1 TOhm node shunts were added.
+- (b) the sign-off run of the clean-clone .ci/run on commit dd8eb0a, which held the slowramp deck
+  at ss_cold, on the deck before the shunts.
+- (c) the same make run stopped at ff_hot with 'timestep too small' at node ibias near vdd =
+  1.6 V. A copy of that run's deck with rshunt=1e12 added ran through and gave 0. The deck now
+  carries the shunts and was run with them at ff_hot only.
 
 The four cases of the startup deck took 211 to 561 s of wall time a corner in that run (ss_cold
 the longest), with the other benches sharing the cores. The slow ramp takes far longer, because

@@ -216,6 +216,11 @@ or a wrong one.
        bracket, buffer and cmloop decks. The sample reads 1.4874 MHz at code 18 with node errors
        of at most 2.56 mV (signoff sim, trim, ss_cold, samples 1 to 3), and the nominal ss_cold
        node error fell from 3.18 to 0.54 mV
+   * - slowramp
+     - as its own deck, without the startup deck's open hold switches, the 10 ms ramp stopped at
+       ff_hot with 'timestep too small' at node ibias at 4.94 ms, near vdd = 1.6 V (make slowramp)
+     - 1 TOhm from every node to ground (rshunt), as the open switches had given; the ff_hot case
+       then settled by the end of the ramp (a copy of the run's deck)
    * - buffer
      - four copies of the IP never converged by Newton at ss_cold, and the deck ran for over
        15 minutes through the transient fallback
