@@ -116,10 +116,10 @@ A user runs two commands, `make sim` and `make test`. Each makes its own Python 
 build/venv from requirements.txt on first use. The test command is `make test`: pytest, the
 drawing of the core and its LU.b and wide-metal measure, then `signoff run` on every
 configuration in signoff/ after signoff/pending is printed. `.ci/run` installs what the run uses
-and calls it. The clean-clone run of `.ci/run` on commit f99603a took 3000 s (50 minutes) on the
-8 cores of the build machine, with five slow-ramp runs of ngspice sharing the cores. The waitra
-configuration's 100 mismatch samples of the trim bench take most of it, so CI is over the 30
-minutes aimed at. The whole filter from a 10 ms supply ramp takes about 40 minutes a corner and
+and calls it. The clean-clone run of `.ci/run` on commit cfce98a took 2662 s (44 minutes) on the
+8 cores of the build machine, with nothing else running, and gave the same figures as the run on
+f99603a in section 1. The waitra configuration's 100 mismatch samples of the trim bench take most
+of it, so CI is over the 30 minutes aimed at. The whole filter from a 10 ms supply ramp takes about 40 minutes a corner and
 runs by `make slowramp` instead.
 
 | target | what it does |
