@@ -78,8 +78,9 @@ slowramp: $(VENV)/ready
 	} > build/slowramp/waitra.toml
 	signoff sim build/slowramp/waitra.toml slowramp --corner $(SLOW_CORNERS) -j 5 --out build/slowramp/run
 
-# ---- filter benches with the drawn ota and cmfb extracted (EXTRACTED=trim bracket) ----
-EXTRACTED ?= trim bracket
+# ---- filter benches with the drawn ota and cmfb extracted (EXTRACTED=bracket thd ...) ----
+# core.toml runs the trim on the extracted core with a warm start; this target starts cold
+EXTRACTED ?= bracket
 extracted: $(VENV)/ready layout
 	$(PYTHON) -m waitra.extracted $(EXTRACTED)
 

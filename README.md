@@ -132,7 +132,7 @@ runs by `make slowramp` instead.
 | make crossings | each block's shortest deck and the filter's trim and bracket at the crossings, into doc/crossings.rst |
 | make samples | one command bench over fixed mismatch seeds (BENCH=thd CORNER=ff_cold SAMPLES=20) |
 | make slowramp | the whole filter from a 10 ms supply ramp at the five corners (SLOW_CORNERS=...) |
-| make extracted | trim and bracket at the five corners with the ota and cmfb extracted (EXTRACTED=...) |
+| make extracted | the bracket at the five corners with the ota and cmfb extracted (EXTRACTED=... for other benches) |
 | make ratios | sweeps the trim's ratio table on the filter at tt, the ota and cmfb extracted |
 | make stimulus | writes the 100 kHz staircase of the function deck |
 | make plots | draws doc/response_tt.png and doc/layout.png |
