@@ -224,36 +224,6 @@ def test_deck_includes_in_order(cases):
     assert text.rstrip().endswith(".end")
 
 
-def test_deck_adds_schematic_cells_after_the_netlist():
-    setting = bench.Setting("/h/header.spice", "/h/cells.spice", "/tmp/run", 1.2, "tt", "", ("dac", "bias"))
-    includes = re.findall(r"(?m)^\.include (\S+)$", bench.deck(setting, "/project", "trim"))
-    assert includes[1:5] == ["/h/cells.spice", "/project/cells/dac.sp", "/project/cells/bias.sp",
-                             "/project/cells/ladder.sp"]
-
-
-def schematic_setting(tmp_path, given, added):
-    (tmp_path / "cells").mkdir()
-    for cell in ("dac", "bias"):
-        (tmp_path / "cells" / f"{cell}.sp").write_text(f".subckt {cell} a b\n.ends {cell}\n")
-    netlist = tmp_path / "netlist.spice"
-    netlist.write_text("".join(f".subckt {cell} a b\n.ends {cell}\n" for cell in given))
-    return bench.Setting("/h/header.spice", str(netlist), str(tmp_path), 1.2, "tt", "", added)
-
-
-def test_schematic_cells_beside_the_drawn_core_stand(tmp_path):
-    bench.check_schematic(schematic_setting(tmp_path, ["ota", "cmfb"], ("dac", "bias")), str(tmp_path))
-
-
-@pytest.mark.parametrize("given, added, message", [
-    (["ota", "dac"], ("dac",), "comes with"),
-    (["ota"], ("vbbuf",), "missing"),
-    (["ota"], ("ladder",), "no leaf cell"),
-])
-def test_schematic_cells_that_clash_or_are_missing_fail(tmp_path, given, added, message):
-    with pytest.raises(bench.BenchError, match=message):
-        bench.check_schematic(schematic_setting(tmp_path, given, added), str(tmp_path))
-
-
 @pytest.mark.parametrize("code", [0, 1, 2, 8, 16, 21, 31])
 def test_set_code_drives_msb_on_d4(cases, tmp_path, code):
     setting = bench.Setting(os.path.join(cases, "header_tt.spice"), os.path.join(cases, "standin", "cells.spice"),

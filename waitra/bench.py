@@ -77,8 +77,6 @@ class Setting:
     vddd: float
     corner: str = ""
     seed: str = ""
-    schematic: tuple = ()
-    warm: bool = False
 
 
 def setting(environment=os.environ):
@@ -129,34 +127,30 @@ def kit_setting(folder, root, corner_name="tt", header=None, netlist=None):
 # ------------------------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------------------------
-def deck(setting, root, title, signal=None, probes=False, nodesets=None):
+def deck(setting, root, title, signal=None, probes=False):
     """The bench deck: corner, cells, top level and the shared fixture around one waitra.
 
     With probes, each node's common-mode error against vcm appears in an AC run as the constant
-    vector v(cmerrN), N = 1 to 3. Nodesets (node name to volts) replace the ladder's own.
+    vector v(cmerrN), N = 1 to 3.
     """
     lines = [
         f"* waitra {title} bench, corner {setting.corner or 'unnamed'}"
         + (f" sample {setting.seed}" if setting.seed else ""),
         f".include {setting.header}",
         f".include {setting.netlist}",
-        *(f".include {os.path.join(root, 'cells', cell + '.sp')}" for cell in setting.schematic),
         f".include {os.path.join(root, 'cells', 'ladder.sp')}",
         f".include {os.path.join(root, 'cells', 'waitra.sp')}",
         f".include {FIXTURE}",
-        ".option method=gear reltol=1e-4",
+        # KLU: with the extracted wiring capacitors Sparse 1.3 took 14 times as long for the
+        # filter's operating point, to the same node voltages
+        ".option method=gear reltol=1e-4 klu",
         "",
     ]
-    if nodesets:
-        lines += ["* node voltages of the schematic filter at code 16, a start for Newton"]
-        items = [f"v({node})={value:.6g}" for node, value in sorted(nodesets.items())]
-        lines += [".nodeset " + " ".join(items[index:index + 8]) for index in range(0, len(items), 8)]
-    else:
-        lines += [
-            "* Newton misses the whole filter's operating point at ss_cold from its default start; every",
-            "* ladder node at the design vcm lets gmin stepping find it",
-            ".nodeset " + " ".join(f"v({node})=1.0" for pair in NODES for node in pair),
-        ]
+    lines += [
+        "* Newton misses the whole filter's operating point at ss_cold from its default start; every",
+        "* ladder node at the design vcm lets gmin stepping find it",
+        ".nodeset " + " ".join(f"v({node})=1.0" for pair in NODES for node in pair),
+    ]
     lines += [
         "",
         "* supplies",
@@ -295,6 +289,9 @@ def run_thd(fixture):
 def run_noise(fixture):
     trimmed(fixture)
     session = fixture.session
+    # ngspice's noise analysis refuses KLU ("not (yet) supported"); with Sparse 1.3 its own
+    # operating point of the extracted filter takes about 2 minutes
+    session.command("option sparse")
     spectrum, _ = session.noise("v(outp,outn)", "vsig", *NOISE_SWEEP)
     frequency = session.vector("frequency", spectrum).real
     density = session.vector("onoise_spectrum", spectrum)
@@ -318,49 +315,6 @@ def run_supply(fixture):
 BENCHES = {"trim": run_trim, "thd": run_thd, "noise": run_noise, "supply": run_supply}
 
 
-def check_schematic(setting, root):
-    """Leaf cells that the bench adds from root/cells must exist there and must not also come
-    with the sign-off netlist."""
-    with open(setting.netlist) as handle:
-        given = handle.read().lower()
-    for cell in setting.schematic:
-        if cell not in LEAF_CELLS:
-            raise BenchError(f"{cell} is no leaf cell of the filter")
-        if not os.path.isfile(os.path.join(root, "cells", cell + ".sp")):
-            raise BenchError(f"the leaf cell {os.path.join(root, 'cells', cell + '.sp')} is missing")
-        if f".subckt {cell} " in given:
-            raise BenchError(f"{cell} comes with {setting.netlist} and cannot also be added as a schematic")
-
-
-def warm_start(setting, root):
-    """Node voltages of the filter with every leaf cell from its schematic, at code 16 and the
-    same corner and mismatch draw.
-
-    The whole filter with the drawn core extracted holds about three times the schematic's devices,
-    and its operating point from a cold start took 3 minutes at tt and over 20 at ss_cold and
-    ff_cold through gmin stepping; from the schematic's node voltages Newton converges directly.
-    Nodes that the extracted cells do not hold are ignored by ngspice with a warning.
-    """
-    netlist = os.path.join(setting.folder, "warm_cells.spice")
-    with open(netlist, "w") as handle:
-        handle.writelines(f".include {os.path.join(root, 'cells', cell + '.sp')}\n" for cell in LEAF_CELLS)
-    cold = Setting(setting.header, netlist, setting.folder, setting.vddd, setting.corner, setting.seed)
-    with Session(setting.folder, log="warm.log", transient_op=True) as session:
-        session.load_text(deck(cold, root, "warm start"), "warm.sp")
-        session.command(OPTRAN)
-        Fixture(session, setting.vddd).set_code(ratio_table.CENTRE)
-        session.op()
-        found = {}
-        for name in session.vectors():
-            if "#" in name or name.startswith("@") or "(" in name or name.lower() in ("0", "gnd"):
-                continue
-            value = session.vector(name)
-            found[name] = float(np.real(value[0]))
-    if not found:
-        raise BenchError("the warm start found no node voltages")
-    return found
-
-
 def run(name, setting, root=ROOT):
     """Build, load and run one bench in a fresh session; returns its figures."""
     if name not in BENCHES:
@@ -368,7 +322,6 @@ def run(name, setting, root=ROOT):
     for part in ("ladder.sp", "waitra.sp"):
         if not os.path.isfile(os.path.join(root, "cells", part)):
             raise BenchError(f"the top level {os.path.join(root, 'cells', part)} is missing")
-    check_schematic(setting, root)
     signal = None
     if name == "thd":
         stop = (THD_SETTLE + THD_PERIODS) / THD_FREQUENCY
@@ -377,9 +330,8 @@ def run(name, setting, root=ROOT):
     # codes, while each block alone converges; the transient fallback then settles it from the
     # solver's last state. The only latches are the level shifters, driven on both sides by the
     # code, and every response is checked against the passband gain before it is used.
-    nodesets = warm_start(setting, root) if setting.warm else None
     with Session(setting.folder, log=f"{name}.log", transient_op=True) as session:
-        session.load_text(deck(setting, root, name, signal, probes=name == "trim", nodesets=nodesets), f"{name}.sp")
+        session.load_text(deck(setting, root, name, signal, probes=name == "trim"), f"{name}.sp")
         session.command(OPTRAN)
         return BENCHES[name](Fixture(session, setting.vddd))
 
@@ -405,15 +357,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("name", choices=sorted(BENCHES))
     parser.add_argument("--root", default=ROOT, help="project root holding cells/ladder.sp and cells/waitra.sp")
-    parser.add_argument("--schematic", nargs="+", default=[], metavar="CELL",
-                        help="leaf cells taken from root/cells, where the sign-off netlist holds only the drawn core")
-    parser.add_argument("--warm", action="store_true",
-                        help="start Newton from the schematic filter's operating point (for the extracted core)")
     args = parser.parse_args(argv)
     try:
         found = setting()
-        found.schematic = tuple(args.schematic)
-        found.warm = args.warm
         os.makedirs(found.folder, exist_ok=True)
         with quiet_stdout(os.path.join(found.folder, f"{args.name}.stdout")):
             figures = run(args.name, found, os.path.abspath(args.root))

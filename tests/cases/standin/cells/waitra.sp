@@ -14,6 +14,10 @@ bin din 0 v = v(inp, inn)
 * ---- outputs about vcm ----
 boutp outp vss v = v(vcm, vss) + 0.5 * (v(out) - {standin_a3} * pwr(v(out), 3))
 boutn outn vss v = v(vcm, vss) - 0.5 * (v(out) - {standin_a3} * pwr(v(out), 3))
+* the benches' nodesets sit on these nodes, and KLU sets a node only where the matrix holds its
+* diagonal, which a node that only a voltage source drives lacks; 1 TOhm gives it one
+rshoutp outp vss 1e12
+rshoutn outn vss 1e12
 
 * ---- ladder nodes 1 and 2, common modes off vcm by the header's standin_cm1 and standin_cm2 ----
 xlad vcm vss standin_nodes
@@ -33,4 +37,8 @@ bn1p n1p vss v = v(vcm, vss) + {standin_cm1} + 0.01
 bn1n n1n vss v = v(vcm, vss) + {standin_cm1} - 0.01
 bn2p n2p vss v = v(vcm, vss) + {standin_cm2} + 0.02
 bn2n n2n vss v = v(vcm, vss) + {standin_cm2} - 0.02
+rsh1p n1p vss 1e12
+rsh1n n1n vss 1e12
+rsh2p n2p vss 1e12
+rsh2n n2n vss 1e12
 .ends standin_nodes

@@ -93,10 +93,10 @@ The project is organised as in the table below.
 | path | contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block: ota, cmfb, dac, vbbuf, bias, and the levels above, ladder and waitra |
-| layout/ | the script that draws the ota and the cmfb in Magic from the kit's device generators (draw.py), its floorplan and the layout picture |
+| layout/ | the script that draws the ota and the cmfb in Magic from the kit's device generators (draw.py), its floorplan, the merge of the extracted fingers (fingers.py) and the layout picture |
 | benches/ | the sign-off decks (bracket, function, buffer, cmloop, startup, core_thd), the slow-ramp deck of make slowramp and the shared fixture |
 | benches/blocks/ | block characterisation decks, run by `make blocks CORNER=tt` |
-| waitra/ | measurement, trim procedure and ratio table, the command benches, the LU.b and wide-metal measure (rules.py), the crossings, mismatch and extracted runs |
+| waitra/ | measurement, trim procedure and ratio table, the command benches, the LU.b and wide-metal measure (rules.py), the crossings and mismatch runs |
 | signoff/ | the sign-off configurations (waitra.toml for the filter, core.toml for the drawn core), the locked limits and the pending list |
 | doc/ | datasheets of the blocks, the drawn core, the crossings, the design note, the design review table and the failures log |
 | tests/ | pytest of the measurement, trim, rules, ngspice session and benches, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
@@ -126,18 +126,17 @@ runs by `make slowramp` instead.
 |---|---|
 | make sim | the filter at tt (CORNER=...): trim and bracket with their table |
 | make test | pytest, the drawn core and its rules, then the whole sign-off run |
-| make layout | draws build/layout/ota.gds and cmfb.gds |
+| make layout | draws build/layout/ota.gds and cmfb.gds, extracts them (signoff extract) and merges each device's fingers into build/layout/ota.spice and cmfb.spice, the netlists that the configurations simulate |
 | make rules | the project's own LU.b and wide-metal spacing measure on those GDS files |
 | make blocks | every block deck at one corner (CORNER=...) |
-| make crossings | each block's shortest deck and the filter's trim and bracket at the crossings, into doc/crossings.rst |
-| make samples | one command bench over fixed mismatch seeds (BENCH=thd CORNER=ff_cold SAMPLES=20) |
+| make crossings | each block's shortest deck and the filter's trim and bracket at the crossings, on the schematic, into doc/crossings.rst |
+| make samples | one command bench over fixed mismatch seeds, on the schematic (BENCH=thd CORNER=ff_cold SAMPLES=20) |
 | make slowramp | the whole filter from a 10 ms supply ramp at the five corners (SLOW_CORNERS=...) |
-| make extracted | the bracket at the five corners with the ota and cmfb extracted (EXTRACTED=... for other benches) |
 | make ratios | sweeps the trim's ratio table on the filter at tt, the ota and cmfb extracted |
 | make stimulus | writes the 100 kHz staircase of the function deck |
 | make plots | draws doc/response_tt.png and doc/layout.png |
 
 The trim measures fc once at code 16, picks the code whose ratio in waitra/ratios.csv brings fc
 nearest 1.5 MHz, and measures again at that code, all in one ngspice session, so a mismatch
-sample keeps its draw. The committed table was swept on the schematic of the first cut and has
-not been swept again (see section 1).
+sample keeps its draw. The committed table was swept by `make ratios` on the filter with the ota
+and cmfb extracted, as the configurations simulate it.
