@@ -73,6 +73,10 @@ set num_threads=1
 * integrator needs about 20 us to cross its range, and a 10 us run left a mismatch sample with node 2
 * 1.2 V above vcm
 optran 1 1 1 100n 200u 0
+* With the core extracted, gmin and source stepping miss code 0 at ss_cold, and the transient
+* fallback then ran past the 30 minute limit; with 1 TOhm from every node to ground (3.3 pA at
+* vdd) it finishes, and the whole deck took 2.7 minutes there
+option rshunt=1e12
 
 * ---- code 0, voltage then current injection; code 31 the same ----
 ac dec 20 1 1g

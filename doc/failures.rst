@@ -140,8 +140,8 @@ trimmed filter at tt took 19 s with the extracted core against 27 s on the schem
 (make ratios): the drawn filter spans 0.736 to 1.333 of fc(16) over the codes against 0.757 to
 1.290 on the schematic.
 
-1.10 Trim range margin at ff_cold (open)
-----------------------------------------
+1.10 Trim range margin at ff_cold
+---------------------------------
 
 The new transconductor spreads G more between the cold and hot corners, so fc at code 0 is
 1.4649 MHz at ff_cold (bracket, schematic), 2.4 % below 1.5 MHz against the 10 % that the range
@@ -151,8 +151,14 @@ fc_code0 and fc_code31 are met. Re-centring the dac's span needs the string, the
 the design constants together, and was not done. Under mismatch the margin is not enough: in
 the trim runs of the row node_cm_error_mismatch at ff_cold, sample 1 reached code 0 and read
 1.5735 MHz (clean-clone run of .ci/run, commit f99603a). ff_cold is not a corner of the locked
-mismatch row, and the case stands in signoff/pending. With the core extracted, fc at code 0 falls
+mismatch row, and the case stood in signoff/pending. With the core extracted, fc at code 0 falls
 by about 4 % at ff_cold, so the drawn filter has more margin here than its schematic.
+
+With the filter signed off on the drawn core and the ratio table swept on it, fc at code 0 at
+ff_cold is 1.4063 MHz, 6.2 % below 1.5 MHz, and all 20 mismatch samples at ff_cold reach the
+target: 1.4790 to 1.5088 MHz at codes 1 to 7, sample 1 at code 1 and 1.5063 MHz (clean-clone run
+of .ci/run on a263ff4). The case is closed for the drawn filter; the margin is still short of
+the 10 % the range was set to keep.
 
 1.11 fc over the codes on the drawn core (open)
 -----------------------------------------------
@@ -271,6 +277,13 @@ or a wrong one.
      - four copies of the IP never converged by Newton at ss_cold, and the deck ran for over
        15 minutes through the transient fallback
      - one copy, with the codes and injections in turn: 2 minutes at ss_cold
+   * - buffer
+     - with the ota and cmfb extracted and KLU, gmin and source stepping missed code 0 at
+       ss_cold and the transient fallback ran for over 30 minutes, the bench's limit, in the
+       clean-clone run of .ci/run on a263ff4; the cause of the slow fallback was not found
+     - 1 TOhm from every node to ground (rshunt, 3.3 pA at vdd), as in the trim's retry and the
+       slow-ramp deck: the fallback then finishes, and the deck took 2.6 minutes at ss_cold with
+       89.59 degrees and every node within 0.79 mV of vcm (signoff sim, buffer, ss_cold)
 
 3. Layout
 =========
