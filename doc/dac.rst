@@ -155,17 +155,18 @@ The deck reference_start runs the dac alone with its supplies through 1 Ohm and 
 the reference from zero current at full supply (nMOS gates held at vss and pMOS gates at vdd,
 released at t = 0), from a 10 us ramp of both supplies and from a 10 ms ramp of vdd with vddd
 up. Each start time is the last time at which tap 31 is more than 1 % from its operating-point
-value. The table below gives the results (reference_start, schematic).
+value. The table below gives the results (reference_start, schematic, one ngspice run a corner
+of the deck with Backward Euler; the start from hold read 0.137 to 0.153 us with trap).
 
 =======  ===========  ============  ===================  ===================  ==================
 corner   I_ref (uA)   pull-up (%    start from hold (us)  10 us ramp, from     10 ms ramp, from
                       of I_ref)                           t = 0 (us)           t = 0 (ms)
 =======  ===========  ============  ===================  ===================  ==================
-tt       9.95         0.68          0.142                 6.50                 6.65
-ss_cold  7.54         0.15          0.153                 7.25                 7.36
-ss_hot   13.72        0.17          0.144                 7.94                 8.01
-ff_cold  7.23         2.31          0.145                 5.41                 5.78
-ff_hot   13.14        1.16          0.137                 5.98                 6.18
+tt       9.95         0.68          0.149                 6.51                 6.65
+ss_cold  7.54         0.15          0.160                 7.25                 7.36
+ss_hot   13.72        0.17          0.151                 7.94                 8.01
+ff_cold  7.23         2.31          0.154                 5.41                 5.78
+ff_hot   13.14        1.16          0.144                 5.98                 6.18
 =======  ===========  ============  ===================  ===================  ==================
 
 On both ramps the reference settles while vdd passes 1.95 to 2.4 V, well before the end of the
@@ -194,34 +195,36 @@ slow ramp, runs in its own deck, slowramp, outside the sign-off run.
 
 The hold switches are bench elements outside the IP that reach its nets by name. The table below
 gives each case's settle time at the five corners, from the sign-off run of the clean-clone
-``.ci/run`` on commit f99603a (startup, schematic), and the slow ramp from ``make slowramp``.
+``.ci/run`` on commit 5d0a03b (startup, ota and cmfb extracted), and the slow ramp from ``make
+slowramp``.
 
 =======  ==========  ==========  ==========  ==========  ==========  ===========
 corner   ramp10u     railhi      raillo      refdead     ramp10m     settle_us
          (us)        (us)        (us)        (us)        (us)        (limit 50)
 =======  ==========  ==========  ==========  ==========  ==========  ===========
-tt       13.80       5.17        7.66        1.99        0 (a)       13.80
-ss_cold  16.39       3.16        8.91        0.68        0 (b)       16.39
-ss_hot   16.05       3.70        9.21        2.95        0 (a)       16.05
-ff_cold  11.81       4.80        6.11        0.56        0 (a)       11.81
-ff_hot   11.62       4.74        6.51        2.30        0 (c)       11.62
+tt       14.89       4.63        9.04        2.31        0 (a)       14.89
+ss_cold  16.91       3.55        9.64        0.69        0 (b)       16.91
+ss_hot   16.40       4.26        9.76        3.27        0 (c)       16.40
+ff_cold  12.79       5.01        7.54        0.56        0 (c)       12.79
+ff_hot   12.64       5.26        8.03        2.64        0 (d)       12.64
 =======  ==========  ==========  ==========  ==========  ==========  ===========
 
-The worst figure is 16.39 us at ss_cold, from the 10 us ramp. settle_us is the row's figure over
+The worst figure is 16.91 us at ss_cold, from the 10 us ramp. settle_us is the row's figure over
 the four cases of the startup deck. In ramp10m the filter has settled before the ramp ends at
 every corner, with vb at tap 16 within half an LSB. Its runs were made as follows.
 
-- (a) make slowramp, on the deck before its 1 TOhm node shunts were added.
+- (a) make slowramp at tt on the extracted core and the deck as committed, with its 1 TOhm node
+  shunts (commit a263ff4): 33.5 minutes.
 - (b) the sign-off run of the clean-clone .ci/run on commit dd8eb0a, which held the slowramp deck
-  at ss_cold, on the deck before the shunts.
-- (c) the same make run stopped at ff_hot with 'timestep too small' at node ibias near vdd =
-  1.6 V. A copy of that run's deck with rshunt=1e12 added ran through and gave 0. The deck now
-  carries the shunts and was run with them at ff_hot only.
+  at ss_cold, on the schematic and the deck before the shunts.
+- (c) make slowramp on the schematic, on the deck before the shunts.
+- (d) the same make run stopped at ff_hot with 'timestep too small' at node ibias near vdd =
+  1.6 V. A copy of that run's deck with rshunt=1e12 added ran through and gave 0 (schematic).
 
-The four cases of the startup deck took 211 to 561 s of wall time a corner in that run (ss_cold
-the longest), with the other benches sharing the cores. The slow ramp takes far longer, because
-the node common modes oscillate while vdd passes about 1.3 to 2.15 V (failures log, section 1.8),
-and it ran 35 to 49 minutes a corner when it was a case of the startup deck.
+Only tt has run ramp10m on the extracted core. The slow ramp takes far longer than the startup
+deck's four cases (181 to 238 s of wall time a corner in the clean-clone run on a263ff4),
+because the node common modes oscillate while vdd passes about 1.3 to 2.15 V (failures log,
+section 1.8).
 
 3.5 Start-up circuit disconnected
 ---------------------------------

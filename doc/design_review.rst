@@ -11,8 +11,9 @@ Waitra design review table
 
 The plan was reviewed once before any design work, by calculation from the kit's model cards
 and with no simulation. Each finding below carries its fix, the test or run that covers it and its
-status on the schematic now. Figures come from the sign-off run of CI on a clean clone unless a
-block deck is named, and name the bench and the corner that gave them.
+status now, on the filter as signed off (ota and cmfb extracted from their layouts, the other
+cells schematic). Figures come from the sign-off run of CI on a clean clone of 5d0a03b unless a
+block deck or another run is named, and name the bench and the corner that gave them.
 
 .. list-table::
    :header-rows: 1
@@ -148,12 +149,11 @@ AC runs on copies, found the cases below.
        of one 5/2 finger, which cut the output-branch spread from 3.32 to 1.05 uA sigma at tt
        (ota_branch, 40 seeds).
      - Row node_cm_error_mismatch of the project's configuration (trim.cm_err_mv at most 20 mV,
-       20 samples at tt, ss_hot and ff_cold): at most 6.31 mV over tt and ss_hot in the
-       clean-clone run of .ci/run, ff_cold not finished. thd with 20 samples at ff_cold (make
-       samples): -53.06 to -54.42 dBc on 19, one gave no figure. The ss_cold samples of the fc row
-       that read a node far off vcm had taken an unsettled state from ngspice's 10 us transient
-       fallback. The fallback now runs 200 us (failures log, section 2), and the figures of the
-       last clean-clone run are in the README, section 1.
+       20 samples at tt, ss_hot and ff_cold): 0.93 to 8.72 mV over the 60 samples, the worst at
+       ss_hot sample 4. thd with 20 samples at ss_cold, its worst corner (make samples, ota and
+       cmfb extracted): -53.10 to -54.96 dBc, every sample a figure. The ss_cold samples of the fc row that read a node
+       far off vcm had taken an unsettled state from ngspice's 10 us transient fallback. The
+       fallback now runs 200 us (failures log, section 2). Fixed.
    * - V2
      - The function bench accepted a code load within 5 % of the design ratio (one LSB is 1.69 %),
        and codes 16, 0 and 31 toggle no bit in both directions. The startup bench accepted any
@@ -162,9 +162,9 @@ AC runs on copies, found the cases below.
      - The function bench loads codes 16, 15, 0, 31, 21 and 10, so every bit is set and cleared,
        and holds vb at each load to the design ratio against code 16 within half an LSB. The
        startup bench holds the final vb to the string's own tap 16, probed, within half an LSB.
-     - function at every corner and both supplies: -6.036 to -6.053 dB, vb within 0.049 LSB of
-       the design ratio at every load (clean-clone run and a run at ss_cold and ff_cold after the
-       move to backward Euler). A stuck bit gives no figure (pytest, test_post_function). Fixed.
+     - function at every corner and both supplies: -6.040 to -6.0545 dB, vb within 0.049 LSB of
+       the design ratio at every load. A stuck bit gives no figure (pytest, test_post_function).
+       Fixed.
    * - V3
      - cmloop broke the loop with a voltage source only, which is wrong above a few MHz, and on
        node 2 reported 78 degrees for a loop whose phase crosses -180 degrees at 100 kHz with
@@ -175,7 +175,7 @@ AC runs on copies, found the cases below.
        +30 degrees at 1 uHz. A 2 uA common-mode step on every node with a 10 uA load an ota output
        into and out of the node (the two ends of the correction range) must settle within 1 mV of
        its final value.
-     - cmloop at the five corners: 63.8 to 66.4 degrees, steps settled in at most 2.6 us (node 2 is
+     - cmloop at the five corners: 67.7 to 70.2 degrees, steps settled in at most 2.3 us (node 2 is
        the lowest everywhere). Fixed.
    * - V4
      - The buffer, cmloop and startup decks reached their operating point only by ngspice's
@@ -188,7 +188,9 @@ AC runs on copies, found the cases below.
        at ss_cold, and the cause in the circuit was not found. Where the transient fallback is
        still used it runs 200 us, long enough for the cmfb's slow integrator to settle.
      - buffer at the five corners: 81.8 to 89.6 degrees with the state checked. Partly fixed: the
-       whole filter converges by gmin stepping, but the cause of the Newton failure is not known.
+       whole filter converges by gmin stepping, except the buffer deck at ss_cold code 0, which
+       reaches its state through the transient fallback with 1 TOhm node shunts (failures log,
+       section 2); the cause of the Newton failure is not known.
    * - V5
      - A part trimmed at 27 C keeps its code, and fc drifts about -700 ppm/K at a fixed code
        because the quad's gm tracks the constant-gm reference imperfectly.

@@ -284,6 +284,13 @@ or a wrong one.
      - 1 TOhm from every node to ground (rshunt, 3.3 pA at vdd), as in the trim's retry and the
        slow-ramp deck: the fallback then finishes, and the deck took 2.6 minutes at ss_cold with
        89.59 degrees and every node within 0.79 mV of vcm (signoff sim, buffer, ss_cold)
+   * - reference_start
+     - with trap, at the crossing ss, -40 C, 3.6 V the 10 ms supply ramp stopped with 'timestep
+       too small' at node vdd at 3.1 ms, near vdd = 1.1 V (make crossings). 1 TOhm node shunts
+       let it run there and moved the same stop to the crossings with bcs and wcs passives
+     - Backward Euler (gear, maxord=1), without the shunts: the ramp case ran at the three
+       crossings, the reference starting at 6.33, 7.20 and 6.15 ms (copies of the crossings' run
+       folders), and the deck now carries it
 
 3. Layout
 =========

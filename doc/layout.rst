@@ -156,7 +156,8 @@ is below 30 mV peak. The limit is -40 dBc at every corner. A 43.3 us transient o
 deck at ff_cold, run alone on the extracted layout of the previous sign-off run
 (build/work/layout/run2, -51.57 dBc), gives -51.57, -51.56 and -51.57 dBc over windows that
 start at 10, 20 and 30 us, so 10 us of settling is enough. The table below holds the figure at
-each corner from the extracted layout (the sign-off run) and from the schematic (``signoff sim
+each corner from the extracted layout (the sign-off run; the same in the clean-clone run on
+5d0a03b, with the fingers merged) and from the schematic (``signoff sim
 signoff/core.toml core --schematic``, one run a corner on the same netlists).
 
 =========  ======================  ==================
@@ -172,30 +173,30 @@ ff_hot     -60.96                  -59.90
 5.1 The core in the filter
 --------------------------
 
-core.toml also runs the trim bench on the whole filter with every ota and cmfb extracted and the
-dac, vb buffer and bias cell from their schematics (rows fc_trimmed_extracted,
-group_delay_100k_extracted, atten_4p5M_extracted and the stretch row
-fc_trimmed_stretch_extracted, all of the project's own). The bench starts Newton from the
-schematic filter's operating point at the same corner (failures log, section 1.9). The table
-below holds its figures from the clean-clone run of .ci/run on the commit that added these rows
-(dd8eb0a), without mismatch.
+Both configurations simulate the drawn cells from one netlist each, build/layout/ota.spice and
+cmfb.spice, which `make layout` writes: Magic's extraction (signoff extract) with the parallel
+fingers of each device merged into one instance with m, and every capacitor and resistor as
+extracted (layout/fingers.py). The merge keeps 237 fingers of the ota as 41 devices and 82 of the
+cmfb as 24, and core_thd reads the same to the last printed digit as Magic's netlist before it
+(-57.61, -53.56, -61.41, -51.61 and -60.96 dBc). Every filter row of waitra.toml runs with every
+ota and cmfb so extracted and the dac, vb buffer and bias cell schematic. The table below holds the
+trim bench's figures at the five corners from the clean-clone run of .ci/run on 5d0a03b, without
+mismatch, with the ratio table swept on the same filter.
 
 =========  ====  ========  ========  ===========  ============  ===========
 corner     code  fc (MHz)  gd (ns)   atten (dB)   shape (dB)    cm err (mV)
 =========  ====  ========  ========  ===========  ============  ===========
 tt         14    1.4918    221.54    29.07        0.1532        0.932
 ss_cold    18    1.4922    216.47    28.24        0.0315        0.775
-ss_hot     24    1.5231    235.07    31.54        0.7159        1.064
-ff_cold    2     1.4628    208.03    26.63        0.2193        0.780
-ff_hot     7     1.4750    227.93    30.02        0.2567        1.102
+ss_hot     23    1.4933    238.57    31.89        0.6693        1.061
+ff_cold    3     1.4910    204.80    26.28        0.2077        0.780
+ff_hot     8     1.5043    224.38    29.64        0.2813        1.104
 =========  ====  ========  ========  ===========  ============  ===========
 
-Every binding limit is met. The stretch row misses at ff_cold (1.4628 MHz against 1.47 MHz),
-because the trim's ratio table was swept on the schematic and the extracted filter spans a
-wider fc range over the codes. The shape error grows to 0.72 dB at ss_hot against 0.15 dB at
-tt, and the group delay there is 235 ns against the 250 ns limit. The mismatch run, the bracket,
-the transient benches and the loops were not run with the extracted core in the sign-off run
-(signoff/pending).
+Every limit is met, the stretch row too. The shape error grows to 0.67 dB at ss_hot against
+0.15 dB at tt, and the group delay there is 239 ns against the 250 ns limit. The likely cause is
+the excess phase of the wiring at the quad's gates (failures log, section 1.11), which was not
+checked by a run of its own at ss_hot.
 
 6. Limitations
 ==============

@@ -9,10 +9,7 @@ import os
 import sys
 from dataclasses import dataclass
 
-import numpy as np
-
 from waitra import corner, measure, stimulus, trim
-from waitra import table as ratio_table
 from waitra.ngspice import Session, SimulationError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))

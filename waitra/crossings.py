@@ -18,6 +18,22 @@ from waitra import corner
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FIGURE = re.compile(r"^([a-z_][a-z_0-9]*)\s+=\s+([-+0-9.eE]+)\s*$")
 LEAF_CELLS = ("ota", "cmfb", "dac", "vbbuf", "bias")
+DRAWN = ("ota", "cmfb")
+
+
+def filter_cells():
+    """The leaf cells as the sign-off configurations simulate them: the drawn ota and cmfb from
+    build/layout/ (written by make layout), the others from their schematics under cells/."""
+    paths = []
+    for cell in LEAF_CELLS:
+        if cell in DRAWN:
+            path = os.path.join(ROOT, "build", "layout", cell + ".spice")
+        else:
+            path = os.path.join(ROOT, "cells", cell + ".sp")
+        if not os.path.isfile(path):
+            raise FileNotFoundError(f"{path} is missing" + ("; make layout writes it" if cell in DRAWN else ""))
+        paths.append(path)
+    return paths
 
 # ------------------------------------------------------------------------------------------------
 # Crossings
@@ -54,7 +70,7 @@ def prepare(folder, crossing):
         handle.write(corner.corner_header(crossing))
     netlist = os.path.join(folder, "cells.spice")
     with open(netlist, "w") as handle:
-        handle.writelines(f".include {os.path.join(ROOT, 'cells', cell + '.sp')}\n" for cell in LEAF_CELLS)
+        handle.writelines(f".include {path}\n" for path in filter_cells())
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(corner.spiceinit())
     return header, netlist
@@ -70,8 +86,10 @@ def run_bracket(folder, crossing):
     header, netlist = prepare(folder, crossing)
     with open(os.path.join(ROOT, "benches", "bracket.sp")) as handle:
         title, body = handle.read().split("\n", 1)
+    # KLU, as the sign-off configuration's [spice] options give it: with the extracted wiring
+    # capacitors Sparse 1.3 takes minutes for each operating point of the filter
     with open(os.path.join(folder, "deck.sp"), "w") as handle:
-        handle.write(f"{title}\n.include {header}\n.include {netlist}\n{body}")
+        handle.write(f"{title}\n.include {header}\n.include {netlist}\n.option klu\n{body}")
     return run_ngspice(folder)
 
 
@@ -168,7 +186,9 @@ Waitra crossings of the ranges
 
 The locked corners pair slow devices with the low supply and fast devices with the high one, and
 set the passives with the devices. The crossings below take the other pairings that the
-specification's ranges allow. Each was run once, outside the sign-off run, on the schematic.
+specification's ranges allow. Each was run once, outside the sign-off run: the block decks on
+the blocks' schematics, the trim and bracket on the filter as signed off, with the ota and cmfb
+extracted from their layouts.
 
 {crossings}
 

@@ -11,12 +11,15 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
-def response(corner_name, folder):
-    """The trimmed code, and frequency, response and group delay of the filter at one corner."""
+def response(corner_name, folder, netlist=None):
+    """The trimmed code, and frequency, response and group delay of the filter at one corner.
+
+    With a netlist, the filter runs on the cells that file holds in place of the leaf cells under
+    cells/."""
     from waitra import bench
     from waitra.ngspice import Session
 
-    setting = bench.kit_setting(folder, ROOT, corner_name)
+    setting = bench.kit_setting(folder, ROOT, corner_name, netlist=os.path.abspath(netlist) if netlist else None)
     with Session(folder, log="plots.log", transient_op=True) as session:
         session.load_text(bench.deck(setting, ROOT, "datasheet plot"), "plots.sp")
         fixture = bench.Fixture(session, setting.vddd)
@@ -24,7 +27,7 @@ def response(corner_name, folder):
     return result.code, frequency, transfer
 
 
-def draw(corner_name, code, frequency, transfer, output):
+def draw(corner_name, code, frequency, transfer, output, view="schematic"):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -42,7 +45,7 @@ def draw(corner_name, code, frequency, transfer, output):
     top.semilogx(frequency, 20 * np.log10(np.abs(ideal)), "--", label="ideal Butterworth")
     top.set_ylim(-60, 0)
     top.set_ylabel("gain (dB)")
-    top.set_title(f"Waitra after trim, {corner_name}, schematic: fc {fc / 1e6:.3f} MHz")
+    top.set_title(f"Waitra after trim, {corner_name}, {view}: fc {fc / 1e6:.3f} MHz")
     top.grid(True, which="both", alpha=0.3)
     top.legend(loc="lower left")
     bottom.semilogx(frequency, delay * 1e9)
@@ -61,10 +64,12 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--dir", default=os.path.join(ROOT, "build", "plots"))
     parser.add_argument("--output", default=os.path.join(ROOT, "doc", "response_tt.png"))
+    parser.add_argument("--netlist", help="the leaf cells to run, for the drawn cells extracted")
     args = parser.parse_args(argv)
+    view = "ota and cmfb extracted" if args.netlist else "schematic"
     try:
-        code, frequency, transfer = response(args.corner, os.path.join(args.dir, args.corner))
-        draw(args.corner, code, frequency, transfer, args.output)
+        code, frequency, transfer = response(args.corner, os.path.join(args.dir, args.corner), args.netlist)
+        draw(args.corner, code, frequency, transfer, args.output, view)
     except Exception as error:
         print(f"plot failed: {error}", file=sys.stderr)
         return 1

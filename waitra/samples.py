@@ -2,7 +2,8 @@
 # samples.py: one command bench over fixed mismatch seeds
 # ------------------------------------------------------------------------------------------------
 """Runs one command bench (trim, thd, noise, supply) at a locked corner for mismatch seeds 1 to N
-with the kit's mismatch models, and prints each sample's figures and the worst of each."""
+with the kit's mismatch models, on the filter as signed off (ota and cmfb extracted), and prints
+each sample's figures and the worst of each."""
 import argparse
 import concurrent.futures
 import os
@@ -10,7 +11,7 @@ import subprocess
 import sys
 
 from waitra import corner
-from waitra.crossings import LEAF_CELLS, ROOT, figures
+from waitra.crossings import ROOT, figures, filter_cells
 
 
 def run(folder, corner_name, seed, bench):
@@ -20,7 +21,7 @@ def run(folder, corner_name, seed, bench):
         handle.write(corner.header(corner_name, seed))
     netlist = os.path.join(folder, "cells.spice")
     with open(netlist, "w") as handle:
-        handle.writelines(f".include {os.path.join(ROOT, 'cells', cell + '.sp')}\n" for cell in LEAF_CELLS)
+        handle.writelines(f".include {path}\n" for path in filter_cells())
     vddd = corner.corners()[corner_name]["params"]["vddd"]
     environment = dict(os.environ, SIGNOFF_HEADER=header, SIGNOFF_NETLIST=netlist, SIGNOFF_DIR=folder,
                        SIGNOFF_CORNER=corner_name, SIGNOFF_SEED=str(seed), SIGNOFF_VDDD=str(vddd))

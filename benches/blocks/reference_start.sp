@@ -4,8 +4,10 @@
 * ------------------------------------------------------------------------------------------------
 .include corner.spice
 .include cells/dac.sp
-* trap: the reference snaps on during the slow ramp, and gear then stalls the timestep
-.option method=trap reltol=1e-4 itl1=500
+* Backward Euler: the reference snaps on during the slow ramp, and second-order gear stalls the
+* timestep there; trap stopped with 'timestep too small' at node vdd near vdd = 1.1 V at the
+* crossings ss -40 C 3.6 V, ss with bcs passives and ff with wcs passives
+.option method=gear maxord=1 reltol=1e-4 itl1=500
 
 * ---- supplies: level times a normalised ramp, 1 ohm source, 100 pF decoupling ----
 vlevel level 0 {vdd}

@@ -27,57 +27,55 @@ Calgary, 2001, sections 3.2.1 and 3.5), whose gm = 2 K Vb carries no threshold t
 
 ## 1. Results
 
-The table below holds the locked rows of the specification and the project's own rows on the
-extracted core. Each figure is the worst over the corners that its row names, from the sign-off
-run that `.ci/run` made on a clean clone of commit f99603a. The filter's rows come from `signoff
-run signoff/waitra.toml` on the schematic with estimated wire loads. The rows marked extracted
-come from `signoff run signoff/core.toml`, with every ota and cmfb extracted from its layout and
-the dac, vb buffer and bias cell schematic.
+The table below holds the locked rows of the specification and the project's own rows. Each
+figure is the worst over the corners that its row names, from the sign-off run that `.ci/run`
+made on a clean clone of commit 5d0a03b. Every filter row runs on the drawn core: each ota and
+cmfb is Magic's extraction of its layout with every device's fingers merged into one instance
+(`make layout`, layout/fingers.py), and the dac, vb buffer and bias cell, which are not drawn,
+are schematics with estimated wire loads at the top level. signoff's own table marks these runs
+"schematic"; the netlist that each run simulated, cells.spice in its run folder, holds the ota
+and cmfb from build/layout/. core_thd comes from `signoff run signoff/core.toml`, one extracted
+ota with its cmfb alone.
 
-| row | limit | worst figure | view | bench, corner |
-|---|---|---|---|---|
-| fc_trimmed | 1.44 to 1.56 MHz | 1.4874 to 1.5176 MHz | schematic | trim, ss_cold and ff_cold |
-| fc_trimmed_mismatch | 1.44 to 1.56 MHz, 20 samples | 1.4851 to 1.5189 MHz | schematic | trim, tt, ss_cold and ff_hot |
-| fc_code0 | at most 1.5 MHz | 1.4649 MHz | schematic | bracket, ff_cold |
-| fc_code31 | at least 1.5 MHz | 1.6486 MHz | schematic | bracket, ss_hot |
-| group_delay_100k | at most 250 ns | 222.33 ns | schematic | trim, ss_hot |
-| atten_4p5M | at least 24 dB | 28.04 dB | schematic | trim, ff_cold |
-| thd | at most -40 dBc | -54.14 dBc | schematic | thd, ff_cold |
-| noise | at most 250 uVrms | 104.46 uVrms | schematic | noise, tt |
-| supply_current | at most 2.5 mA | 1.9548 mA | schematic | supply, tt |
-| function_tt | at most 0.5 dB | 0.0688 dB | schematic | trim, tt |
-| function_corners | -6.52 to -5.52 dB | -6.0533 dB | schematic | function, ff_cold, 3.0 V |
-| buffer_phase_margin | at least 60 deg | 81.79 deg | schematic | buffer, ff_hot |
-| cm_phase_margin | at least 60 deg | 63.81 deg | schematic | cmloop, ff_hot |
-| cm_startup | at most 50 us | 16.39 us | schematic | startup, ss_cold |
-| thd_stretch | at most -50 dBc | -54.14 dBc, met | schematic | thd, ff_cold |
-| fc_trimmed_stretch | 1.47 to 1.53 MHz | 1.4874 to 1.5176 MHz, met | schematic | trim |
-| core_thd | at most -40 dBc | -51.61 dBc | extracted | core, ff_cold |
-| fc_trimmed_extracted | 1.44 to 1.56 MHz | 1.4628 to 1.5231 MHz | extracted | trim, ff_cold and ss_hot |
-| group_delay_100k_extracted | at most 250 ns | 235.07 ns | extracted | trim, ss_hot |
-| atten_4p5M_extracted | at least 24 dB | 26.63 dB | extracted | trim, ff_cold |
-| fc_trimmed_stretch_extracted | 1.47 to 1.53 MHz | 1.4628 MHz at ff_cold, missed (stretch) | extracted | trim |
+| row | limit | worst figure | bench, corner |
+|---|---|---|---|
+| fc_trimmed | 1.44 to 1.56 MHz | 1.4910 to 1.5043 MHz | trim, ff_cold and ff_hot |
+| fc_trimmed_mismatch | 1.44 to 1.56 MHz, 20 samples | 1.4788 to 1.5138 MHz | trim, tt, ss_cold and ff_hot |
+| fc_code0 | at most 1.5 MHz | 1.4063 MHz | bracket, ff_cold |
+| fc_code31 | at least 1.5 MHz | 1.7448 MHz | bracket, ss_hot |
+| group_delay_100k | at most 250 ns | 238.57 ns | trim, ss_hot |
+| atten_4p5M | at least 24 dB | 26.28 dB | trim, ff_cold |
+| thd | at most -40 dBc | -54.60 dBc | thd, ss_cold |
+| noise | at most 250 uVrms | 106.84 uVrms | noise, tt |
+| supply_current | at most 2.5 mA | 1.9548 mA | supply, tt |
+| function_tt | at most 0.5 dB | 0.1532 dB | trim, tt |
+| function_corners | -6.52 to -5.52 dB | -6.0545 dB | function, ff_cold, 3.0 V |
+| buffer_phase_margin | at least 60 deg | 81.79 deg | buffer, ff_hot |
+| cm_phase_margin | at least 60 deg | 67.74 deg | cmloop, ss_hot |
+| cm_startup | at most 50 us | 16.91 us | startup, ss_cold |
+| thd_stretch | at most -50 dBc | -54.60 dBc, met | thd, ss_cold |
+| fc_trimmed_stretch | 1.47 to 1.53 MHz | 1.4910 to 1.5043 MHz, met | trim |
+| node_cm_error_mismatch (own) | at most 20 mV, 20 samples | 8.72 mV | trim, ss_hot sample 4 |
+| core_thd | at most -40 dBc | -51.61 dBc | core, ff_cold |
 
 The project's own row node_cm_error_mismatch holds the worst node common-mode error at the
-trimmed code to 20 mV across 20 mismatch samples at tt, ss_hot and ff_cold. It is at most
-6.31 mV (ss_hot) in the same run. The mismatch samples of the trim at ff_cold, which that row
-runs, also show one part that the trim range does not reach: sample 1 takes code 0 and reads
-1.5735 MHz. ff_cold is not one of the locked mismatch corners, and the case stands in
-signoff/pending. The thd bench with 20 mismatch samples at ff_cold (`make samples`, an earlier
-run on the same circuit) gave -53.06 to -54.42 dBc on 19 samples, and sample 11 gave no figure.
+trimmed code across 20 mismatch samples at tt, ss_hot and ff_cold. The mismatch samples of the
+trim at ff_cold, which that row runs, all reach the target (1.4790 to 1.5088 MHz, codes 1 to 7).
+The thd bench with 20 mismatch samples at ss_cold, its worst corner (`make samples`, ota and
+cmfb extracted, run once on 5d0a03b's circuit), gave -53.10 to -54.96 dBc, every sample a figure.
 
-Every filter row runs on the schematic, and only the trimmed response runs with the drawn core
-extracted (doc/layout.rst, section 5.1). The extracted cells hold each finger as its own device,
-about three times the schematic's, and one extracted trim takes 7 to 11 minutes a corner, so the
-mismatch run, the bracket, the transients and the loops with the extracted core stay in
-signoff/pending. The trim's ratio table was swept on the schematic, and the extracted filter
-spans a wider fc range over the codes, which is why the extracted stretch row misses at
-ff_cold. The whole filter from a 10 ms supply ramp runs outside the sign-off run (`make
-slowramp`, doc/dac.rst, section 3.4). The rows of the Verilog-A model, of the trim-register logic
-and of its flow are not built yet and stand in signoff/pending with the datasheet and two
-planted faults. Every crossing of the ranges held the trim and bracket rows
-(doc/crossings.rst). The figure below is the response after trim at tt against the ideal
-Butterworth at the measured corner (`make plots`, tt, schematic).
+The trim's ratio table was swept on the drawn filter (`make ratios`). It spans fc(31) / fc(0) =
+1.811 against the dac's designed 1.68. Runs with parts of the wiring taken out place the cause
+in the wiring capacitance at the quad's gates, likely as excess phase that grows with gm
+(doc/failures.rst, section 1.11); this stands in signoff/pending, with its test an expected
+failure. The whole filter from a 10 ms supply ramp runs outside the sign-off run (`make
+slowramp`, doc/dac.rst, section 3.4). The rows of the Verilog-A model, of the trim-register
+logic and of its flow are not built yet and stand in signoff/pending with the datasheet and two
+planted faults. Every locked row held at every crossing of the ranges, and every block deck ran
+there (`make crossings`, the filter with the ota and cmfb extracted, doc/crossings.rst). The
+figure below is the response after trim at tt against the ideal Butterworth at the measured
+corner (`make plots`, tt, ota and cmfb extracted; code 14 and 1.492 MHz, as in the sign-off
+run).
 
 ![Response after trim at tt](doc/response_tt.png)
 
@@ -114,13 +112,13 @@ signoff/pending.
 
 A user runs two commands, `make sim` and `make test`. Each makes its own Python environment in
 build/venv from requirements.txt on first use. The test command is `make test`: pytest, the
-drawing of the core and its LU.b and wide-metal measure, then `signoff run` on every
-configuration in signoff/ after signoff/pending is printed. `.ci/run` installs what the run uses
-and calls it. The clean-clone run of `.ci/run` on commit cfce98a took 2662 s (44 minutes) on the
-8 cores of the build machine, with nothing else running, and gave the same figures as the run on
-f99603a in section 1. The waitra configuration's 100 mismatch samples of the trim bench take most
-of it, so CI is over the 30 minutes aimed at. The whole filter from a 10 ms supply ramp takes about 40 minutes a corner and
-runs by `make slowramp` instead.
+drawing of the core and its LU.b and wide-metal measure, then `signoff run` on every configuration
+in signoff/ after signoff/pending is printed. `.ci/run` installs what the run uses and calls it.
+The clean-clone run of `.ci/run` on commit 5d0a03b took 1404 s (23 minutes) on the 8 cores of the
+build machine, with only short pytest runs beside it, and gave the figures of section 1. The
+filter simulates with the KLU solver, which took the operating point of the extracted filter in a
+fourteenth of Sparse 1.3's time (doc/failures.rst, section 1.9). The whole filter from a 10 ms
+supply ramp takes about 35 minutes a corner and runs by `make slowramp` instead.
 
 | target | what it does |
 |---|---|
@@ -129,8 +127,8 @@ runs by `make slowramp` instead.
 | make layout | draws build/layout/ota.gds and cmfb.gds, extracts them (signoff extract) and merges each device's fingers into build/layout/ota.spice and cmfb.spice, the netlists that the configurations simulate |
 | make rules | the project's own LU.b and wide-metal spacing measure on those GDS files |
 | make blocks | every block deck at one corner (CORNER=...) |
-| make crossings | each block's shortest deck and the filter's trim and bracket at the crossings, on the schematic, into doc/crossings.rst |
-| make samples | one command bench over fixed mismatch seeds, on the schematic (BENCH=thd CORNER=ff_cold SAMPLES=20) |
+| make crossings | each block's shortest deck and the filter's trim and bracket (ota and cmfb extracted) at the crossings, into doc/crossings.rst |
+| make samples | one command bench over fixed mismatch seeds, ota and cmfb extracted (BENCH=thd CORNER=ff_cold SAMPLES=20) |
 | make slowramp | the whole filter from a 10 ms supply ramp at the five corners (SLOW_CORNERS=...) |
 | make ratios | sweeps the trim's ratio table on the filter at tt, the ota and cmfb extracted |
 | make stimulus | writes the 100 kHz staircase of the function deck |
