@@ -91,18 +91,12 @@ stimulus: $(VENV)/ready
 	$(PYTHON) -m waitra.stimulus --frequency 100e3 --stop 115e-6 --amplitude 0.1 --out benches/stimulus/stair_100k.sp
 
 # the ratio table and the plots run on the filter as signed off: ota and cmfb extracted, the rest
-# schematic, as one include file
-SIGNED_CELLS = printf '.include %s\n' $(abspath build/layout/ota.spice build/layout/cmfb.spice cells/dac.sp cells/vbbuf.sp cells/bias.sp) > $(1)
-
+# schematic
 ratios: $(VENV)/ready layout
-	mkdir -p build/ratios
-	$(call SIGNED_CELLS,build/ratios/cells.spice)
-	$(PYTHON) -m waitra.ratios --netlist build/ratios/cells.spice --dir build/ratios
+	$(PYTHON) -m waitra.ratios --drawn --dir build/ratios
 
 plots: $(VENV)/ready layout
-	mkdir -p build/plots
-	$(call SIGNED_CELLS,build/plots/cells.spice)
-	$(PYTHON) -m waitra.plots --corner tt --netlist build/plots/cells.spice --output doc/response_tt.png
+	$(PYTHON) -m waitra.plots --corner tt --drawn --output doc/response_tt.png
 	$(PYTHON) layout/picture.py ota cmfb
 
 clean:

@@ -120,9 +120,11 @@ was a warm start: the trim bench found the schematic filter's operating point at
 and draw and loaded the extracted filter with those node voltages as nodesets. At ss_cold and
 ff_cold the extracted trim then took about 11 minutes in all, and only the trim ran extracted.
 
-The device count was not the main cause. With the fingers merged (below), one operating point of
-the filter at tt took 141 s with ngspice's default solver, Sparse 1.3, and 8.4 s with the
-wiring capacitors taken out of the same netlist: the 831 coupling and ground capacitors of each
+The device count was not the main cause. The figures below each come from one ngspice run, alone,
+of the trim deck's operating point at tt and code 16, on copies of the signoff sim run's netlists
+in build/work/. With the fingers merged (below), one operating point of the filter took 141 s with
+ngspice's default solver, Sparse 1.3, and 8.4 s with the wiring capacitors taken out of the same
+netlist: the 831 coupling and ground capacitors of each
 ota, though open at dc, stand in the matrix and make its factorisation fill in. With KLU the
 whole netlist took 10 s, to the same node voltages (v(n1p) 1.0025402516 V both ways). The fixes:
 
@@ -137,8 +139,8 @@ whole netlist took 10 s, to the same node voltages (v(n1p) 1.0025402516 V both w
 The warm start was then dropped, and every filter row runs with the ota and cmfb extracted. The
 trimmed filter at tt took 19 s with the extracted core against 27 s on the schematic with Sparse
 (signoff sim, trim, tt). The trim's ratio table was swept again on the extracted filter
-(make ratios): the drawn filter spans 0.736 to 1.333 of fc(16) over the codes against 0.757 to
-1.290 on the schematic.
+(make ratios, extracted): the drawn filter spans 0.736 to 1.333 of fc(16) over the codes against
+0.757 to 1.290 in the table swept on the schematic of the first cut.
 
 1.10 Trim range margin at ff_cold
 ---------------------------------
@@ -169,8 +171,8 @@ keeps a geometric law of its own span to 0.12 %, but leaves the design law by 3.
 and 31, past the 3 % that tests/test_trim.py allows (now an expected failure, signoff/pending).
 
 fc at codes 0, 16 and 31 at tt was measured with parts of the ota's wiring capacitance taken out
-of the merged netlist, one group at a time (the trim fixture's corner measure, run once outside
-the sign-off run):
+of the merged netlist, one group at a time, and on the schematic (the trim fixture's corner
+measure, one run a netlist outside the sign-off run, in build/work/span):
 
 ========================================  ========  =========  =========  ======
 ota wiring capacitance                    fc0       fc16       fc31       span

@@ -22,6 +22,9 @@ import sys
 from collections import OrderedDict
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from waitra.ngspice import spice_number  # noqa: E402
 MOS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
 AREAS = ("ad", "as", "pd", "ps")
 
@@ -31,14 +34,11 @@ class FingerError(Exception):
 
 
 def value(text):
-    """A SPICE number with an optional scale suffix (f p n u m k meg g)."""
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "g": 1e9, "t": 1e12}
-    low = text.lower()
-    if low.endswith("meg"):
-        return float(low[:-3]) * 1e6
-    if low and low[-1] in scale:
-        return float(low[:-1]) * scale[low[-1]]
-    return float(low)
+    """A device parameter as a number; one that is no SPICE number fails."""
+    number = spice_number(text)
+    if number is None:
+        raise FingerError(f"{text!r} is no number")
+    return number
 
 
 def joined(lines):

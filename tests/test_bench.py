@@ -238,3 +238,19 @@ def test_set_code_drives_msb_on_d4(cases, tmp_path, code):
         assert levels == pytest.approx([1.2 * ((code >> bit) & 1) for bit in range(5)], abs=1e-9)
         with pytest.raises(bench.BenchError):
             fixture.set_code(32)
+
+
+def test_leaf_cells_take_the_drawn_cells_from_their_layouts(tmp_path):
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "build" / "layout").mkdir(parents=True)
+    for cell in bench.LEAF_CELLS:
+        (tmp_path / "cells" / f"{cell}.sp").write_text("")
+    assert bench.leaf_cells(str(tmp_path)) == [str(tmp_path / "cells" / f"{cell}.sp") for cell in bench.LEAF_CELLS]
+    with pytest.raises(bench.BenchError, match="make layout"):
+        bench.leaf_cells(str(tmp_path), drawn=True)
+    for cell in bench.DRAWN:
+        (tmp_path / "build" / "layout" / f"{cell}.spice").write_text("")
+    layout = tmp_path / "build" / "layout"
+    paths = bench.leaf_cells(str(tmp_path), drawn=True)
+    assert paths[:2] == [str(layout / "ota.spice"), str(layout / "cmfb.spice")]
+    assert paths[2:] == [str(tmp_path / "cells" / f"{cell}.sp") for cell in ("dac", "vbbuf", "bias")]

@@ -48,18 +48,3 @@ def test_crossing_headers_name_their_passives():
     text = corner.corner_header(crossings.CROSSINGS[2])
     assert "mos_ss" in text and "res_bcs" in text and "cap_bcs" in text and ".param vddd=1.2" in text
 
-
-def test_filter_cells_take_the_drawn_cells_from_their_layouts(tmp_path, monkeypatch):
-    monkeypatch.setattr(crossings, "ROOT", str(tmp_path))
-    (tmp_path / "cells").mkdir()
-    (tmp_path / "build" / "layout").mkdir(parents=True)
-    for cell in ("dac", "vbbuf", "bias"):
-        (tmp_path / "cells" / f"{cell}.sp").write_text("")
-    with pytest.raises(FileNotFoundError, match="make layout"):
-        crossings.filter_cells()
-    for cell in ("ota", "cmfb"):
-        (tmp_path / "build" / "layout" / f"{cell}.spice").write_text("")
-    paths = crossings.filter_cells()
-    layout = tmp_path / "build" / "layout"
-    assert paths[:2] == [str(layout / "ota.spice"), str(layout / "cmfb.spice")]
-    assert paths[2:] == [str(tmp_path / "cells" / f"{cell}.sp") for cell in ("dac", "vbbuf", "bias")]

@@ -15,6 +15,7 @@ from waitra.ngspice import Session, SimulationError
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FIXTURE = os.path.join(ROOT, "benches", "fixture.sp")
 LEAF_CELLS = ("ota", "cmfb", "dac", "vbbuf", "bias")
+DRAWN = ("ota", "cmfb")
 
 # ------------------------------------------------------------------------------------------------
 # Conditions
@@ -98,8 +99,23 @@ def setting(environment=os.environ):
                    environment.get("SIGNOFF_CORNER", ""), environment.get("SIGNOFF_SEED", ""))
 
 
-def kit_setting(folder, root, corner_name="tt", header=None, netlist=None):
-    """A bench setting on the kit's corner and the leaf cells under root/cells, written to folder.
+def leaf_cells(root, drawn=False):
+    """The filter's leaf cells under root: their schematics under cells/, or with drawn the ota
+    and cmfb as the sign-off configurations simulate them, from build/layout/ (make layout)."""
+    paths = []
+    for cell in LEAF_CELLS:
+        from_layout = drawn and cell in DRAWN
+        path = os.path.join(root, "build", "layout", cell + ".spice") if from_layout else \
+            os.path.join(root, "cells", cell + ".sp")
+        if not os.path.isfile(path):
+            raise BenchError(f"the leaf cell {path} is missing" + ("; make layout writes it" if from_layout else ""))
+        paths.append(path)
+    return paths
+
+
+def kit_setting(folder, root, corner_name="tt", header=None, netlist=None, drawn=False):
+    """A bench setting on the kit's corner and the leaf cells under root (leaf_cells), written to
+    folder.
 
     A given header or netlist is used as it is.
     """
@@ -110,12 +126,9 @@ def kit_setting(folder, root, corner_name="tt", header=None, netlist=None):
             handle.write(corner.header(corner_name))
     if netlist is None:
         netlist = os.path.join(folder, "cells.spice")
+        paths = leaf_cells(root, drawn)
         with open(netlist, "w") as handle:
-            for cell in LEAF_CELLS:
-                path = os.path.join(root, "cells", cell + ".sp")
-                if not os.path.isfile(path):
-                    raise BenchError(f"the leaf cell {path} is missing")
-                handle.write(f".include {path}\n")
+            handle.writelines(f".include {path}\n" for path in paths)
     vddd = corner.corners()[corner_name]["params"]["vddd"]
     return Setting(os.path.abspath(header), os.path.abspath(netlist), os.path.abspath(folder),
                    vddd, corner_name)

@@ -14,27 +14,10 @@ import sys
 import tomllib
 
 from waitra import corner
+from waitra.bench import leaf_cells
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FIGURE = re.compile(r"^([a-z_][a-z_0-9]*)\s+=\s+([-+0-9.eE]+)\s*$")
-LEAF_CELLS = ("ota", "cmfb", "dac", "vbbuf", "bias")
-DRAWN = ("ota", "cmfb")
-
-
-def filter_cells():
-    """The leaf cells as the sign-off configurations simulate them: the drawn ota and cmfb from
-    build/layout/ (written by make layout), the others from their schematics under cells/."""
-    paths = []
-    for cell in LEAF_CELLS:
-        if cell in DRAWN:
-            path = os.path.join(ROOT, "build", "layout", cell + ".spice")
-        else:
-            path = os.path.join(ROOT, "cells", cell + ".sp")
-        if not os.path.isfile(path):
-            raise FileNotFoundError(f"{path} is missing" + ("; make layout writes it" if cell in DRAWN else ""))
-        paths.append(path)
-    return paths
-
 # ------------------------------------------------------------------------------------------------
 # Crossings
 # ------------------------------------------------------------------------------------------------
@@ -70,7 +53,7 @@ def prepare(folder, crossing):
         handle.write(corner.corner_header(crossing))
     netlist = os.path.join(folder, "cells.spice")
     with open(netlist, "w") as handle:
-        handle.writelines(f".include {path}\n" for path in filter_cells())
+        handle.writelines(f".include {path}\n" for path in leaf_cells(ROOT, drawn=True))
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(corner.spiceinit())
     return header, netlist

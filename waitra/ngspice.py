@@ -33,7 +33,7 @@ SETTLED = re.compile(r"transient op finished successfully", re.IGNORECASE)
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
-def _spice_number(word):
+def spice_number(word):
     """A SPICE number with its scale suffix (1.5meg, 10u), or None."""
     pattern = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*"
     found = re.fullmatch(pattern, word.strip(), re.IGNORECASE)
@@ -309,7 +309,7 @@ class Session:
         if scale:
             axis = self.vector(scale).real
             for key, word in re.findall(r"\b(from|to)\s*=\s*(\S+)", specification, re.IGNORECASE):
-                value = _spice_number(word)
+                value = spice_number(word)
                 if value is None or not axis[0] <= value <= axis[-1] * (1 + 1e-9):
                     raise SimulationError(f"measure {name}: {key}={word} lies outside the record "
                                           f"{axis[0]:.6g} to {axis[-1]:.6g}")
@@ -320,7 +320,7 @@ class Session:
         for line in lines:
             found = re.match(rf"\s*{re.escape(name)}\s*=\s*(\S+)", line, re.IGNORECASE)
             if found:
-                value = _spice_number(found.group(1))
+                value = spice_number(found.group(1))
                 if value is None or not math.isfinite(value):
                     raise SimulationError(f"measure {name} gave {found.group(1)!r}")
                 return value

@@ -11,15 +11,14 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
-def response(corner_name, folder, netlist=None):
+def response(corner_name, folder, drawn=False):
     """The trimmed code, and frequency, response and group delay of the filter at one corner.
 
-    With a netlist, the filter runs on the cells that file holds in place of the leaf cells under
-    cells/."""
+    With drawn, the ota and cmfb are the extracted netlists from build/layout/."""
     from waitra import bench
     from waitra.ngspice import Session
 
-    setting = bench.kit_setting(folder, ROOT, corner_name, netlist=os.path.abspath(netlist) if netlist else None)
+    setting = bench.kit_setting(folder, ROOT, corner_name, drawn=drawn)
     with Session(folder, log="plots.log", transient_op=True) as session:
         session.load_text(bench.deck(setting, ROOT, "datasheet plot"), "plots.sp")
         fixture = bench.Fixture(session, setting.vddd)
@@ -64,11 +63,11 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--dir", default=os.path.join(ROOT, "build", "plots"))
     parser.add_argument("--output", default=os.path.join(ROOT, "doc", "response_tt.png"))
-    parser.add_argument("--netlist", help="the leaf cells to run, for the drawn cells extracted")
+    parser.add_argument("--drawn", action="store_true", help="the ota and cmfb extracted, from build/layout/")
     args = parser.parse_args(argv)
-    view = "ota and cmfb extracted" if args.netlist else "schematic"
+    view = "ota and cmfb extracted" if args.drawn else "schematic"
     try:
-        code, frequency, transfer = response(args.corner, os.path.join(args.dir, args.corner), args.netlist)
+        code, frequency, transfer = response(args.corner, os.path.join(args.dir, args.corner), args.drawn)
         draw(args.corner, code, frequency, transfer, args.output, view)
     except Exception as error:
         print(f"plot failed: {error}", file=sys.stderr)

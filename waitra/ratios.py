@@ -3,8 +3,8 @@
 # ------------------------------------------------------------------------------------------------
 """Writes the trim's ratio table, swept on the transistor filter at tt or (--ideal) geometric.
 
-With --netlist, the sweep runs on the cells that file holds (the drawn cells extracted, the others
-as schematics) in place of the leaf cells under cells/."""
+With --drawn, the sweep runs on the filter as signed off: the ota and cmfb from build/layout/, the
+others as schematics."""
 import argparse
 import os
 import sys
@@ -17,12 +17,13 @@ from waitra.ngspice import Session
 from waitra.table import CENTRE, CODES, TABLE, ideal, write
 
 
-def sweep(folder, root, header=None, netlist=None):
+def sweep(folder, root, header=None, netlist=None, drawn=False):
     """fc(k) / fc(16) of the filter at tt, one AC sweep a code in one session.
 
-    The header defaults to the kit's tt corner and the netlist to the leaf cells under root/cells.
+    The header defaults to the kit's tt corner and the netlist to the leaf cells under root
+    (bench.leaf_cells, with drawn the ota and cmfb extracted).
     """
-    setting = bench.kit_setting(folder, root, "tt", header, netlist)
+    setting = bench.kit_setting(folder, root, "tt", header, netlist, drawn)
 
     corners = np.zeros(CODES)
     with Session(folder, log="ratios.log", transient_op=True) as session:
@@ -39,7 +40,8 @@ def main(argv=None):
     parser.add_argument("--dir", default=os.path.join(tempfile.gettempdir(), "waitra_ratios"),
                         help="run folder of the sweep")
     parser.add_argument("--output", default=TABLE)
-    parser.add_argument("--netlist", help="cells to sweep, in place of the leaf cells under cells/")
+    parser.add_argument("--drawn", action="store_true",
+                        help="sweep the filter as signed off, the ota and cmfb from build/layout/")
     args = parser.parse_args(argv)
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
     if args.ideal:
@@ -47,12 +49,9 @@ def main(argv=None):
               "r = 1.68^(1/31), not yet swept on the transistor filter", args.output)
         return 0
     try:
-        netlist = os.path.abspath(args.netlist) if args.netlist else None
-        if netlist and not os.path.isfile(netlist):
-            raise FileNotFoundError(f"no netlist {netlist}")
-        ratios = sweep(args.dir, root, netlist=netlist)
-        command = "python3 -m waitra.ratios" + (f" --netlist {args.netlist}" if args.netlist else "")
-        what = "the drawn cells extracted" if args.netlist else "the schematics"
+        ratios = sweep(args.dir, root, drawn=args.drawn)
+        command = "python3 -m waitra.ratios" + (" --drawn" if args.drawn else "")
+        what = "the ota and cmfb extracted" if args.drawn else "the schematics"
         write(ratios, command, f"fc(k) / fc(16) swept on the transistor filter at tt, {what}", args.output)
     except Exception as error:
         print(f"ratio sweep failed: {error}", file=sys.stderr)

@@ -11,7 +11,8 @@ import subprocess
 import sys
 
 from waitra import corner
-from waitra.crossings import ROOT, figures, filter_cells
+from waitra.bench import leaf_cells
+from waitra.crossings import ROOT, figures
 
 
 def run(folder, corner_name, seed, bench):
@@ -21,7 +22,7 @@ def run(folder, corner_name, seed, bench):
         handle.write(corner.header(corner_name, seed))
     netlist = os.path.join(folder, "cells.spice")
     with open(netlist, "w") as handle:
-        handle.writelines(f".include {path}\n" for path in filter_cells())
+        handle.writelines(f".include {path}\n" for path in leaf_cells(ROOT, drawn=True))
     vddd = corner.corners()[corner_name]["params"]["vddd"]
     environment = dict(os.environ, SIGNOFF_HEADER=header, SIGNOFF_NETLIST=netlist, SIGNOFF_DIR=folder,
                        SIGNOFF_CORNER=corner_name, SIGNOFF_SEED=str(seed), SIGNOFF_VDDD=str(vddd))

@@ -37,26 +37,26 @@ are schematics with estimated wire loads at the top level. signoff's own table m
 and cmfb from build/layout/. core_thd comes from `signoff run signoff/core.toml`, one extracted
 ota with its cmfb alone.
 
-| row | limit | worst figure | bench, corner |
-|---|---|---|---|
-| fc_trimmed | 1.44 to 1.56 MHz | 1.4910 to 1.5043 MHz | trim, ff_cold and ff_hot |
-| fc_trimmed_mismatch | 1.44 to 1.56 MHz, 20 samples | 1.4788 to 1.5138 MHz | trim, tt, ss_cold and ff_hot |
-| fc_code0 | at most 1.5 MHz | 1.4063 MHz | bracket, ff_cold |
-| fc_code31 | at least 1.5 MHz | 1.7448 MHz | bracket, ss_hot |
-| group_delay_100k | at most 250 ns | 238.57 ns | trim, ss_hot |
-| atten_4p5M | at least 24 dB | 26.28 dB | trim, ff_cold |
-| thd | at most -40 dBc | -54.60 dBc | thd, ss_cold |
-| noise | at most 250 uVrms | 106.84 uVrms | noise, tt |
-| supply_current | at most 2.5 mA | 1.9548 mA | supply, tt |
-| function_tt | at most 0.5 dB | 0.1532 dB | trim, tt |
-| function_corners | -6.52 to -5.52 dB | -6.0545 dB | function, ff_cold, 3.0 V |
-| buffer_phase_margin | at least 60 deg | 81.79 deg | buffer, ff_hot |
-| cm_phase_margin | at least 60 deg | 67.74 deg | cmloop, ss_hot |
-| cm_startup | at most 50 us | 16.91 us | startup, ss_cold |
-| thd_stretch | at most -50 dBc | -54.60 dBc, met | thd, ss_cold |
-| fc_trimmed_stretch | 1.47 to 1.53 MHz | 1.4910 to 1.5043 MHz, met | trim |
-| node_cm_error_mismatch (own) | at most 20 mV, 20 samples | 8.72 mV | trim, ss_hot sample 4 |
-| core_thd | at most -40 dBc | -51.61 dBc | core, ff_cold |
+| row | limit | worst figure | view | bench, corner |
+|---|---|---|---|---|
+| fc_trimmed | 1.44 to 1.56 MHz | 1.4910 to 1.5043 MHz | ota and cmfb extracted | trim, ff_cold and ff_hot |
+| fc_trimmed_mismatch | 1.44 to 1.56 MHz, 20 samples | 1.4788 to 1.5138 MHz | ota and cmfb extracted | trim, tt, ss_cold and ff_hot |
+| fc_code0 | at most 1.5 MHz | 1.4063 MHz | ota and cmfb extracted | bracket, ff_cold |
+| fc_code31 | at least 1.5 MHz | 1.7448 MHz | ota and cmfb extracted | bracket, ss_hot |
+| group_delay_100k | at most 250 ns | 238.57 ns | ota and cmfb extracted | trim, ss_hot |
+| atten_4p5M | at least 24 dB | 26.28 dB | ota and cmfb extracted | trim, ff_cold |
+| thd | at most -40 dBc | -54.60 dBc | ota and cmfb extracted | thd, ss_cold |
+| noise | at most 250 uVrms | 106.84 uVrms | ota and cmfb extracted | noise, tt |
+| supply_current | at most 2.5 mA | 1.9548 mA | ota and cmfb extracted | supply, tt |
+| function_tt | at most 0.5 dB | 0.1532 dB | ota and cmfb extracted | trim, tt |
+| function_corners | -6.52 to -5.52 dB | -6.0545 dB | ota and cmfb extracted | function, ff_cold, 3.0 V |
+| buffer_phase_margin | at least 60 deg | 81.79 deg | ota and cmfb extracted | buffer, ff_hot |
+| cm_phase_margin | at least 60 deg | 67.74 deg | ota and cmfb extracted | cmloop, ss_hot |
+| cm_startup | at most 50 us | 16.91 us | ota and cmfb extracted | startup, ss_cold |
+| thd_stretch | at most -50 dBc | -54.60 dBc, met | ota and cmfb extracted | thd, ss_cold |
+| fc_trimmed_stretch | 1.47 to 1.53 MHz | 1.4910 to 1.5043 MHz, met | ota and cmfb extracted | trim |
+| node_cm_error_mismatch (own) | at most 20 mV, 20 samples | 8.72 mV | ota and cmfb extracted | trim, ss_hot sample 4 |
+| core_thd | at most -40 dBc | -51.61 dBc | one ota and cmfb, extracted | core, ff_cold |
 
 The project's own row node_cm_error_mismatch holds the worst node common-mode error at the
 trimmed code across 20 mismatch samples at tt, ss_hot and ff_cold. The mismatch samples of the
