@@ -9,7 +9,7 @@ CORNER   ?= tt
 # The sign-off run starts the command benches as python3, so the environment's own comes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: test pytest layout rules signoff sim blocks crossings samples slowramp stimulus ratios plots clean
+.PHONY: test pytest layout gates logic rules signoff sim blocks crossings samples slowramp stimulus ratios plots clean
 
 # ---- the Python environment, made once from requirements.txt ----
 $(VENV)/ready: requirements.txt
@@ -38,10 +38,20 @@ layout: $(VENV)/ready
 	signoff extract build/layout/magic.toml ota cmfb
 	$(PYTHON) layout/fingers.py ota cmfb
 
+# ---- trim register in the kit's standard cells, read by the function deck ----
+gates: $(VENV)/ready
+	$(PYTHON) -m waitra.gates --folder build/logic
+
+# ---- the trim register's Icarus bench and OpenROAD flow, outside the sign-off run ----
+LOGIC_DIR ?= build/logic
+logic: $(VENV)/ready
+	SIGNOFF_DIR=$(abspath $(LOGIC_DIR))/bench $(PYTHON) -m waitra.logic
+	SIGNOFF_DIR=$(abspath $(LOGIC_DIR))/flow $(PYTHON) -m waitra.flow
+
 rules: layout
 	$(PYTHON) -m waitra.rules $(LAYOUTS)
 
-signoff: $(VENV)/ready layout
+signoff: $(VENV)/ready layout gates
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
@@ -50,7 +60,7 @@ signoff: $(VENV)/ready layout
 	done
 
 # ---- the filter at one corner, with its results table ----
-sim: $(VENV)/ready layout
+sim: $(VENV)/ready layout gates
 	signoff sim signoff/waitra.toml trim --corner $(CORNER) --samples 0
 	signoff sim signoff/waitra.toml bracket --corner $(CORNER)
 	@cat build/signoff/waitra.sim.bracket/spec/table.md build/signoff/waitra.sim.trim/spec/table.md
@@ -96,7 +106,8 @@ ratios: $(VENV)/ready layout
 	$(PYTHON) -m waitra.ratios --drawn --dir build/ratios
 
 plots: $(VENV)/ready layout
-	$(PYTHON) -m waitra.plots --corner tt --drawn --output doc/response_tt.png
+	$(PYTHON) -m waitra.plots --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --drawn --jobs 2 \
+	    --output doc/response.png --delay-output doc/group_delay.png
 	$(PYTHON) layout/picture.py ota cmfb
 
 clean:

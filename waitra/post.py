@@ -20,6 +20,8 @@ TONE = 100e3
 FUNCTION_WINDOWS = ((16, 30e-6, 40e-6), (15, 45e-6, 55e-6), (0, 60e-6, 70e-6), (31, 75e-6, 85e-6),
                     (21, 90e-6, 100e-6), (10, 105e-6, 115e-6))
 HALF_STEP = math.sqrt(STEP) - 1           # half an LSB of vb, relative
+CODE_BITS = 5
+LOGIC_MARGIN = 0.1                        # of vddd
 
 # start-up cases: (name, release or end of ramp, from which it is judged)
 STARTUP_CASES = (("ramp10u", 0.0), ("railhi", 10e-6), ("raillo", 10e-6), ("refdead", 0.2e-6))
@@ -49,12 +51,32 @@ def read_record(path, names):
     return data[:, 0], {name: data[:, index + 1] for index, name in enumerate(names)}
 
 
+def register_code(time, signals, start, stop):
+    """The code that the trim register's outputs hold over a window; a bit that is neither within
+    a tenth of vddd of ground nor of vddd is no logic level."""
+    supply = measure.mean_current(time, signals["vddd"], start, stop)
+    code = 0
+    for bit in range(CODE_BITS):
+        level = measure.mean_current(time, signals[f"code{bit}"], start, stop) / supply
+        if LOGIC_MARGIN < level < 1 - LOGIC_MARGIN:
+            raise PostError(f"code bit {bit} of the trim register sits at {level:.2f} vddd over "
+                            f"{start * 1e6:.0f} to {stop * 1e6:.0f} us, no logic level")
+        code |= int(level > 0.5) << bit
+    return code
+
+
 def function(folder):
-    """Gain at 100 kHz furthest from -6.02 dB over the loaded codes; vb at each code must stand in
-    the design ratio to vb at code 16 within half an LSB."""
-    time, signals = read_record(os.path.join(folder, "function.dat"), ("out", "sig", "vb"))
+    """Gain at 100 kHz furthest from -6.02 dB over the loaded codes; the trim register must hold
+    each code, and vb at each code must stand in the design ratio to vb at code 16 within half an
+    LSB."""
+    names = ("out", "sig", "vb", "vddd") + tuple(f"code{bit}" for bit in range(CODE_BITS))
+    time, signals = read_record(os.path.join(folder, "function.dat"), names)
     gains, levels = {}, {}
     for code, start, stop in FUNCTION_WINDOWS:
+        held = register_code(time, signals, start, stop)
+        if held != code:
+            raise PostError(f"the trim register holds code {held} over {start * 1e6:.0f} to "
+                            f"{stop * 1e6:.0f} us, not code {code}")
         output, _ = measure.tone(time, signals["out"], TONE, start, stop)
         source, _ = measure.tone(time, signals["sig"], TONE, start, stop)
         gains[code] = 20 * math.log10(output / source)

@@ -77,7 +77,7 @@ figure below is the response after trim at tt against the ideal Butterworth at t
 corner (`make plots`, tt, ota and cmfb extracted; code 14 and 1.492 MHz, as in the sign-off
 run).
 
-![Response after trim at tt](doc/response_tt.png)
+![Response after trim at the five corners](doc/response.png)
 
 The drawn ota and cmfb are below (`make plots`), ota 163.35 x 176.83 um and cmfb 155.85 x
 126.93 um.
@@ -132,7 +132,7 @@ supply ramp takes about 35 minutes a corner and runs by `make slowramp` instead.
 | make slowramp | the whole filter from a 10 ms supply ramp at the five corners (SLOW_CORNERS=...) |
 | make ratios | sweeps the trim's ratio table on the filter at tt, the ota and cmfb extracted |
 | make stimulus | writes the 100 kHz staircase of the function deck |
-| make plots | draws doc/response_tt.png and doc/layout.png |
+| make plots | draws doc/response.png, doc/group_delay.png and doc/layout.png |
 
 The trim measures fc once at code 16, picks the code whose ratio in waitra/ratios.csv brings fc
 nearest 1.5 MHz, and measures again at that code, all in one ngspice session, so a mismatch
