@@ -9,7 +9,7 @@ CORNER   ?= tt
 # The sign-off run starts the command benches as python3, so the environment's own comes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: test pytest layout gates logic rules signoff sim blocks crossings samples slowramp stimulus ratios plots clean
+.PHONY: test pytest layout gates logic rules signoff sim blocks crossings samples slowramp drift sweep stimulus ratios plots clean
 
 # ---- the Python environment, made once from requirements.txt ----
 $(VENV)/ready: requirements.txt
@@ -95,6 +95,15 @@ slowramp: $(VENV)/ready layout
 	  printf '\n[[bench]]\nname = "slowramp"\ndeck = "benches/slowramp.sp"\npost = "python3 -m waitra.post slowramp"\nminutes = 90\n'; \
 	} > build/slowramp/waitra.toml
 	signoff sim build/slowramp/waitra.toml slowramp --corner $(SLOW_CORNERS) -j 5 --out build/slowramp/run
+
+# ---- fc at the code trimmed at 27 C, over temperature, into doc/drift.rst and doc/drift.png ----
+drift: $(VENV)/ready layout
+	$(PYTHON) -m waitra.drift --dir build/drift
+
+# ---- all 32 codes at every corner on the model fitted to the drawn ota, into doc/sweep.rst ----
+SWEEP_DIR ?= build/sweep
+sweep: $(VENV)/ready layout
+	$(PYTHON) -m waitra.sweep --dir $(SWEEP_DIR)
 
 # ---- generated files ----
 stimulus: $(VENV)/ready

@@ -196,6 +196,72 @@ over the codes. The trim takes it up through the table swept on the drawn filter
 bypass capacitor across each shift chain would need several picofarads a side to hold the low
 gate's gain near one, and a lower shift resistance needs more shift current.
 
+1.12 fc over temperature at a fixed code
+----------------------------------------
+
+A part trimmed once at 27 C keeps its code, so its fc follows the filter's temperature
+coefficient. On the drawn filter with the first reference (`make drift`, tt, ss and ff at 3.3 V,
+typical passives, trimmed at 27 C) fc fell from 1.7106 MHz at -40 C to 1.3373 MHz at 85 C at
+code 14, -2002 ppm/K at tt, -2033 at ss and -1954 at ff. The figure of about -700 ppm/K from the
+first cut was not reproduced.
+
+Block decks at tt and code 14, one ngspice run a temperature, split the drift. The extracted
+ota's gm at a fixed vb of 0.4572 V falls 4440 ppm/K (78.80, 58.84 and 45.24 uS at -40, 27 and
+85 C), while the reference lifted vb by only 2450 ppm/K (0.3904, 0.4572 and 0.5303 V). rppd
+(+160 ppm/K) and cap_cmim (+4 ppm/K) are small beside the remainder. The reference's 5 um / 2 um
+fingers carried 5 uA each in moderate inversion (gm / Id of 8.6 and 17.6 /V in m1 and m2),
+where the kit's K falls only 3541 ppm/K against 3851 to 4082 ppm/K for a quad finger, and the
+body effect of m2 takes back part of even that. K's coefficient follows the inversion level: at
+10 uA in L = 2 um it runs from -3465 ppm/K at 10 um width to -5106 ppm/K at 1 um. Other ratios
+(1 : 2 to 1 : 8), 3 um fingers and L = 4 um kept I_ref's coefficient within +2219 to +2517
+ppm/K.
+
+Fix: the multiplier is built of narrow fingers in strong inversion, m1 one 1.5 um / 2 um finger
+and m2 eight, with R_ref lengthened to 106.17 um so that I_ref stays at 9.95 uA at tt. The pMOS
+mirror and the cascodes were widened to 80 um (eight fingers), since with only m1 and m2 narrowed
+the mirror left saturation at ss_hot and 3.0 V and vb moved from 0.593 to 0.671 V between 3.0
+and 3.3 V. The drift is now -1061 ppm/K at tt, -1039 at ss and -1066 at ff (`make drift`). The
+ratio table swept again at tt agreed with the committed one within 0.0015 %, so it was kept.
+Narrower fingers cancel more of the drift (1.0 um: about -330 ppm/K, 0.9 um: about -70 ppm/K,
+copies of the cells outside the product), but they widen the spread of fc over the locked
+corners, which pair cold with wcs and hot with bcs passives and which the negative drift partly
+offsets: with 0.9 um fingers four of 20 mismatch samples at ss_cold reached code 31. Holding fc
+over temperature fully needs a wider dac span, a new string and ratio table, or the master-slave
+loop.
+
+1.13 Behavioural model of the drawn ota
+----------------------------------------
+
+One pole does not describe the drawn ota. At low vb its transconductance leads in phase (+2.1
+degrees and a gain of 1.012 at 1.5 MHz at vb = 0.30 V, ff_cold, where the trim lands), and at
+high vb it lags (-5.1 degrees at 0.77 V, tt). At ff_cold and code 3, where the transistor filter
+read 1.4910 MHz, the model with the pole alone read 1.5646 MHz (+4.9 %), and the pole with a lag
+path fitted wrongly in sign 1.7004 MHz. Fix: a lead path on a second internal node, weighted by
+kl(vb), beside the pole fp(vb) (model/ota.va). Fitting fp and kl curve by curve and then laying
+polynomials through them missed the phase by 0.7 degrees at ff_hot and fc by 1.5 %, so the two
+are fitted jointly to all seven AC curves. The output capacitance moves with vb (46 to 121 fF a
+side) and is fitted as a quadratic, since leaving it out moved fc by 0.5 % at ff_cold.
+
+The model filter's first operating point gave NaN at tt: the model's common-mode sink was linear
+and unbounded, so Newton ran the ladder nodes off and the kit's devices in the cmfb returned NaN.
+Fix: the sink is bounded to the output branch's current, the measured common-mode output
+conductance is added, and soft clamps hold the outputs between the rails as the cascodes do.
+Block sweeps that began their operating point at +-0.2 V failed at ff_hot under the planted
+fault and once at ff_cold, so every sweep now starts at the rest point and runs outward, with
+the trim bench's solver aids as retries.
+
+A gate swap on one quad finger, the first candidate for the planted model fault, gave a response
+that the model cannot fit, so the bench gave no figure, and quad devices of L = 1 um held one dc
+sweep for over 12 minutes. The planted fault is therefore all eight quad fingers drawn 5 um wide,
+which the drawing script can build, since a shared-diffusion group needs equal W and L.
+
+1.14 Detailed routing of the trim register
+------------------------------------------
+
+With DETAILED_ROUTE_END_ITERATION = 0 the detailed router left six violations in the trim
+register, Metal2 spacing and a short between two clock-tree nets. The stock flow clears them in
+its first iteration, so the flow keeps the default iteration count.
+
 2. Benches
 ==========
 
