@@ -70,3 +70,9 @@ def test_a_missing_kit_file_is_an_error(tmp_path):
 def test_a_port_that_reaches_no_cell_is_an_error(cases):
     with pytest.raises(GateError, match="port load reaches no cell"):
         gates.spice(case(cases, "two_cells.v"), PINS, "kit.spice", ports=PORTS + ["load"])
+
+
+def test_a_relative_folder_is_taken_from_the_caller(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    assert "module trim_reg" in gates.synthesise("logic")
+    assert (tmp_path / "logic" / "yosys.log").is_file()

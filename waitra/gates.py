@@ -54,6 +54,7 @@ def synthesise(folder, source=SOURCE, pdk_root=None):
     """Yosys onto the typical Liberty; returns the gate-level Verilog's text."""
     if shutil.which("yosys") is None:
         raise GateError("yosys is not on PATH")
+    folder = os.path.abspath(folder)
     os.makedirs(folder, exist_ok=True)
     output = os.path.join(folder, f"{TOP}.v")
     script = os.path.join(folder, f"{TOP}.ys")
