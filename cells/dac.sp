@@ -42,17 +42,15 @@ xpt4   h4b  h4   vdd  vdd  sg13_hv_pmos w=0.5u l=2u    as=0.17p ad=0.17p ps=1.68
 xpc4   h4   h4b  vdd  vdd  sg13_hv_pmos w=0.5u l=2u    as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * ---- constant-gm reference ----
-* beta multiplier 1 : 8 of narrow 1.5 um / 2 um fingers, self-cascoded so that m1 and m2 see
-* nearly the same drain voltage. The fingers run in strong inversion, where their K falls with
-* temperature as the quad's does; 5 um fingers in moderate inversion left fc drifting -2000 ppm/K
-* at a fixed code.
-xm1    vn   vn   vss  vss  sg13_hv_nmos w=1.5u l=2u   ng=1 as=0.51p ad=0.51p ps=3.68u  pd=3.68u
-xm2    vm   vn   vr   vss  sg13_hv_nmos w=12u  l=2u   ng=8 as=2.73p ad=2.28p ps=18.64u pd=15.04u
-xmc1   vc   vc   vn   vss  sg13_hv_nmos w=80u  l=0.5u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u $ wide and short, so the cascode drops little at ss_hot and 3.0 V
-xmc2   vp   vc   vm   vss  sg13_hv_nmos w=80u  l=0.5u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
-xrref  vr   vss  vss  rppd w=1u l=106.17u b=0 $ sets I_ref to 10 uA at tt with the narrow fingers
-xmp3   vp   vp   vdd  vdd  sg13_hv_pmos w=80u  l=4u   ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u $ wide, so the mirror keeps saturation at ss_hot and 3.0 V
-xmp4   vc   vp   vdd  vdd  sg13_hv_pmos w=80u  l=4u   ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
+* beta multiplier of quad fingers (5 um / 2 um), 1 : 8; self-cascoded so that m1 and m2 see
+* nearly the same drain voltage
+xm1    vn   vn   vss  vss  sg13_hv_nmos w=10u  l=2u ng=2  as=3.4p  ad=1.9p  ps=21.36u pd=10.76u
+xm2    vm   vn   vr   vss  sg13_hv_nmos w=80u  l=2u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
+xmc1   vc   vc   vn   vss  sg13_hv_nmos w=10u  l=1u ng=2  as=3.4p  ad=1.9p  ps=21.36u pd=10.76u
+xmc2   vp   vc   vm   vss  sg13_hv_nmos w=10u  l=1u ng=2  as=3.4p  ad=1.9p  ps=21.36u pd=10.76u
+xrref  vr   vss  vss  rppd w=1u l=50.5u b=0
+xmp3   vp   vp   vdd  vdd  sg13_hv_pmos w=10u  l=4u    as=3.4p  ad=3.4p  ps=20.68u pd=20.68u
+xmp4   vc   vp   vdd  vdd  sg13_hv_pmos w=10u  l=4u    as=3.4p  ad=3.4p  ps=20.68u pd=20.68u
 
 * ---- start-up ----
 * a weak pull-up holds the sense node high while vn is low, and the injector then pulls vp
@@ -67,7 +65,7 @@ xsns   sense vn  vss  vss  sg13_hv_nmos w=5u   l=2u    as=1.7p  ad=1.7p  ps=10.6
 xkick  vp   sense vss vss  sg13_hv_nmos w=1u   l=1u    as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ---- string feed ----
-xmp5   t31  vp   vdd  vdd  sg13_hv_pmos w=80u  l=4u   ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
+xmp5   t31  vp   vdd  vdd  sg13_hv_pmos w=10u  l=4u    as=3.4p  ad=3.4p  ps=20.68u pd=20.68u
 
 * ---- geometric string, tap k at 0.3632 V r^k, r = 1.68^(1/31) ----
 * the span covers the fc spread of the five corners with 10 % at each end; lengths for 10 uA at

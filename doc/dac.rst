@@ -18,10 +18,11 @@ tree. Only the reference and the string draw static current, about 30 uA from vd
 -------------------------
 
 The string is fed by the current of a beta multiplier, so that vb follows the passives and not
-the mobility. m1 is a diode of one 1.5 um / 2 um finger and m2 has eight, a ratio of 1 : 8, with
-the rppd resistor R_ref (1 um by 106.17 um, 27.3 kOhm at tt) in the source of m2. Self-cascodes of
-80 um / 0.5 um hold the drains of m1 and m2 at nearly the same voltage, and a 1 : 1 pMOS mirror
-of 80 um / 4 um devices closes the loop. In square law the current is
+the mobility. The multiplier is built from the quad's own 5 um / 2 um fingers: m1 is a diode of
+two fingers and m2 has sixteen, a ratio of 1 : 8, with the rppd resistor R_ref (1 um by 50.5 um,
+13.0 kOhm at tt) in the source of m2. Self-cascodes of 10 um / 1 um hold the drains of m1 and m2
+at nearly the same voltage, and a 1 : 1 pMOS mirror of 10 um / 4 um devices closes the loop. In
+square law the current is
 
    I_ref = 2 (1 - 1/sqrt(8))^2 / (K_1 R_ref^2)
 
@@ -29,14 +30,7 @@ where K_1 is the square-law factor of m1. A third mirror device copies I_ref int
 vb = I_ref R_string(k) and the transconductance 2 K Vb of the quad is proportional to
 (K / K_1) (R_string / R_ref) / R_ref. The mobility cancels in K / K_1, the sheet resistance
 cancels in R_string / R_ref, and the corner frequency follows 1 / (R_ref C). The reference takes
-6.7 uA (ff_cold) to 15.0 uA (ss_hot).
-
-The cancellation over temperature holds only as far as K_1 falls with temperature as the quad's
-K does, and that depends on the inversion level. m1 carries 10 uA in a narrow finger, so it runs
-in strong inversion as the quad does. The first reference was built from the quad's own 5 um
-fingers in moderate inversion, where K falls more slowly, and fc drifted -2000 ppm/K at a fixed
-code (failures log, section 1.12). The wide mirror and cascodes keep the loop in saturation at
-ss_hot and 3.0 V, where the narrow m1 needs more gate drive.
+7.2 uA (ff_cold) to 13.7 uA (ss_hot).
 
 1.2 Start-up circuit
 --------------------
@@ -46,14 +40,14 @@ The beta multiplier has a second stable state with no current. A stack of four l
 and a 5 um / 2 um nMOS with its gate at vn pulls it down. With the reference dead, vn sits at vss,
 the sense node rises, and a 1 um / 1 um injector pulls the pMOS gate line vp down until current
 flows. Once the reference runs, the sense device holds the injector's gate at a few mV, so the
-injector carries less than 2e-5 % of I_ref. The pull-up stack then conducts 0.03 % to 1.7 % of
+injector carries less than 2e-5 % of I_ref. The pull-up stack then conducts 0.15 % to 2.3 % of
 I_ref into the sense device. This current does not enter the reference. The pull-up gates sit at
 vn rather than at the cascode node, so the stack conducts a little in every state and Newton
 finds the operating point of the whole filter without gmin or source stepping.
 
 The injector is needed even though a fast supply ramp can start the multiplier by itself
-through the gate capacitance of the pMOS line. A line card's 10 ms ramp couples a thousandth of
-the current of a 10 us ramp into that line, which leaves the multiplier dead (section 3.5).
+through the 0.3 pF of the pMOS gate line. A 10 us ramp couples about 0.1 uA into the line, while
+a line card's 10 ms ramp couples about 0.1 nA, which leaves the multiplier dead (section 3.5).
 
 1.3 Geometric string
 --------------------
@@ -122,18 +116,17 @@ schematic).
 corner   vb0 (V)   vb16 (V)   vb31 (V)   span     step (%)     I_ref   I_vdd   2 K vb16
                                                                (uA)    (uA)    (uS)
 =======  ========  =========  =========  =======  ===========  ======  ======  ==========
-tt       0.3620    0.4731     0.6081     1.680    1.685-1.691  9.95    29.9    205.4
-ss_cold  0.2831    0.3698     0.4752     1.678    1.681-1.688  7.13    21.4    191.9
-ss_hot   0.4984    0.6519     0.8382     1.682    1.688-1.697  15.03   45.1    215.0
-ff_cold  0.2664    0.3480     0.4471     1.678    1.681-1.688  6.72    20.3    200.6
-ff_hot   0.4628    0.6054     0.7785     1.682    1.688-1.697  13.98   42.0    221.1
+tt       0.3618    0.4729     0.6078     1.680    1.685-1.691  9.95    29.9    205.3
+ss_cold  0.2991    0.3907     0.5020     1.678    1.681-1.689  7.54    22.7    202.8
+ss_hot   0.4545    0.5945     0.7645     1.682    1.688-1.697  13.72   41.2    196.1
+ff_cold  0.2867    0.3745     0.4812     1.678    1.681-1.688  7.23    21.9    215.9
+ff_hot   0.4349    0.5689     0.7316     1.682    1.688-1.697  13.14   39.6    207.8
 =======  ========  =========  =========  =======  ===========  ======  ======  ==========
 
 Every one of the 31 steps is positive at every corner, so the dac is monotonic. The quad's K
-spreads 1.75 : 1 over the corners (165 to 288 uA/V2) while 2 K vb16 stays within 192 to 221 uS,
-which shows the mobility cancelling. 2 K vb16 now rises from the cold to the hot corners, since
-vb climbs with temperature fast enough to hold the quad's gm (section 1.1). The current from
-vdd at code 16 is at most 45.1 uA (ss_hot) against the budget of 60 uA.
+spreads 1.75 : 1 over the corners (165 to 288 uA/V2) while 2 K vb16 stays within 196 to 216 uS,
+which shows the mobility cancelling. The current from vdd at code 16 is at most 41.2 uA (ss_hot)
+against the budget of 60 uA.
 
 3.2 Level shifters
 ------------------
@@ -163,23 +156,21 @@ the reference from zero current at full supply (nMOS gates held at vss and pMOS 
 released at t = 0), from a 10 us ramp of both supplies and from a 10 ms ramp of vdd with vddd
 up. Each start time is the last time at which tap 31 is more than 1 % from its operating-point
 value. The table below gives the results (reference_start, schematic, one ngspice run a corner
-of the deck with Backward Euler, `make blocks`).
+of the deck with Backward Euler; the start from hold read 0.137 to 0.153 us with trap).
 
 =======  ===========  ============  ===================  ===================  ==================
 corner   I_ref (uA)   pull-up (%    start from hold (us)  10 us ramp, from     10 ms ramp, from
                       of I_ref)                           t = 0 (us)           t = 0 (ms)
 =======  ===========  ============  ===================  ===================  ==================
-tt       9.95         0.31          0.432                 9.87                 6.76
-ss_cold  7.13         0.03          0.434                 11.22                7.32
-ss_hot   15.03        0.03          0.399                 10.86                8.27
-ff_cold  6.72         1.69          0.474                 10.05                6.11
-ff_hot   13.98        0.58          0.426                 9.39                 6.48
+tt       9.95         0.68          0.149                 6.51                 6.65
+ss_cold  7.54         0.15          0.160                 7.25                 7.36
+ss_hot   13.72        0.17          0.151                 7.94                 8.01
+ff_cold  7.23         2.31          0.154                 5.41                 5.78
+ff_hot   13.14        1.16          0.144                 5.98                 6.18
 =======  ===========  ============  ===================  ===================  ==================
 
-The wide mirror of the reference (section 1.1) loads the pMOS gate line, so the start from hold
-takes about three times as long as with the first reference's 10 um mirror (0.144 to 0.160 us),
-and on the 10 us ramp the reference settles 0.9 and 1.2 us after the ramp ends at ss_hot and
-ss_cold. On the 10 ms ramp it settles while vdd passes 2.2 to 2.5 V.
+On both ramps the reference settles while vdd passes 1.95 to 2.4 V, well before the end of the
+ramp.
 
 3.4 Start-up of the whole filter
 --------------------------------

@@ -91,21 +91,25 @@ The project is organised as in the table below.
 | path | contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block: ota, cmfb, dac, vbbuf, bias, and the levels above, ladder and waitra |
+| rtl/ | the trim register (trim_reg.sv, SystemVerilog) and its self-checking Icarus testbench |
+| flow/ | the OpenROAD flow settings and constraints of the trim register |
+| model/ | the Verilog-A model of the ota (ota.va, OpenVAF) and its subcircuit in the ota's ports |
 | layout/ | the script that draws the ota and the cmfb in Magic from the kit's device generators (draw.py), its floorplan, the merge of the extracted fingers (fingers.py) and the layout picture |
 | benches/ | the sign-off decks (bracket, function, buffer, cmloop, startup, core_thd), the slow-ramp deck of make slowramp and the shared fixture |
 | benches/blocks/ | block characterisation decks, run by `make blocks CORNER=tt` |
-| waitra/ | measurement, trim procedure and ratio table, the command benches, the LU.b and wide-metal measure (rules.py), the crossings and mismatch runs |
+| waitra/ | measurement, trim procedure and ratio table, the command benches (filter, model, logic and flow), the register's netlist in SPICE (gates.py), the LU.b and wide-metal measure (rules.py), the crossings, mismatch, drift and sweep runs |
 | signoff/ | the sign-off configurations (waitra.toml for the filter, core.toml for the drawn core), the locked limits and the pending list |
-| doc/ | datasheets of the blocks, the drawn core, the crossings, the design note, the design review table and the failures log |
-| tests/ | pytest of the measurement, trim, rules, ngspice session and benches, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
+| doc/ | the IP's datasheet (datasheet.rst), datasheets of the blocks, the drawn core, the crossings, the drift and the model sweep, the design note, the design review table and the failures log |
+| tests/ | pytest of the measurement, trim, rules, ngspice session, benches, model fit, register netlist, logic bench and drift, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 
 ## 3. Tools
 
-The project needs ngspice with its shared library (libngspice), Magic, Netgen and KLayout, the
-IHP SG13G2 kit under PDK_ROOT, Python 3 with numpy, scipy, matplotlib, pytest and the klayout
-module, and `signoff`, the sign-off command installed on the build machine (`signoff help`).
-`signoff run` holds every figure against the locked limits and ends with its verdict. Only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list,
+The project needs ngspice with its shared library (libngspice), OpenVAF, Magic, Netgen, KLayout,
+Yosys, Icarus Verilog, OpenROAD with the OpenROAD flow scripts (FLOW_HOME), the IHP SG13G2 kit
+under PDK_ROOT, Python 3 with numpy, scipy, matplotlib, pytest and the klayout module, and
+`signoff`, the sign-off command installed on the build machine (`signoff help`). `signoff run`
+holds every figure against the locked limits and ends with its verdict. Only SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed is on the pending list,
 signoff/pending.
 
 ## 4. Use
@@ -131,6 +135,10 @@ supply ramp takes about 35 minutes a corner and runs by `make slowramp` instead.
 | make samples | one command bench over fixed mismatch seeds, ota and cmfb extracted (BENCH=thd CORNER=ff_cold SAMPLES=20) |
 | make slowramp | the whole filter from a 10 ms supply ramp at the five corners (SLOW_CORNERS=...) |
 | make ratios | sweeps the trim's ratio table on the filter at tt, the ota and cmfb extracted |
+| make gates | synthesises the trim register onto the kit's standard cells and writes it as SPICE (build/logic/trim_reg.sp), for the function deck |
+| make logic | the trim register's Icarus bench and OpenROAD flow, outside the sign-off run |
+| make drift | trims at 27 C and measures fc at that code at -40, 27 and 85 C for tt, ss and ff, into doc/drift.rst |
+| make sweep | all 32 codes at every corner on the model filter, into doc/sweep.rst and doc/fc_code.png (about 27 minutes) |
 | make stimulus | writes the 100 kHz staircase of the function deck |
 | make plots | draws doc/response.png, doc/group_delay.png and doc/layout.png |
 
@@ -138,3 +146,13 @@ The trim measures fc once at code 16, picks the code whose ratio in waitra/ratio
 nearest 1.5 MHz, and measures again at that code, all in one ngspice session, so a mismatch
 sample keeps its draw. The committed table was swept by `make ratios` on the filter with the ota
 and cmfb extracted, as the configurations simulate it.
+
+The function bench loads its codes through the trim register as the kit's standard cells in
+SPICE, not through d_cosim. `make gates` synthesises rtl/trim_reg.sv with Yosys onto the kit's
+typical Liberty and writes one SPICE line a cell (waitra/gates.py), and signoff supplies the
+cells' transistor netlists from the kit. The register then runs at the corner's process and
+vddd, so the level shifters of the dac are driven by real 1.2 V cell outputs, down to vddd =
+1.08 V at ss_cold, and code 16 at power-up comes from the flip-flops' own reset while rst_n is
+held low through the supply ramp. d_cosim would have put ideal bridges between the logic and the
+dac. The register is twelve cells, clocked only in bursts of three edges at each load, so it
+adds little to the run time of the bench.
