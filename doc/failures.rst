@@ -196,38 +196,39 @@ over the codes. The trim takes it up through the table swept on the drawn filter
 bypass capacitor across each shift chain would need several picofarads a side to hold the low
 gate's gain near one, and a lower shift resistance needs more shift current.
 
-1.12 fc over temperature at a fixed code
-----------------------------------------
+1.12 fc over temperature at a fixed code (open)
+-----------------------------------------------
 
 A part trimmed once at 27 C keeps its code, so its fc follows the filter's temperature
-coefficient. On the drawn filter with the first reference (`make drift`, tt, ss and ff at 3.3 V,
-typical passives, trimmed at 27 C) fc fell from 1.7106 MHz at -40 C to 1.3373 MHz at 85 C at
-code 14, -2002 ppm/K at tt, -2033 at ss and -1954 at ff. The figure of about -700 ppm/K from the
-first cut was not reproduced.
+coefficient. On the drawn filter (`make drift`, tt, ss and ff at 3.3 V, typical passives,
+trimmed at 27 C) fc falls from 1.7106 MHz at -40 C to 1.3373 MHz at 85 C at code 14, -2002 ppm/K
+at tt, -2033 at ss and -1954 at ff. The figure of about -700 ppm/K from the first cut was not
+reproduced.
 
 Block decks at tt and code 14, one ngspice run a temperature, split the drift. The extracted
 ota's gm at a fixed vb of 0.4572 V falls 4440 ppm/K (78.80, 58.84 and 45.24 uS at -40, 27 and
-85 C), while the reference lifted vb by only 2450 ppm/K (0.3904, 0.4572 and 0.5303 V). rppd
+85 C), while the reference lifts vb by only 2450 ppm/K (0.3904, 0.4572 and 0.5303 V). rppd
 (+160 ppm/K) and cap_cmim (+4 ppm/K) are small beside the remainder. The reference's 5 um / 2 um
-fingers carried 5 uA each in moderate inversion (gm / Id of 8.6 and 17.6 /V in m1 and m2),
-where the kit's K falls only 3541 ppm/K against 3851 to 4082 ppm/K for a quad finger, and the
-body effect of m2 takes back part of even that. K's coefficient follows the inversion level: at
-10 uA in L = 2 um it runs from -3465 ppm/K at 10 um width to -5106 ppm/K at 1 um. Other ratios
-(1 : 2 to 1 : 8), 3 um fingers and L = 4 um kept I_ref's coefficient within +2219 to +2517
-ppm/K.
+fingers carry 5 uA each in moderate inversion (gm / Id of 8.6 and 17.6 /V in m1 and m2), where
+the kit's K falls only 3541 ppm/K against 3851 to 4082 ppm/K for a quad finger, and the body
+effect of m2 takes back part of even that. K's coefficient follows the inversion level: at 10 uA
+in L = 2 um it runs from -3465 ppm/K at 10 um width to -5106 ppm/K at 1 um. Other ratios (1 : 2
+to 1 : 8), 3 um fingers and L = 4 um kept I_ref's coefficient within +2219 to +2517 ppm/K.
 
-Fix: the multiplier is built of narrow fingers in strong inversion, m1 one 1.5 um / 2 um finger
-and m2 eight, with R_ref lengthened to 106.17 um so that I_ref stays at 9.95 uA at tt. The pMOS
-mirror and the cascodes were widened to 80 um (eight fingers), since with only m1 and m2 narrowed
-the mirror left saturation at ss_hot and 3.0 V and vb moved from 0.593 to 0.671 V between 3.0
-and 3.3 V. The drift is now -1061 ppm/K at tt, -1039 at ss and -1066 at ff (`make drift`). The
-ratio table swept again at tt agreed with the committed one within 0.0015 %, so it was kept.
-Narrower fingers cancel more of the drift (1.0 um: about -330 ppm/K, 0.9 um: about -70 ppm/K,
-copies of the cells outside the product), but they widen the spread of fc over the locked
+Tried: a multiplier of narrow fingers in strong inversion, m1 one 1.5 um / 2 um finger and m2
+eight, R_ref lengthened to 106.17 um for the same 9.95 uA at tt, and the pMOS mirror and the
+cascodes widened to 80 um so that the loop kept saturation at ss_hot and 3.0 V. It halved the
+drift (-1061 ppm/K at tt, -1039 at ss, -1066 at ff, `make drift`), moved fc at code 0 at ff_cold
+to well below 1.5 MHz and held every trim, bracket, mismatch and crossing row. In the clean-clone
+run of .ci/run on commit 47faf5d, however, the cmloop bench gave no figure at ss_hot: with the
+cmfb's slow path at the end of its range, a 2 uA step left node 2 at 20.7 mV from vcm, past the
+bench's 20 mV (18.6 mV with the first reference), because the trimmed code and vb at ss_hot
+moved. Narrower fingers cancel more of the drift (about -330 ppm/K at 1.0 um and -70 ppm/K at
+0.9 um, copies of the cells outside the product) but widen the spread of fc over the locked
 corners, which pair cold with wcs and hot with bcs passives and which the negative drift partly
-offsets: with 0.9 um fingers four of 20 mismatch samples at ss_cold reached code 31. Holding fc
-over temperature fully needs a wider dac span, a new string and ratio table, or the master-slave
-loop.
+offsets. The reference was therefore put back to the quad's fingers, and the drift stays a
+datasheet figure. Holding fc over temperature needs a cmfb with a wider correction range at
+ss_hot together with the narrow reference, or the master-slave loop.
 
 1.13 Behavioural model of the drawn ota
 ----------------------------------------
