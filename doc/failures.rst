@@ -223,7 +223,9 @@ to well below 1.5 MHz and held every trim, bracket, mismatch and crossing row. I
 run of .ci/run on commit 47faf5d, however, the cmloop bench gave no figure at ss_hot: with the
 cmfb's slow path at the end of its range, a 2 uA step left node 2 at 20.7 mV from vcm, past the
 bench's 20 mV (18.6 mV with the first reference), because the trimmed code and vb at ss_hot
-moved. Narrower fingers cancel more of the drift (about -330 ppm/K at 1.0 um and -70 ppm/K at
+moved. Two function runs of the same sign-off run (tt at 3.0 V, ss_cold at 3.6 V) stopped with
+'timestep too small' at a clock edge of the trim register, and both ran through with the first
+reference (signoff sim, the function deck as committed). Narrower fingers cancel more of the drift (about -330 ppm/K at 1.0 um and -70 ppm/K at
 0.9 um, copies of the cells outside the product) but widen the spread of fc over the locked
 corners, which pair cold with wcs and hot with bcs passives and which the negative drift partly
 offsets. The reference was therefore put back to the quad's fingers, and the drift stays a

@@ -28,14 +28,17 @@ Calgary, 2001, sections 3.2.1 and 3.5), whose gm = 2 K Vb carries no threshold t
 ## 1. Results
 
 The table below holds the locked rows of the specification and the project's own rows. Each
-figure is the worst over the corners that its row names, from the sign-off run that `.ci/run`
-made on a clean clone of commit 5d0a03b. Every filter row runs on the drawn core: each ota and
+figure is the worst over the corners that its row names. The filter's analog rows come from the
+sign-off run that `.ci/run` made on a clean clone of commit 5d0a03b (run A), whose circuits are
+unchanged since. The function row with the trim register and the model rows come from `signoff
+sim` runs at every corner on commit @@COMMITB@@ (run B), and the logic and flow rows from the
+clean-clone run on commit 47faf5d (run C). Every filter row runs on the drawn core: each ota and
 cmfb is Magic's extraction of its layout with every device's fingers merged into one instance
 (`make layout`, layout/fingers.py), and the dac, vb buffer and bias cell, which are not drawn,
 are schematics with estimated wire loads at the top level. signoff's own table marks these runs
 "schematic"; the netlist that each run simulated, cells.spice in its run folder, holds the ota
 and cmfb from build/layout/. core_thd comes from `signoff run signoff/core.toml`, one extracted
-ota with its cmfb alone.
+ota with its cmfb alone. doc/datasheet.rst is the IP's datasheet.
 
 | row | limit | worst figure | view | bench, corner |
 |---|---|---|---|---|
@@ -55,7 +58,13 @@ ota with its cmfb alone.
 | cm_startup | at most 50 us | 16.91 us | ota and cmfb extracted | startup, ss_cold |
 | thd_stretch | at most -50 dBc | -54.60 dBc, met | ota and cmfb extracted | thd, ss_cold |
 | fc_trimmed_stretch | 1.47 to 1.53 MHz | 1.4910 to 1.5043 MHz, met | ota and cmfb extracted | trim |
+| model_agreement | at most 3 % | 0.374 % (ff_cold) | model against ota and cmfb extracted | model, run B |
+| logic_bench | 0 failures | 0 in 8354 checks | RTL | logic, run C |
+| flow_setup_slack | at least 0 ns | 15.0601 ns | routed register | flow, slow corner, run C |
+| flow_hold_slack | at least 0 ns | 0.1394 ns | routed register | flow, fast corner, run C |
+| flow_violations | 0 | 0 | routed register | flow, run C |
 | node_cm_error_mismatch (own) | at most 20 mV, 20 samples | 8.72 mV | ota and cmfb extracted | trim, ss_hot sample 4 |
+| ota_gm_code16 (own) | 45 to 79 uS | 53.80 to 70.30 uS (ss_hot, ff_cold) | model fitted to the extracted ota | ota_fit, run B |
 | core_thd | at most -40 dBc | -51.61 dBc | one ota and cmfb, extracted | core, ff_cold |
 
 The project's own row node_cm_error_mismatch holds the worst node common-mode error at the
@@ -69,13 +78,15 @@ The trim's ratio table was swept on the drawn filter (`make ratios`). It spans f
 in the wiring capacitance at the quad's gates, likely as excess phase that grows with gm
 (doc/failures.rst, section 1.11); this stands in signoff/pending, with its test an expected
 failure. The whole filter from a 10 ms supply ramp runs outside the sign-off run (`make
-slowramp`, doc/dac.rst, section 3.4). The rows of the Verilog-A model, of the trim-register
-logic and of its flow are not built yet and stand in signoff/pending with the datasheet and two
-planted faults. Every locked row held at every crossing of the ranges, and every block deck ran
-there (`make crossings`, the filter with the ota and cmfb extracted, doc/crossings.rst). The
-figure below is the response after trim at tt against the ideal Butterworth at the measured
-corner (`make plots`, tt, ota and cmfb extracted; code 14 and 1.492 MHz, as in the sign-off
-run).
+slowramp`, doc/dac.rst, section 3.4). Every locked row held at every crossing of the ranges,
+and every block deck ran there (`make crossings`, the filter with the ota and cmfb extracted,
+doc/crossings.rst). A part trimmed at 27 C and kept at its code drifts about -2000 ppm/K
+(`make drift`, doc/drift.rst), a datasheet figure (doc/datasheet.rst, section 7). The project
+has four planted faults, each a patch applied to a copy: the core's supply tracks given one lane of the routing channel, too
+close to their neighbours (caught by DRC), the dac's MSB stuck (fc_code31), the quad's fingers drawn 5 um wide
+(ota_gm_code16) and the trim register's reset made synchronous (logic_bench). The figure below
+is the response after trim at every corner against the ideal Butterworth at 1.5 MHz (`make
+plots`, ota and cmfb extracted, the codes of run A).
 
 ![Response after trim at the five corners](doc/response.png)
 
@@ -118,8 +129,11 @@ A user runs two commands, `make sim` and `make test`. Each makes its own Python 
 build/venv from requirements.txt on first use. The test command is `make test`: pytest, the
 drawing of the core and its LU.b and wide-metal measure, then `signoff run` on every configuration
 in signoff/ after signoff/pending is printed. `.ci/run` installs what the run uses and calls it.
-The clean-clone run of `.ci/run` on commit 5d0a03b took 1404 s (23 minutes) on the 8 cores of the
-build machine, with only short pytest runs beside it, and gave the figures of section 1. The
+The clean-clone runs of `.ci/run` on commits 5d0a03b and 43f305f took 1404 s and 1259 s (23 and
+21 minutes) on the 8 cores of the build machine, with only short pytest runs beside them, and gave
+the figures of run A. The model, ota_fit, logic and flow benches, the register in the function
+bench and two planted faults were added since. In the clean-clone run on commit 47faf5d, with
+other runs sharing the cores, the filter's specification stage took 1913 s and its faults 190 s. The
 filter simulates with the KLU solver, which took the operating point of the extracted filter in a
 fourteenth of Sparse 1.3's time (doc/failures.rst, section 1.9). The whole filter from a 10 ms
 supply ramp takes about 35 minutes a corner and runs by `make slowramp` instead.
