@@ -1,0 +1,307 @@
+.. ------------------------------------------------------------------------------------------------
+.. datasheet.rst: Waitra filter IP datasheet
+.. ------------------------------------------------------------------------------------------------
+
+===============================================================
+Waitra: trimmed 1.5 MHz third-order Butterworth gm-C low-pass
+===============================================================
+
+1. Description
+==============
+
+Waitra is a fully differential third-order Butterworth gm-C low-pass filter for the transmit path
+of an HDSL-2 line card, on IHP SG13G2 with sg13_hv devices at 3.3 V. It sits between the transmit
+DAC (12 MS/s) and the line driver and removes the DAC's images above the band. The ladder is a
+leapfrog simulation of the doubly terminated LC prototype, so the passband gain is 0.5 (-6.02 dB)
+and the response keeps the low element sensitivity of the passive ladder. Seven identical
+transconductors, the cross-coupled quad of "Design of Low Voltage Operational Transconductance
+Amplifiers for Analog Applications" (M.Sc. thesis, University of Calgary, 2001, sections 3.2.1
+and 3.5), set the corner through their common control voltage vb, and three common-mode
+feedback cells hold the ladder nodes at vcm.
+
+The -3 dB corner is trimmed to 1.5 MHz by a 5-bit code. A constant-gm reference feeds a
+geometric rppd string, so each code step moves the corner by 1.69 % and the code range covers the
+process, supply and temperature spread of the five sign-off corners. The code is held by a
+register in the 1.2 V core domain, which resets to the middle code 16.
+
+::
+
+            d[4:0] (1.2 V)       ibias (10 uA)
+                 |                    |
+            +----v-----------+   +----v----+  ib to every block, vcm
+            | dac            |   |  bias   |--------------------------------+
+            | level shifters |   +---------+                                |
+            | constant-gm    |  vdac  +-------+  vb (gates of all seven ota) |
+            | reference,     |------->| vbbuf |--------------------------+  |
+            | rppd string,   |        +-------+                          |  |
+            | switch tree    |                                           v  v
+            +----------------+
+ inp/inn --> [Gin] --> node 1 --> [G21] --> node 2 --> [G32] --> node 3 --> outp/outn
+               [GR1]<--'  ^ '--[G12]<--'  ^  '--[G23]<--'  ^  '-->[GR2]     (2 pF per side,
+                          |               |                |                 line driver)
+                       [cmfb1]         [cmfb2]          [cmfb3]
+
+2. Pins
+=======
+
+The filter's pins are listed in the table below. The trim register (section 6) is a separate
+block of the 1.2 V domain whose outputs drive d0 to d4.
+
+=========  =========  ==========================================================================
+pin        direction  function
+=========  =========  ==========================================================================
+inp, inn   input      differential input at vcm, from the transmit DAC (1 kOhm differential)
+outp, outn output     differential output at vcm, into the line driver (2 pF a side)
+d0 .. d4   input      trim code, d4 the MSB, 1.2 V logic (vddd)
+ibias      input      bias current, 10 uA into the pin
+vcm        output     common-mode reference, 1.0 V, made by the bias cell
+vdd        supply     3.3 V (3.0 to 3.6 V)
+vddd       supply     core logic supply of the level shifters, 1.2 V (1.08 to 1.32 V)
+vss        supply     ground
+=========  =========  ==========================================================================
+
+3. Specifications
+=================
+
+The table below gives every row of the specification and the project's own rows, each with its
+worst figure over the corners that the row names and where it was found. The view says what was
+simulated: the ota and cmfb are Magic's extraction of their layouts, and the dac, vb buffer and
+bias cell are schematics with estimated wire loads. The runs are named below the table.
+
+=========================  =====================  ========================  ===========================  =============  ====
+row                        limit                  worst figure              where                        view           run
+=========================  =====================  ========================  ===========================  =============  ====
+fc_trimmed                 1.44 to 1.56 MHz       1.4910 to 1.5043 MHz      ff_cold, ff_hot              extracted      A
+fc_trimmed_mismatch        1.44 to 1.56 MHz       1.4788 to 1.5138 MHz      ff_hot and tt samples        extracted      A
+fc_code0                   at most 1.5 MHz        1.4063 MHz                ff_cold                      extracted      A
+fc_code31                  at least 1.5 MHz       1.7448 MHz                ss_hot                       extracted      A
+group_delay_100k           at most 250 ns         238.57 ns                 ss_hot                       extracted      A
+atten_4p5M                 at least 24 dB         26.28 dB                  ff_cold                      extracted      A
+thd                        at most -40 dBc        -54.60 dBc                ss_cold                      extracted      A
+noise                      at most 250 uVrms      106.84 uVrms              tt                           extracted      A
+supply_current             at most 2.5 mA         1.9548 mA                 tt                           extracted      A
+function_tt                at most 0.5 dB         0.1532 dB                 tt                           extracted      A
+function_corners           -6.52 to -5.52 dB      -6.0545 dB                ff_cold, 3.0 V               extracted      B
+buffer_phase_margin        at least 60 deg        81.79 deg                 ff_hot                       extracted      A
+cm_phase_margin            at least 60 deg        67.74 deg                 ss_hot                       extracted      A
+cm_startup                 at most 50 us          16.91 us                  ss_cold                      extracted      A
+model_agreement            at most 3 %            0.374 %                   ff_cold                      model          B
+logic_bench                0 failures             0 in 8354 checks          no corner                    RTL            C
+flow_setup_slack           at least 0 ns          15.0601 ns                slow, 5 % derate             routed         C
+flow_hold_slack            at least 0 ns          0.1394 ns                 fast, 5 % derate             routed         C
+flow_violations            0                      0                         no corner                    routed         C
+thd_stretch (stretch)      at most -50 dBc        -54.60 dBc, met           ss_cold                      extracted      A
+fc_trimmed_stretch         1.47 to 1.53 MHz       1.4910 to 1.5043, met     ff_cold, ff_hot              extracted      A
+node_cm_error_mismatch     at most 20 mV          8.72 mV                   ss_hot sample 4              extracted      A
+ota_gm_code16              45 to 79 uS            53.80 to 70.30 uS          ss_hot, ff_cold              model          B
+core_thd                   at most -40 dBc        -51.61 dBc                ff_cold                      ota and cmfb   A
+=========================  =====================  ========================  ===========================  =============  ====
+
+The runs are the following:
+
+- A: the sign-off run of the clean-clone ``.ci/run`` on commit 5d0a03b. The circuits of these
+  rows are unchanged since, and two later clean-clone runs gave the same figures.
+- B: ``signoff sim`` of the function, model and ota_fit benches at the five corners on commit
+  586b91f, whose circuit this datasheet describes (the function bench at 3.0 and 3.6 V at each
+  corner, the trim register in the kit's standard cells; ss_cold on the same circuit and deck
+  before that commit).
+- C: the sign-off run of the clean-clone ``.ci/run`` on commit 47faf5d. The register and its flow
+  are unchanged since.
+
+The mismatch rows take 20 fixed-seed samples at each of their three corners. core_thd drives one
+drawn ota with its cmfb alone. thd with 20 mismatch samples at ss_cold, its worst corner, gave
+-53.10 to -54.96 dBc (`make samples`, on the circuit of commit 5d0a03b).
+
+4. Typical curves
+=================
+
+The response after trim at each corner is drawn below against the ideal third-order Butterworth
+at 1.5 MHz (`make plots`, ota and cmfb extracted, at the codes of run A, section 5).
+
+.. image:: response.png
+
+The group delay after trim is drawn below. The row group_delay_100k is read at 100 kHz, the grey
+line.
+
+.. image:: group_delay.png
+
+The corner frequency of every code at every corner is drawn below from the behavioural model
+(`make sweep`, section 9). The dashed line is the 1.5 MHz target, and the trim picks the code
+nearest it.
+
+.. image:: fc_code.png
+
+5. Trim procedure
+=================
+
+The trim is made once at each operating condition, from one measurement. The part is reset, so
+the register holds code 16, and the -3 dB corner fc(16) is measured against the 10 kHz passband
+gain. The code k that brings fc(16) r(k) nearest 1.5 MHz is then loaded, where r(k) is the ratio
+table fc(k) / fc(16) (waitra/ratios.csv, swept at tt on the filter with the ota and cmfb
+extracted, `make ratios`). A tie goes to the lower code, and a corner beyond the table's reach
+lands on code 0 or 31. waitra/trim.py holds the procedure and tests/test_trim.py its known
+answers.
+
+Each code step moves fc by about 1.7 %, so the trimmed fc lies within half a step (0.85 %) of
+1.5 MHz where the table is exact. The table spans fc(31) / fc(0) = 1.811 on the drawn filter.
+The codes that run A chose are given in the table below.
+
+=======  ====  ============
+corner   code  fc (MHz)
+=======  ====  ============
+tt       14    1.4918
+ss_cold  18    1.4922
+ss_hot   23    1.4933
+ff_cold  3     1.4910
+ff_hot   8     1.5043
+=======  ====  ============
+
+6. Trim register
+================
+
+The trim register (rtl/trim_reg.sv) holds the code in the 1.2 V core domain. Its ports are
+listed in the table below.
+
+=========  =========  ==========================================================================
+port       direction  function
+=========  =========  ==========================================================================
+clk        input      register clock, 50 MHz at most
+rst_n      input      asynchronous reset, active low; the code resets to 16
+load       input      the code takes d at the next rising clk edge while load is high
+d[4:0]     input      new code
+code[4:0]  output     trim code, to d0 .. d4 of the filter
+=========  =========  ==========================================================================
+
+The register is five flip-flops with asynchronous reset and a load multiplexer each. Synthesis
+onto the kit's standard cells gives 12 cells (five sg13g2_dfrbpq_1, the bit of code 16 held
+inverted behind an inverter). The code is clocked in while load is high, so the filter's code
+changes only at a clock edge, and code 16 is present from the moment rst_n is asserted, with no
+clock.
+
+The register's testbench (rtl/trim_reg_tb.sv, Icarus Verilog) checks the outputs against a
+reference model four times a clock cycle: a reset test with the clock stopped that fails on any
+unknown output, a load of each of the 32 codes, holds, resets in either clock phase, and 2000
+cycles of a fixed-seed random sequence. The flow script (waitra/flow.py) runs the kit's stock
+OpenROAD flow on flow/config.mk and times the routed layout one corner at a time with a 5 %
+derate (0.95 early, 1.05 late), setup at the slow corner (1.08 V, 125 C) and hold at the fast
+corner (1.32 V, -40 C), against a 50 MHz clock with a fifth of the period outside at every port.
+Its figures are given in section 3.
+
+In the filter's function bench the register is the synthesised netlist read as the kit's
+standard cells in SPICE at the corner's vddd and process (`make gates`, waitra/gates.py), so the
+code bits reach the level shifters from real 1.2 V cell outputs, down to vddd = 1.08 V at
+ss_cold, and code 16 at power-up comes from the flip-flops' own reset. d_cosim with Icarus would
+have put ideal bridges between the logic and the dac.
+
+7. Temperature
+==============
+
+The trim is made at each operating condition. A part trimmed once at 27 C keeps its code, and
+its fc then follows the temperature. The table below gives fc at the code trimmed at 27 C
+(`make drift`, each process at 3.3 V, vddd 1.2 V and typical passives, ota and cmfb extracted, no
+mismatch).
+
+=======  ====  ===============  ===============  ===============  =============
+process  code  fc at -40 C      fc at 27 C       fc at 85 C       drift
+               (MHz)            (MHz)            (MHz)            (ppm/K)
+=======  ====  ===============  ===============  ===============  =============
+tt       14    1.7106           1.4918           1.3373           -2002
+ss       17    1.7398           1.5133           1.3552           -2033
+ff       12    1.7169           1.5029           1.3498           -1954
+=======  ====  ===============  ===============  ===============  =============
+
+.. image:: drift.png
+
+A part trimmed at 27 C at tt therefore stays within the limits of the trimmed corner (1.44 to
+1.56 MHz) only from about 6 C to 46 C. An application that must hold fc over
+temperature must trim again as the die temperature moves, or hold fc with the master-slave loop.
+The drift comes from the quad's gm at a fixed vb, which falls about 4400 ppm/K, against a vb that
+the constant-gm reference raises by only about 2450 ppm/K, because the reference's fingers run in
+moderate inversion, where K falls more slowly with temperature than in the quad. A reference of
+narrow fingers in strong inversion halved the drift, but it cost the common-mode loop its step
+margin at ss_hot, and it was not kept (failures log, section 1.12).
+
+8. Supply, area and noise
+=========================
+
+The IP draws 1.9548 mA from vdd and vddd at tt after trim, bench bias current excluded (run A),
+against the specification's 2.5 mA. The output noise integrated from 10 kHz to 1.5 MHz is
+106.84 uVrms at tt (run A, .noise after trim), against 250 uVrms. With a 300 mVpp differential
+input the output carries about 150 mVpp at the passband gain of 0.5, so the noise lies about 54 dB
+below the signal.
+
+The drawn ota measures 163.35 x 176.83 um and the drawn cmfb 155.85 x 126.93 um, so the seven ota
+and three cmfb take 0.26 mm2. The ladder's cap_cmim plates take another 0.02 mm2. The dac, vb
+buffer, bias cell and top level are not drawn, so no figure for the whole IP's area is given.
+The trim register is 12 cells of 339 um2, placed and routed by the flow in a die of 99.36 x
+98.28 um.
+
+.. image:: layout.png
+
+9. Behavioural model
+====================
+
+The behavioural model (model/ota.va, compiled with OpenVAF) is the transconductor as its
+equations. The differential output current is gm(vb) (v - a3(vb) v^3), with v the differential
+input, limited softly outside the fitted range. It passes through the pole fp(vb) on one internal
+node and a lead path on a second node (lag fl, weight kl(vb)), since the drawn ota's phase leads
+at low vb and lags at high vb (failures log, section 1.13). The outputs carry the output
+conductance go and a capacitance cout(vb) a side, and the output common mode follows the cmc
+input from the node's cmfb, bounded by the output branch's current. gm, a3, fp, kl and cout are
+polynomials in vb.
+
+Each run of the model bench fits the model afresh at its corner: dc sweeps of one extracted ota
+at 12 values of vb over codes 0 to 31 give gm and a3, and AC runs at 7 values give fp, kl, fl, go
+and cout, with vb at the codes taken from the transistor dac and vb buffer. The model filter is
+the ladder with the same capacitors, the transistor dac, vb buffer, bias cell and cmfb, and the
+model in place of each ota. It is compared with the transistor filter at the code that the
+transistor trim chose at that corner, in the row model_agreement (section 3). The table below
+gives the fitted figures at that code (model bench, sign-off run).
+
+=======  ====  ======  =========  ========  ========  ========  =========  ========  ========  =========
+corner   code  vb (V)  gm (uS)    fp (MHz)  fl (MHz)  kl        HD3 (dBc)  fc model  fc trans  error (%)
+=======  ====  ======  =========  ========  ========  ========  =========  ========  ========  =========
+tt       14    0.4572  58.844     35.88     10.23     0.1697    -57.06     1.4882    1.4918    0.244    
+ss_cold  18    0.4039  65.993     34.67     10.17     0.2826    -53.32     1.4929    1.4922    0.045    
+ss_hot   23    0.6685  59.946     52.37     8.11      -0.2707   -57.84     1.489     1.4933    0.284    
+ff_cold  3     0.3013  57.421     30.21     10.4      0.6069    -52.79     1.4854    1.491     0.374    
+ff_hot   8     0.4974  52.747     41.38     9.22      0.028     -60.19     1.5029    1.5043    0.09     
+=======  ====  ======  =========  ========  ========  ========  =========  ========  ========  =========
+
+fc is in MHz, and HD3 is the model's third harmonic at 150 mV peak differential input.
+
+The fitted second pole falls to 29.1 MHz at the low end of the code range (ss_cold, run B), below the
+40 MHz of the ota's excess-phase budget (Waitra architecture, section 4). That budget is no
+locked row, and the model carries the pole. `make sweep` runs every code at every corner on the model
+(doc/sweep.rst, section 4): fc, group delay at 100 kHz, attenuation at 4.5 MHz and THD at 300
+mVpp and 300 kHz. 159 of the 160 runs gave figures. Code 18 at ss_cold gave none, since the model
+filter's operating point failed there in the sweep's session, which had stepped through codes 0
+to 17, even through the transient fallback and the trim bench's solver aids. The model bench
+reached it at the same corner and code in a fresh session (section 3). The sweep ran on commit d13f2cf, whose
+uncommitted changes were README text only.
+
+10. What was not run
+====================
+
+The following was not run, or was run outside the sign-off run, as listed.
+
+- Only the ota and the cmfb are drawn. The dac, vb buffer, bias cell, ladder capacitors and top
+  level are schematics with estimated wire loads, and the IP has no full layout, so no DRC, LVS
+  or extraction of the whole IP was run.
+- The whole filter from a 10 ms supply ramp (slowramp deck) runs outside the sign-off run by
+  `make slowramp`, since one corner takes 14 to 64 minutes (doc/dac.rst, section 3.4). It stands
+  in signoff/pending.
+- The trim register's routed GDS had no KLayout DRC or LVS. The detailed router skipped the
+  LEF58 enclosure rules of the contacts and vias (DRT-0349), so its count of no violations does
+  not cover them.
+- Mismatch was run only where a row asks for it (fc_trimmed_mismatch and node_cm_error_mismatch,
+  20 samples at three corners each), and for THD at ss_cold by `make samples`. The model has no
+  mismatch.
+- ngspice has no periodic noise analysis, and its devices are silent in transient. The noise
+  figure is a .noise run at the trimmed code, and the register, which is clocked only while a
+  code is loaded, adds no noise to it.
+- The fixed-code drift was measured at 3.3 V with typical passives only (section 7), not over
+  supply.
+- The ratio table of the trim was swept at tt alone. It leaves the dac's design law by 3.8 % at
+  codes 0 and 31 on the drawn filter (failures log, section 1.11), which stands in
+  signoff/pending.

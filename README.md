@@ -31,7 +31,7 @@ The table below holds the locked rows of the specification and the project's own
 figure is the worst over the corners that its row names. The filter's analog rows come from the
 sign-off run that `.ci/run` made on a clean clone of commit 5d0a03b (run A), whose circuits are
 unchanged since. The function row with the trim register and the model rows come from `signoff
-sim` runs at every corner on commit @@COMMITB@@ (run B), and the logic and flow rows from the
+sim` runs at every corner on commit 586b91f (run B), and the logic and flow rows from the
 clean-clone run on commit 47faf5d (run C). Every filter row runs on the drawn core: each ota and
 cmfb is Magic's extraction of its layout with every device's fingers merged into one instance
 (`make layout`, layout/fingers.py), and the dac, vb buffer and bias cell, which are not drawn,
@@ -52,7 +52,7 @@ ota with its cmfb alone. doc/datasheet.rst is the IP's datasheet.
 | noise | at most 250 uVrms | 106.84 uVrms | ota and cmfb extracted | noise, tt |
 | supply_current | at most 2.5 mA | 1.9548 mA | ota and cmfb extracted | supply, tt |
 | function_tt | at most 0.5 dB | 0.1532 dB | ota and cmfb extracted | trim, tt |
-| function_corners | -6.52 to -5.52 dB | -6.0545 dB | ota and cmfb extracted | function, ff_cold, 3.0 V |
+| function_corners | -6.52 to -5.52 dB | -6.0545 dB | ota and cmfb extracted, register in standard cells | function, ff_cold, 3.0 V, run B |
 | buffer_phase_margin | at least 60 deg | 81.79 deg | ota and cmfb extracted | buffer, ff_hot |
 | cm_phase_margin | at least 60 deg | 67.74 deg | ota and cmfb extracted | cmloop, ss_hot |
 | cm_startup | at most 50 us | 16.91 us | ota and cmfb extracted | startup, ss_cold |
@@ -74,19 +74,19 @@ The thd bench with 20 mismatch samples at ss_cold, its worst corner (`make sampl
 cmfb extracted, run once on 5d0a03b's circuit), gave -53.10 to -54.96 dBc, every sample a figure.
 
 The trim's ratio table was swept on the drawn filter (`make ratios`). It spans fc(31) / fc(0) =
-1.811 against the dac's designed 1.68. Runs with parts of the wiring taken out place the cause
-in the wiring capacitance at the quad's gates, likely as excess phase that grows with gm
+1.811 against the dac's designed 1.68. Runs with parts of the wiring taken out place the cause in
+the wiring capacitance at the quad's gates, likely as excess phase that grows with gm
 (doc/failures.rst, section 1.11); this stands in signoff/pending, with its test an expected
-failure. The whole filter from a 10 ms supply ramp runs outside the sign-off run (`make
-slowramp`, doc/dac.rst, section 3.4). Every locked row held at every crossing of the ranges,
-and every block deck ran there (`make crossings`, the filter with the ota and cmfb extracted,
-doc/crossings.rst). A part trimmed at 27 C and kept at its code drifts about -2000 ppm/K
-(`make drift`, doc/drift.rst), a datasheet figure (doc/datasheet.rst, section 7). The project
-has four planted faults, each a patch applied to a copy: the core's supply tracks given one lane of the routing channel, too
-close to their neighbours (caught by DRC), the dac's MSB stuck (fc_code31), the quad's fingers drawn 5 um wide
-(ota_gm_code16) and the trim register's reset made synchronous (logic_bench). The figure below
-is the response after trim at every corner against the ideal Butterworth at 1.5 MHz (`make
-plots`, ota and cmfb extracted, the codes of run A).
+failure. The whole filter from a 10 ms supply ramp runs outside the sign-off run (`make slowramp`,
+doc/dac.rst, section 3.4). Every locked row held at every crossing of the ranges, and every block
+deck ran there (`make crossings`, the filter with the ota and cmfb extracted, doc/crossings.rst). A
+part trimmed at 27 C and kept at its code drifts about -2000 ppm/K (`make drift`, doc/drift.rst), a
+datasheet figure (doc/datasheet.rst, section 7). The project has four planted faults, each a patch
+applied to a copy: the core's supply tracks given one lane of the routing channel, too close to
+their neighbours (caught by DRC), the dac's MSB stuck (fc_code31), the quad's fingers drawn 5 um
+wide (ota_gm_code16) and the trim register's reset made synchronous (logic_bench). The figure below
+is the response after trim at every corner against the ideal Butterworth at 1.5 MHz (`make plots`,
+ota and cmfb extracted, the codes of run A).
 
 ![Response after trim at the five corners](doc/response.png)
 
@@ -152,7 +152,7 @@ supply ramp takes about 35 minutes a corner and runs by `make slowramp` instead.
 | make gates | synthesises the trim register onto the kit's standard cells and writes it as SPICE (build/logic/trim_reg.sp), for the function deck |
 | make logic | the trim register's Icarus bench and OpenROAD flow, outside the sign-off run |
 | make drift | trims at 27 C and measures fc at that code at -40, 27 and 85 C for tt, ss and ff, into doc/drift.rst |
-| make sweep | all 32 codes at every corner on the model filter, into doc/sweep.rst and doc/fc_code.png (about 27 minutes) |
+| make sweep | all 32 codes at every corner on the model filter, into doc/sweep.rst and doc/fc_code.png (20 to 27 minutes on 3 cores) |
 | make stimulus | writes the 100 kHz staircase of the function deck |
 | make plots | draws doc/response.png, doc/group_delay.png and doc/layout.png |
 
