@@ -9,7 +9,7 @@
 * The tail and the fold leg are made of the ib diode's 5/2 finger. The output branch carries the
 * small difference of the fold current and half the tail, so the two must scale from one device.
 xib       ib     ib     vss    vss    sg13_hv_nmos w=20u   l=2u ng=4  as=5.3p   ad=3.8p   ps=32.12u  pd=21.52u
-xtail     tail   ib     vss    vss    sg13_hv_nmos w=260u  l=2u ng=52 as=50.9p  ad=49.4p  ps=290.36u pd=279.76u $ 130 uA, sets the quad current
+xtail     tail   ib     vss    vss    sg13_hv_nmos w=240u  l=2u ng=48 as=47.0p  ad=45.6p  ps=268.12u pd=258.24u $ 120 uA, sets the quad current
 
 * legs to the pMOS bias diodes
 xlegps    psleg  ib     vss    vss    sg13_hv_nmos w=20u   l=2u ng=4  as=5.3p   ad=3.8p   ps=32.12u  pd=21.52u  $ a whole copy of the ib diode, 10 uA
@@ -37,20 +37,23 @@ xcpdiode  vcp    vcp    vdd    vdd    sg13_hv_pmos w=0.5u  l=10u ng=1  as=0.17p 
 * Input followers and level shift
 * ------------------------------------------------------------------------------------------------
 * The follower drives the high gate; the shift current pulls the low gate Vo = I R' below it.
-* Noise of the shift then lands on the low pair, whose gm is the smaller one.
-xsourcep  highp  vpf    vdd    vdd    sg13_hv_pmos w=35u   l=8u ng=7  as=7.4p   ad=7.4p   ps=42.96u  pd=42.96u  $ 20 uA, long for low noise
-xfollowp  vss    inp    highp  highp  sg13_hv_pmos w=20u   l=2u ng=1  as=6.8p   ad=6.8p   ps=40.68u  pd=40.68u  $ well at its source, gain near 1
-xshiftp1  highp  shiftp1 vss    rppd w=1u l=48.86u b=0
-xshiftp2  shiftp1 shiftp2 vss    rppd w=1u l=48.86u b=0
-xshiftp3  shiftp2 shiftp3 vss    rppd w=1u l=48.86u b=0
-xshiftp4  shiftp3 lowp   vss    rppd w=1u l=48.86u b=0
+* Noise of the shift then lands on the low pair, whose gm is the smaller one. The low gate lags
+* the high gate by R' C_low, and the low pair's current is subtracted, so G leads by gm_low / G
+* times that lag, which grows as vb falls. R' is therefore 25 kOhm with twice the shift current.
+* Each follower is fed by ota_shift with 1.75 times its string's shift current, so it runs at
+* 0.75 times the shift current: its gm and lag follow vb, which at a held G rises with
+* temperature, and its falling lag at high vb offsets the falling lead of the low gate.
+xfollowp  vss    inp    highp  highp  sg13_hv_pmos w=40u   l=2u ng=2  as=13.6p  ad=7.6p   ps=81.36u  pd=40.76u  $ well at its source; wide, so its lag on the high gate is small
+xshiftp1  highp  shiftp1 vss    rppd w=1u l=24.43u b=0
+xshiftp2  shiftp1 shiftp2 vss    rppd w=1u l=24.43u b=0
+xshiftp3  shiftp2 shiftp3 vss    rppd w=1u l=24.43u b=0
+xshiftp4  shiftp3 lowp   vss    rppd w=1u l=24.43u b=0
 
-xsourcen  highn  vpf    vdd    vdd    sg13_hv_pmos w=35u   l=8u ng=7  as=7.4p   ad=7.4p   ps=42.96u  pd=42.96u
-xfollown  vss    inn    highn  highn  sg13_hv_pmos w=20u   l=2u ng=1  as=6.8p   ad=6.8p   ps=40.68u  pd=40.68u
-xshiftn1  highn  shiftn1 vss    rppd w=1u l=48.86u b=0
-xshiftn2  shiftn1 shiftn2 vss    rppd w=1u l=48.86u b=0
-xshiftn3  shiftn2 shiftn3 vss    rppd w=1u l=48.86u b=0
-xshiftn4  shiftn3 lown   vss    rppd w=1u l=48.86u b=0
+xfollown  vss    inn    highn  highn  sg13_hv_pmos w=40u   l=2u ng=2  as=13.6p  ad=7.6p   ps=81.36u  pd=40.76u
+xshiftn1  highn  shiftn1 vss    rppd w=1u l=24.43u b=0
+xshiftn2  shiftn1 shiftn2 vss    rppd w=1u l=24.43u b=0
+xshiftn3  shiftn2 shiftn3 vss    rppd w=1u l=24.43u b=0
+xshiftn4  shiftn3 lown   vss    rppd w=1u l=24.43u b=0
 
 * ------------------------------------------------------------------------------------------------
 * Cross-coupled quad
@@ -70,15 +73,15 @@ xm4b      foldp  highn  tail   vss    sg13_hv_nmos w=3u    l=2u ng=1  as=1.02p  
 * Folded output with wide-swing cascodes
 * ------------------------------------------------------------------------------------------------
 * Each source carries half the tail plus about 20 uA for its output branch, with 0.3 V across
-* its resistor.
-xdegp     vdd    degp   vss    rppd w=1u l=13.5u b=0
-xsrcp     foldp  vps    degp   degp   sg13_hv_pmos w=170u  l=1u ng=34 as=33.8p  ad=32.3p  ps=193.52u pd=182.92u $ 34 units of the bias diode's finger
+* its resistor. Sources and tail were cut from 34 and 52 units to 32 and 48 to pay for the feed.
+xdegp     vdd    degp   vss    rppd w=1u l=14.34u b=0
+xsrcp     foldp  vps    degp   degp   sg13_hv_pmos w=160u  l=1u ng=32 as=31.8p  ad=30.4p  ps=182.16u pd=172.16u $ 32 units of the bias diode's finger
 xpcasp    outp   vcp    foldp  foldp  sg13_hv_pmos w=20u   l=1u ng=4  as=5.3p   ad=3.8p   ps=32.12u  pd=21.52u
 xncasp    outp   vcn    casp   vss    sg13_hv_nmos w=20u   l=1u ng=4  as=5.3p   ad=3.8p   ps=32.12u  pd=21.52u
 xoutsinkp casp   cmc    vss    vss    sg13_hv_nmos w=15u   l=2u ng=3  as=3.6p   ad=3.6p   ps=21.44u  pd=21.44u  $ vdsat below 0.25 V, L = 2 for flicker
 
-xdegn     vdd    degn   vss    rppd w=1u l=13.5u b=0
-xsrcn     foldn  vps    degn   degn   sg13_hv_pmos w=170u  l=1u ng=34 as=33.8p  ad=32.3p  ps=193.52u pd=182.92u
+xdegn     vdd    degn   vss    rppd w=1u l=14.34u b=0
+xsrcn     foldn  vps    degn   degn   sg13_hv_pmos w=160u  l=1u ng=32 as=31.8p  ad=30.4p  ps=182.16u pd=172.16u
 xpcasn    outn   vcp    foldn  foldn  sg13_hv_pmos w=20u   l=1u ng=4  as=5.3p   ad=3.8p   ps=32.12u  pd=21.52u
 xncasn    outn   vcn    casn   vss    sg13_hv_nmos w=20u   l=1u ng=4  as=5.3p   ad=3.8p   ps=32.12u  pd=21.52u
 xoutsinkn casn   cmc    vss    vss    sg13_hv_nmos w=15u   l=2u ng=3  as=3.6p   ad=3.6p   ps=21.44u  pd=21.44u
@@ -86,34 +89,40 @@ xoutsinkn casn   cmc    vss    vss    sg13_hv_nmos w=15u   l=2u ng=3  as=3.6p   
 * ------------------------------------------------------------------------------------------------
 * Shift current from vb
 * ------------------------------------------------------------------------------------------------
-xshift    vb     ref    ref    lowp   lown   ib     vpf    vdd    vss    ota_shift
+xshift    vb     ref    ref    lowp   lown   highp  highn  ib     vpf    vdd    vss    ota_shift
 
 .ends ota
 
 * ------------------------------------------------------------------------------------------------
 * Shift-current loop
 * ------------------------------------------------------------------------------------------------
-* The loop holds ref at vb across R_ref = 20 unit segments, and the shift sinks copy it with
-* R_vi = 5 segments each, so Vo = vb R' / R_vi and vb sees one gate only. The ota ties sense to
-* ref; a testbench drives sense alone to break the loop.
-.subckt ota_shift vb sense ref lowp lown ib vpf vdd vss
+* The loop holds ref at vb across R_ref = 20 unit segments, and the shift sinks copy it eight
+* times with R_vi = 5 half segments each, so Vo = vb R' / R_vi and vb sees one gate only. The ota
+* ties sense to ref; a testbench drives sense alone to break the loop.
+.subckt ota_shift vb sense ref lowp lown feedp feedn ib vpf vdd vss
 
 * amplifier tail from ib
 xlegamp   amptail ib     vss    vss    sg13_hv_nmos w=1.25u l=4u ng=1  as=0.425p ad=0.425p ps=3.18u   pd=3.18u   $ about 0.3 uA, keeps the shift amplifier slow
 
 * shift sinks
-xsinkp    lowp   shiftgate shiftp vss    sg13_hv_nmos w=20u   l=2u ng=4  as=5.3p   ad=3.8p   ps=32.12u  pd=21.52u  $ wide, its drain is the low gate at ss_hot code 31
-xsinkdegp1 shiftp sinkdegp1 vss    rppd w=1u l=48.86u b=0
-xsinkdegp2 sinkdegp1 sinkdegp2 vss    rppd w=1u l=48.86u b=0
-xsinkdegp3 sinkdegp2 sinkdegp3 vss    rppd w=1u l=48.86u b=0
-xsinkdegp4 sinkdegp3 sinkdegp4 vss    rppd w=1u l=48.86u b=0
-xsinkdegp5 sinkdegp4 vss    vss    rppd w=1u l=48.86u b=0
-xsinkn    lown   shiftgate shiftn vss    sg13_hv_nmos w=20u   l=2u ng=4  as=5.3p   ad=3.8p   ps=32.12u  pd=21.52u
-xsinkdegn1 shiftn sinkdegn1 vss    rppd w=1u l=48.86u b=0
-xsinkdegn2 sinkdegn1 sinkdegn2 vss    rppd w=1u l=48.86u b=0
-xsinkdegn3 sinkdegn2 sinkdegn3 vss    rppd w=1u l=48.86u b=0
-xsinkdegn4 sinkdegn3 sinkdegn4 vss    rppd w=1u l=48.86u b=0
-xsinkdegn5 sinkdegn4 vss    vss    rppd w=1u l=48.86u b=0
+xsinkp    lowp   shiftgate shiftp vss    sg13_hv_nmos w=40u   l=2u ng=8  as=9.1p   ad=7.6p   ps=53.64u  pd=43.04u  $ eight copies of the reference diode
+xsinkdegp1 shiftp sinkdegp1 vss    rppd w=1u l=24.43u b=0
+xsinkdegp2 sinkdegp1 sinkdegp2 vss    rppd w=1u l=24.43u b=0
+xsinkdegp3 sinkdegp2 sinkdegp3 vss    rppd w=1u l=24.43u b=0
+xsinkdegp4 sinkdegp3 sinkdegp4 vss    rppd w=1u l=24.43u b=0
+xsinkdegp5 sinkdegp4 vss    vss    rppd w=1u l=24.43u b=0
+xsinkn    lown   shiftgate shiftn vss    sg13_hv_nmos w=40u   l=2u ng=8  as=9.1p   ad=7.6p   ps=53.64u  pd=43.04u
+xsinkdegn1 shiftn sinkdegn1 vss    rppd w=1u l=24.43u b=0
+xsinkdegn2 sinkdegn1 sinkdegn2 vss    rppd w=1u l=24.43u b=0
+xsinkdegn3 sinkdegn2 sinkdegn3 vss    rppd w=1u l=24.43u b=0
+xsinkdegn4 sinkdegn3 sinkdegn4 vss    rppd w=1u l=24.43u b=0
+xsinkdegn5 sinkdegn4 vss    vss    rppd w=1u l=24.43u b=0
+
+* follower feeds, 14 copies of the reference branch's source against the sinks' 8: each gives its
+* follower 1.75 times the shift current that its string draws. The amplifier's noise moves both
+* feeds alike, a common mode.
+xfeedp    feedp  ampout vdd    vdd    sg13_hv_pmos w=70u   l=8u ng=14 as=14.8p  ad=13.3p  ps=85.92u  pd=75.32u  $ long for low noise and flicker
+xfeedn    feedn  ampout vdd    vdd    sg13_hv_pmos w=70u   l=8u ng=14 as=14.8p  ad=13.3p  ps=85.92u  pd=75.32u
 
 * amplifier
 xampfeeda vbcopy vpf    vdd    vdd    sg13_hv_pmos w=2.5u  l=8u ng=1  as=0.85p  ad=0.85p  ps=5.68u   pd=5.68u
@@ -126,7 +135,7 @@ xampmira  ampout ampmir vdd    vdd    sg13_hv_pmos w=5u    l=2u ng=1  as=1.7p   
 xampmirb  ampmir ampmir vdd    vdd    sg13_hv_pmos w=5u    l=2u ng=1  as=1.7p   ad=1.7p   ps=10.68u  pd=10.68u
 
 * reference branch
-xrefsrc   shiftgate ampout vdd    vdd    sg13_hv_pmos w=5u    l=2u ng=1  as=1.7p   ad=1.7p   ps=10.68u  pd=10.68u
+xrefsrc   shiftgate ampout vdd    vdd    sg13_hv_pmos w=5u    l=8u ng=1  as=1.7p   ad=1.7p   ps=10.68u  pd=10.68u  $ one finger of a feed
 xrefdiode shiftgate shiftgate ref    vss    sg13_hv_nmos w=5u    l=2u ng=1  as=1.7p   ad=1.7p   ps=10.68u  pd=10.68u  $ one finger of a shift sink, so R_ref is 4 R_vi
 xrefres1  ref    refres1 vss    rppd w=1u l=48.86u b=0
 xrefres2  refres1 refres2 vss    rppd w=1u l=48.86u b=0

@@ -604,10 +604,20 @@ def lanes(nets, start, pitch, supplies):
     return centres, at
 
 
+def lane_order(plan):
+    """Sort key of lanes: the plan's positive-side nets first, its negative-side nets last in
+    mirror order, every other net between them, so no lane of one side lies beside the other's."""
+    positive, negative = plan.get("sides", ([], []))
+    rank = {net: index for index, net in enumerate(positive)}
+    rank.update({net: len(positive) + 1 + len(negative) - index for index, net in enumerate(negative)})
+    return lambda net: (rank.get(net, len(positive)), net)
+
+
 def route(ports, rows, folder, plan):
     substrate, supplies = plan["substrate"], set(plan["supplies"])
+    order = lane_order(plan)
     placed = [[describe(group, folder, substrate) for group in row] for row in rows]
-    channels = [sorted({t.net for one in row for t in one.terminals}) for row in placed]
+    channels = [sorted({t.net for one in row for t in one.terminals}, key=order) for row in placed]
     reach = {}
     for index, nets in enumerate(channels):
         for net in nets:
@@ -619,7 +629,7 @@ def route(ports, rows, folder, plan):
     def width(net):
         return SUPPLY_WIRE if net in supplies else WIRE
 
-    spine_x, right_of_spines = lanes(sorted(net for net, where in reach.items() if len(where) > 1),
+    spine_x, right_of_spines = lanes(sorted((net for net, where in reach.items() if len(where) > 1), key=order),
                                      LEFT_MARGIN, SPINE_PITCH, supplies)
     x_start = snap(right_of_spines + 3.0)
 

@@ -11,9 +11,16 @@ rppd segments in one entry is drawn as one array."""
 QUAD_BOTTOM = ["xm2b", "xm4b", "xm3b", "xm1b"]
 QUAD_TOP    = ["xm1a", "xm3a", "xm4a", "xm2a"]
 
+# Lanes of the two signal sides lie apart, with the quiet nets between them, and the low gates
+# outermost: 54 fF between highp and highn and 47 fF between lowp and lown had stood in adjacent
+# lanes, and the low gates are fed through the 51 kOhm shift string
+OTA_POSITIVE = ["lowp", "highp", "shiftp3", "shiftp2", "shiftp1", "inp", "foldp", "degp", "casp", "outp"]
+OTA_NEGATIVE = ["lown", "highn", "shiftn3", "shiftn2", "shiftn1", "inn", "foldn", "degn", "casn", "outn"]
+
 OTA = {
     "substrate": "vss",
     "supplies":  ["vdd", "vss"],
+    "sides":     (OTA_POSITIVE, OTA_NEGATIVE),
     "rows": [
         # ib mirror: diode, tail and the pMOS bias leg interdigitated
         [{"devices": ["xib", "xtail", "xlegps"]}],
@@ -21,13 +28,13 @@ OTA = {
         # cross-quad, common centroid over two rows with dummies at both ends; each half starts
         # its row, so the two halves line up
         [{"devices": QUAD_BOTTOM, "order": QUAD_BOTTOM, "dummies": True},
-         "xncasp", {"devices": ["xoutsinkp", "xoutsinkn"]}, "xncasn",
-         "xshift.xsinkp", {"devices": ["xshift.xampa", "xshift.xampb"], "centroid": True}, "xshift.xsinkn"],
+         "xshift.xsinkp", "xshift.xsinkn", "xncasp", {"devices": ["xoutsinkp", "xoutsinkn"]}, "xncasn",
+         {"devices": ["xshift.xampa", "xshift.xampb"], "centroid": True}],
         [{"devices": QUAD_TOP, "order": QUAD_TOP, "dummies": True},
          "xshift.xlegamp", "xshift.xrefdiode", "xlegpf", "xlegcp", "xcasps", "xcndiode"],
 
-        # input followers and their sources
-        ["xfollowp", {"devices": ["xsourcep", "xsourcen"], "ends": True}, "xfollown"],
+        # input followers, their feeds and the level-shift strings, beside the quad
+        ["xshiftp*", "xshiftn*", "xfollowp", "xfollown", "xshift.xfeedp", "xshift.xfeedn"],
 
         # fold sources and cascodes
         ["xpcasp", "xsrcp", "xpsdiode", "xsrcn", "xpcasn"],
@@ -38,7 +45,7 @@ OTA = {
          "xshift.xrefsrc"],
 
         # resistor strings and the compensation capacitor
-        ["xpsdeg*", "xdegp", "xdegn", "xshiftp*", "xshiftn*", "xshift.xsinkdegp*", "xshift.xsinkdegn*",
+        ["xpsdeg*", "xdegp", "xdegn", "xshift.xsinkdegp*", "xshift.xsinkdegn*",
          "xshift.xzero*", "xshift.xrefres*", "xshift.xcomp"],
     ],
 }

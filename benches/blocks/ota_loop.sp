@@ -29,11 +29,13 @@ cloadn    outn   0      2p
 * ------------------------------------------------------------------------------------------------
 * The ota's own shift loop, opened between ref and sense
 * ------------------------------------------------------------------------------------------------
-* The copy shares ib and vpf with xdut (gate loads only), and its sinks see the drain voltage of
-* xdut's sinks, so it sits at xdut's operating point.
-xloop     vb     sense  ref    lowp   lown   ibdut  xdut.vpf vdd  0      ota_shift
+* The copy shares ib and vpf with xdut (gate loads only), and its sinks and feeds see the drain
+* voltages of xdut's, so it sits at xdut's operating point.
+xloop     vb     sense  ref    lowp   lown   feedp  feedn  ibdut  xdut.vpf vdd  0      ota_shift
 elowp     lowp   0      xdut.lowp 0   1
 elown     lown   0      xdut.lown 0   1
+efeedp    feedp  0      xdut.highp 0  1
+efeedn    feedn  0      xdut.highn 0  1
 
 * Middlebrook probes: voltage injection in series, current injection into the amplifier side
 vinj      sense  ref    dc 0 ac 1

@@ -50,7 +50,7 @@ cnextn    nextn  0      2p
 * Rest point
 * ------------------------------------------------------------------------------------------------
 set nlist = ( xib xtail xlegps xcasps xlegpf xlegcp xcndiode xm1a xm1b xm2a xm2b xm3a xm3b xm4a xm4b xncasp xoutsinkp xncasn xoutsinkn xshift.xlegamp xshift.xsinkp xshift.xsinkn xshift.xampa xshift.xampb xshift.xrefdiode )
-set plist = ( xpfbias xcnfeed xpsdiode xcpdiode xsourcep xfollowp xsourcen xfollown xsrcp xpcasp xsrcn xpcasn xshift.xampfeeda xshift.xampfeedb xshift.xampfola xshift.xampfolb xshift.xampmira xshift.xampmirb xshift.xrefsrc )
+set plist = ( xpfbias xcnfeed xpsdiode xcpdiode xfollowp xfollown xshift.xfeedp xshift.xfeedn xsrcp xpcasp xsrcn xpcasn xshift.xampfeeda xshift.xampfeedb xshift.xampfola xshift.xampfolb xshift.xampmira xshift.xampmirb xshift.xrefsrc )
 let worst = vector(44) * 0 + 10
 op
 let idd_ota_ua = -i(vddota) * 1e6
