@@ -67,7 +67,7 @@ sim: $(VENV)/ready layout gates
 
 # ---- block characterisation decks (benches/blocks), one run folder each ----
 BLOCKS := $(wildcard benches/blocks/*.sp)
-blocks: $(VENV)/ready
+blocks: $(VENV)/ready layout
 	@for deck in $(BLOCKS); do \
 	    name=$$(basename $$deck .sp); dir=build/blocks/$(CORNER)/$$name; mkdir -p $$dir; \
 	    $(PYTHON) -m waitra.corner $(CORNER) --spiceinit $$dir > $$dir/corner.spice; \

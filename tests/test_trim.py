@@ -63,11 +63,6 @@ def test_shipped_table_loads_and_names_its_generator():
         np.testing.assert_allclose(table, ratio_table.ideal(), rtol=1e-6)
 
 
-# Expected to fail, and listed in signoff/pending (fc_span_design_law): the table swept on the
-# drawn filter spans 1.811 between codes 0 and 31 against the dac's 1.68; without the extracted
-# wiring capacitance at the quad's high and low gates (highp, lowp and their pair) the span
-# narrows to 1.73 to 1.76. It holds its own geometric law to 0.12 %
-@pytest.mark.xfail(strict=True, reason="drawn filter's fc span 1.811 against the design law's 1.68")
 def test_shipped_table_follows_design_law():
     # a transistor sweep departs from the geometric law by the quad's curvature, never by a step
     np.testing.assert_allclose(ratio_table.load(), ratio_table.ideal(), rtol=0.03)
