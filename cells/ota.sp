@@ -118,11 +118,11 @@ xsinkdegn3 sinkdegn2 sinkdegn3 vss    rppd w=1u l=24.43u b=0
 xsinkdegn4 sinkdegn3 sinkdegn4 vss    rppd w=1u l=24.43u b=0
 xsinkdegn5 sinkdegn4 vss    vss    rppd w=1u l=24.43u b=0
 
-* follower feeds, 14 copies of the reference branch's source against the sinks' 8: each gives its
-* follower 1.75 times the shift current that its string draws. The amplifier's noise moves both
-* feeds alike, a common mode.
-xfeedp    feedp  ampout vdd    vdd    sg13_hv_pmos w=70u   l=8u ng=14 as=14.8p  ad=13.3p  ps=85.92u  pd=75.32u  $ long for low noise and flicker
-xfeedn    feedn  ampout vdd    vdd    sg13_hv_pmos w=70u   l=8u ng=14 as=14.8p  ad=13.3p  ps=85.92u  pd=75.32u
+* follower feeds, 14 times the width of the reference branch's source against the sinks' 8
+* copies: each gives its follower 1.75 times the shift current that its string draws. The
+* amplifier's noise moves both feeds alike, a common mode.
+xfeedp    feedp  ampout vdd    vdd    sg13_hv_pmos w=70u   l=8u ng=7  as=15.2p  ad=13.6p  ps=90.96u  pd=72.0u   $ long for low noise and flicker; 10 um fingers keep the row short
+xfeedn    feedn  ampout vdd    vdd    sg13_hv_pmos w=70u   l=8u ng=7  as=15.2p  ad=13.6p  ps=90.96u  pd=72.0u
 
 * amplifier
 xampfeeda vbcopy vpf    vdd    vdd    sg13_hv_pmos w=2.5u  l=8u ng=1  as=0.85p  ad=0.85p  ps=5.68u   pd=5.68u
