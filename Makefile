@@ -76,9 +76,12 @@ blocks: $(VENV)/ready layout
 	    echo "---- $$name $(CORNER)"; grep -E '^[a-z_0-9]+ += ' $$dir/run.log || true; \
 	done
 
-# ---- each block's shortest deck and the filter's trim and bracket at the crossings ----
-crossings: $(VENV)/ready layout
-	$(PYTHON) -m waitra.crossings
+# ---- each block's shortest deck, the filter's trim and bracket, and the function deck at the crossings ----
+# The function deck runs at vdd 3.0 and 3.6 V against vddd 1.08 and 1.32 V at each corner, three at
+# once (CROSSING_JOBS), about 10 minutes a run
+CROSSING_JOBS ?= 3
+crossings: $(VENV)/ready layout gates
+	$(PYTHON) -m waitra.crossings --function-jobs $(CROSSING_JOBS)
 
 # ---- one command bench over fixed mismatch seeds (BENCH=thd CORNER=ff_cold SAMPLES=20) ----
 BENCH   ?= thd
@@ -108,6 +111,7 @@ sweep: $(VENV)/ready layout
 # ---- generated files ----
 stimulus: $(VENV)/ready
 	$(PYTHON) -m waitra.stimulus --frequency 100e3 --stop 115e-6 --amplitude 0.1 --out benches/stimulus/stair_100k.sp
+	$(PYTHON) -m waitra.stimulus --register --out benches/stimulus/trim_loads.sp
 
 # the ratio table and the plots run on the filter as signed off: ota and cmfb extracted, the rest
 # schematic

@@ -21,35 +21,12 @@ vdd    vdd  0 pwl(0 0 10u {vdd})
 vddd   vddd 0 pwl(0 0 10u {vddd})
 
 * ---- trim register, inputs from the host through 1 kOhm with 5 ns edges ----
+* The host's sources are generated (make stimulus). Each edge is cut into breakpoints 0.25 ns
+* apart, so that ngspice crosses the cells' input thresholds in steps of 0.13 ns or less. Over one
+* 5 ns ramp it took steps of 0.3 to 1 ns, a Newton iterate in the kit's models turned NaN there
+* and the run stopped with 'timestep too small' (failures log, section 2).
 xreg   clk rst_n load r0 r1 r2 r3 r4 d0s d1s d2s d3s d4s vddd 0 trim_reg
-
-vrst   rsts  0 pwl(0 0 12u 0 12.005u {vddd})
-vclk   clks  0 pwl(0 0
-+                  40u 0   40.005u {vddd}  40.05u {vddd}  40.055u 0   40.1u 0   40.105u {vddd}
-+                  40.15u {vddd}  40.155u 0   40.2u 0   40.205u {vddd}  40.25u {vddd}  40.255u 0
-+                  55u 0   55.005u {vddd}  55.05u {vddd}  55.055u 0   55.1u 0   55.105u {vddd}
-+                  55.15u {vddd}  55.155u 0   55.2u 0   55.205u {vddd}  55.25u {vddd}  55.255u 0
-+                  70u 0   70.005u {vddd}  70.05u {vddd}  70.055u 0   70.1u 0   70.105u {vddd}
-+                  70.15u {vddd}  70.155u 0   70.2u 0   70.205u {vddd}  70.25u {vddd}  70.255u 0
-+                  85u 0   85.005u {vddd}  85.05u {vddd}  85.055u 0   85.1u 0   85.105u {vddd}
-+                  85.15u {vddd}  85.155u 0   85.2u 0   85.205u {vddd}  85.25u {vddd}  85.255u 0
-+                  100u 0  100.005u {vddd} 100.05u {vddd} 100.055u 0  100.1u 0  100.105u {vddd}
-+                  100.15u {vddd} 100.155u 0  100.2u 0  100.205u {vddd} 100.25u {vddd} 100.255u 0)
-vload  loads 0 pwl(0 0
-+                  39.95u 0  39.955u {vddd}  40.05u {vddd}  40.055u 0
-+                  54.95u 0  54.955u {vddd}  55.05u {vddd}  55.055u 0
-+                  69.95u 0  69.955u {vddd}  70.05u {vddd}  70.055u 0
-+                  84.95u 0  84.955u {vddd}  85.05u {vddd}  85.055u 0
-+                  99.95u 0  99.955u {vddd} 100.05u {vddd} 100.055u 0)
-
-* d set 100 ns ahead of each load: 15, 0, 31, 21, 10
-vr0    rs0   0 pwl(0 0 39.9u 0 39.905u {vddd} 54.9u {vddd} 54.905u 0 69.9u 0 69.905u {vddd} 99.9u {vddd} 99.905u 0)
-vr1    rs1   0 pwl(0 0 39.9u 0 39.905u {vddd} 54.9u {vddd} 54.905u 0 69.9u 0 69.905u {vddd} 84.9u {vddd} 84.905u 0
-+                  99.9u 0 99.905u {vddd})
-vr2    rs2   0 pwl(0 0 39.9u 0 39.905u {vddd} 54.9u {vddd} 54.905u 0 69.9u 0 69.905u {vddd} 99.9u {vddd} 99.905u 0)
-vr3    rs3   0 pwl(0 0 39.9u 0 39.905u {vddd} 54.9u {vddd} 54.905u 0 69.9u 0 69.905u {vddd} 84.9u {vddd} 84.905u 0
-+                  99.9u 0 99.905u {vddd})
-vr4    rs4   0 pwl(0 0 69.9u 0 69.905u {vddd} 99.9u {vddd} 99.905u 0)
+.include benches/stimulus/trim_loads.sp
 
 rrst   rsts  rst_n 1k
 rclk   clks  clk   1k

@@ -116,18 +116,21 @@ drawn ota with its cmfb alone. thd with 20 mismatch samples at ss_cold, its wors
 =================
 
 The response after trim at each corner is drawn below against the ideal third-order Butterworth
-at 1.5 MHz (`make plots`, ota and cmfb extracted, at the codes of run A, section 5).
+at 1.5 MHz (`make plots` on commit 709166e, ota and cmfb extracted). That run's uncommitted
+changes left the circuit as committed. Each corner runs at the code that its own trim chose,
+given in the legend. These codes come from the circuit with the ota's phase mend and differ from
+the codes of run A in section 5.
 
 .. image:: response.png
 
-The group delay after trim is drawn below. The row group_delay_100k is read at 100 kHz, the grey
-line.
+The group delay after trim is drawn below from the same run. The row group_delay_100k is read at
+100 kHz, the grey line.
 
 .. image:: group_delay.png
 
 The corner frequency of every code at every corner is drawn below from the behavioural model
-(`make sweep`, section 9). The dashed line is the 1.5 MHz target, and the trim picks the code
-nearest it.
+(`make sweep` on commit 709166e, section 9). The dashed line is the 1.5 MHz target, and the trim
+picks the code nearest it.
 
 .. image:: fc_code.png
 
@@ -198,28 +201,32 @@ have put ideal bridges between the logic and the dac.
 
 The trim is made at each operating condition. A part trimmed once at 27 C keeps its code, and
 its fc then follows the temperature. The table below gives fc at the code trimmed at 27 C
-(`make drift`, each process at 3.3 V, vddd 1.2 V and typical passives, ota and cmfb extracted, no
-mismatch).
+(`make drift` on commit 709166e, each process at 3.3 V, vddd 1.2 V and typical passives, ota and
+cmfb extracted, no mismatch). That run's uncommitted changes left the circuit as committed.
 
 =======  ====  ===============  ===============  ===============  =============
 process  code  fc at -40 C      fc at 27 C       fc at 85 C       drift
                (MHz)            (MHz)            (MHz)            (ppm/K)
 =======  ====  ===============  ===============  ===============  =============
-tt       14    1.7106           1.4918           1.3373           -2002
-ss       17    1.7398           1.5133           1.3552           -2033
-ff       12    1.7169           1.5029           1.3498           -1954
+tt       15    1.7334           1.4976           1.3282           -2164
+ss       18    1.7454           1.5048           1.3330           -2192
+ff       12    1.7233           1.4931           1.3265           -2126
 =======  ====  ===============  ===============  ===============  =============
 
 .. image:: drift.png
 
 A part trimmed at 27 C at tt therefore stays within the limits of the trimmed corner (1.44 to
-1.56 MHz) only from about 6 C to 46 C. An application that must hold fc over
-temperature must trim again as the die temperature moves, or hold fc with the master-slave loop.
-The drift comes from the quad's gm at a fixed vb, which falls about 4400 ppm/K, against a vb that
-the constant-gm reference raises by only about 2450 ppm/K, because the reference's fingers run in
-moderate inversion, where K falls more slowly with temperature than in the quad. A reference of
-narrow fingers in strong inversion halved the drift, but it cost the common-mode loop its step
-margin at ss_hot, and it was not kept (failures log, section 1.12).
+1.56 MHz) only from about 9 C to 47 C, read by straight lines between the three points. The IP
+has no loop that tracks temperature. An application that must hold fc over temperature trims
+again as the die temperature moves.
+
+The drift comes from the quad's gm at a fixed vb, which falls with temperature faster than the
+constant-gm reference raises vb, because the reference's fingers run in moderate inversion, where
+K falls more slowly with temperature than in the quad. On the circuit before the ota's phase mend,
+block decks at tt and code 14 gave a gm that falls about 4400 ppm/K at a fixed vb against a vb
+that rises about 2450 ppm/K, and the filter drifted -2002 ppm/K at tt (failures log, section
+1.12). A reference of narrow fingers in strong inversion halved the drift, but it cost the
+common-mode loop its step margin at ss_hot, and it was not kept.
 
 8. Supply, area and noise
 =========================
@@ -243,42 +250,65 @@ The trim register is 12 cells of 339 um2, placed and routed by the flow in a die
 
 The behavioural model (model/ota.va, compiled with OpenVAF) is the transconductor as its
 equations. The differential output current is gm(vb) (v - a3(vb) v^3), with v the differential
-input, limited softly outside the fitted range. It passes through the pole fp(vb) on one internal
-node and a lead path on a second node (lag fl, weight kl(vb)), since the drawn ota's phase leads
-at low vb and lags at high vb (failures log, section 1.13). The outputs carry the output
-conductance go and a capacitance cout(vb) a side, and the output common mode follows the cmc
-input from the node's cmfb, bounded by the output branch's current. gm, a3, fp, kl and cout are
-polynomials in vb.
+input, limited softly outside the fitted range. It passes through the second pole fp(vb) on an
+internal node. The outputs carry the output conductance go and a capacitance cout(vb) a side, and
+the output common mode follows the cmc input from the node's cmfb, bounded by the output branch's
+current. gm, a3, fp and cout are polynomials in vb.
 
-Each run of the model bench fits the model afresh at its corner: dc sweeps of one extracted ota
-at 12 values of vb over codes 0 to 31 give gm and a3, and AC runs at 7 values give fp, kl, fl, go
-and cout, with vb at the codes taken from the transistor dac and vb buffer. The model filter is
-the ladder with the same capacitors, the transistor dac, vb buffer, bias cell and cmfb, and the
-model in place of each ota. It is compared with the transistor filter at the code that the
-transistor trim chose at that corner, in the row model_agreement (section 3). The table below
-gives the fitted figures at that code (model bench, sign-off run).
+Each run of the model bench fits the model afresh at its corner. DC sweeps of one extracted ota
+at 12 values of vb over codes 0 to 31 give gm and a3, and AC runs at 7 values give fp, go and
+cout, with vb at the codes taken from the transistor dac and vb buffer. The model filter is the
+ladder with the same capacitors, the transistor dac, vb buffer, bias cell and cmfb, and the model
+in place of each ota. It is compared with the transistor filter at the code that the transistor
+trim chose at that corner, in the row model_agreement (section 3). The table below gives the
+fitted figures at that code (`signoff sim` of the model bench at each corner, commit 709166e with
+the model of this section, ota and cmfb extracted).
 
-=======  ====  ======  =========  ========  ========  ========  =========  ========  ========  =========
-corner   code  vb (V)  gm (uS)    fp (MHz)  fl (MHz)  kl        HD3 (dBc)  fc model  fc trans  error (%)
-=======  ====  ======  =========  ========  ========  ========  =========  ========  ========  =========
-tt       14    0.4572  58.844     35.88     10.23     0.1697    -57.06     1.4882    1.4918    0.244    
-ss_cold  18    0.4039  65.993     34.67     10.17     0.2826    -53.32     1.4929    1.4922    0.045    
-ss_hot   23    0.6685  59.946     52.37     8.11      -0.2707   -57.84     1.489     1.4933    0.284    
-ff_cold  3     0.3013  57.421     30.21     10.4      0.6069    -52.79     1.4854    1.491     0.374    
-ff_hot   8     0.4974  52.747     41.38     9.22      0.028     -60.19     1.5029    1.5043    0.09     
-=======  ====  ======  =========  ========  ========  ========  =========  ========  ========  =========
+=======  ====  ======  =========  ========  =========  ========  ========  =========
+corner   code  vb (V)  gm (uS)    fp (MHz)  HD3 (dBc)  fc model  fc trans  error (%)
+=======  ====  ======  =========  ========  =========  ========  ========  =========
+tt       15    0.4650  59.288     92.89     -56.08     1.4963    1.4976    0.091
+ss_cold  18    0.4039  65.357     105.00    -52.55     1.5018    1.4990    0.183
+ss_hot   28    0.7269  63.960     73.27     -55.55     1.4825    1.4852    0.182
+ff_cold  0     0.2866  54.130     152.86    -52.14     1.4956    1.4964    0.056
+ff_hot   10    0.5144  54.028     85.99     -58.91     1.5104    1.5099    0.030
+=======  ====  ======  =========  ========  =========  ========  ========  =========
 
-fc is in MHz, and HD3 is the model's third harmonic at 150 mV peak differential input.
+fc is in MHz, and HD3 is the model's third harmonic at 150 mV peak differential input. The ota_fit
+bench of the same commit gives gm at code 16 from 53.541 uS (ss_hot) to 69.365 uS (ff_cold),
+against the 45 to 79 uS of the row ota_gm_code16.
 
-The fitted second pole falls to 29.1 MHz at the low end of the code range (ss_cold, run B), below the
-40 MHz of the ota's excess-phase budget (Waitra architecture, section 4). That budget is no
-locked row, and the model carries the pole. `make sweep` runs every code at every corner on the model
-(doc/sweep.rst, section 4): fc, group delay at 100 kHz, attenuation at 4.5 MHz and THD at 300
-mVpp and 300 kHz. 159 of the 160 runs gave figures. Code 18 at ss_cold gave none, since the model
-filter's operating point failed there in the sweep's session, which had stepped through codes 0
-to 17, even through the transient fallback and the trim bench's solver aids. The model bench
-reached it at the same corner and code in a fresh session (section 3). The sweep ran on commit d13f2cf, whose
-uncommitted changes were README text only.
+Until the ota's phase was mended, the model carried a lead path on a second internal node, since
+the drawn ota's phase then led at low vb and lagged at high vb (failures log, section 1.13). The
+mended ota's phase moves little with vb, and the pole alone follows it. The table below compares
+the two forms on the same circuit (model bench at each corner, commit 709166e). The phase miss is
+the fit's largest phase error against the extracted ota from 100 kHz to 6 MHz.
+
+=======  ==================  ==================  ==================  ==================
+corner   error with lead     error, pole alone   phase miss with     phase miss, pole
+         path (%)            (%)                 lead path (deg)     alone (deg)
+=======  ==================  ==================  ==================  ==================
+tt       0.094               0.091               0.018               0.074
+ss_cold  0.177               0.183               0.024               0.106
+ss_hot   0.212               0.182               0.013               0.055
+ff_cold  0.099               0.056               0.023               0.105
+ff_hot   0.026               0.030               0.012               0.054
+=======  ==================  ==================  ==================  ==================
+
+The worst agreement is 0.183 % with the pole alone against 0.212 % with the lead path, both well
+inside the 3 % of the row, so the lead path was removed. The pole now carries the whole excess
+phase in the band. Over codes 0 to 31 it lies at 72.6 MHz or above at every corner, the lowest at
+code 31 at ss_hot, above the 40 MHz of the ota's excess-phase budget (Waitra architecture,
+section 4).
+
+`make sweep` runs every code at every corner on the model and gives fc, the group delay at
+100 kHz, the attenuation at 4.5 MHz and the THD at 300 mVpp and 300 kHz (Waitra model sweep over
+the 32 codes, on commit 709166e with the model of this section). All 160 runs gave figures. Four
+codes at ss_cold missed their operating point in the session that had stepped through the codes
+before them, and each gave its figures when run again in a session of its own, as the benches run
+their trims. On the model the codes span fc(31) / fc(0) = 1.630 to 1.639 at the five corners. fc
+at code 0 at ff_cold is 1.4956 MHz, and fc at code 31 at ss_hot is 1.5479 MHz. The THD stays at
+-53.0 dBc or below at every code and corner.
 
 10. What was not run
 ====================

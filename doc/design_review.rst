@@ -188,19 +188,107 @@ AC runs on copies, found the cases below.
        at ss_cold, and the cause in the circuit was not found. Where the transient fallback is
        still used it runs 200 us, long enough for the cmfb's slow integrator to settle.
      - buffer at the five corners: 81.8 to 89.6 degrees with the state checked. Partly fixed: the
-       whole filter converges by gmin stepping, except the buffer deck at ss_cold code 0, which
-       reaches its state through the transient fallback with 1 TOhm node shunts (failures log,
-       section 2); the cause of the Newton failure is not known.
+       whole filter converges by gmin stepping, except the buffer deck at ss_cold, which reaches
+       its state through the transient fallback with 1 TOhm node shunts. The cause is gmin
+       stepping itself, and a power-up transient reaches the same state (failures log, section
+       1.16, and X3 below).
    * - V5
      - A part trimmed at 27 C keeps its code, and fc drifts about -700 ppm/K at a fixed code
        because the quad's gm tracks the constant-gm reference imperfectly.
      - degrades margin (product use)
      - A datasheet figure of fc against temperature at a fixed code, from a make target outside
        the sign-off run.
-     - Not built yet, listed in signoff/pending with the datasheet.
+     - make drift, recorded in the datasheet, section 7. The drift is about -2000 ppm/K on the
+       drawn core, not -700 (failures log, section 1.12). Recorded.
    * - V6
      - The bench, trim and ratio-table modules imported each other in a circle.
      - style
      - The table's reader (waitra/table.py) stands apart from its sweep (waitra/ratios.py), and
        the kit setting of a bench moved into waitra/bench.py.
      - pytest imports each module alone. Fixed.
+
+4. Review of the plan's modes
+=============================
+
+The signed-off filter and the plan's section on its two modes were read again, and one extracted
+ota was run over temperature and vb. The findings below carry their status on the filter as it
+stands. W2 to W5 belong to the tracking mode and to power-down, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 12 26 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, status
+   * - W1
+     - A loop that holds G at DC does not hold fc, since the ota's phase at 1.5 MHz moved with
+       vb: +2.66 to -4.95 degrees over vb 0.30 to 0.78 V at tt, and +0.48 to -2.07 degrees at
+       G = 60 uS over the corners. The ladder moves fc about 1.7 % a degree.
+     - blocks the tracking mode's hold of fc
+     - The ota's layout keeps the two signal sides' lanes apart, the shift current is doubled
+       through half the string, and the followers are fed with 1.75 times the shift current
+       (transconductor datasheet, section 10).
+     - Rows ota_phase and ota_phase_codes of the project's configuration: at G = 60 uS -0.66 to
+       -1.135 degrees against -0.94 at tt, and at most 0.40 degrees over codes 0 to 31 at a
+       corner (ota_phase, five corners, commit 709166e). A planted fault that undoes the mend fails
+       ota_phase at ss_hot and ff_cold. Fixed.
+   * - W2
+     - The master's input offset against its Vd is about 4 % sigma of G, and the code's span
+       does not cover the alpha that tracking needs with its spread.
+     - blocks the tracking mode's mismatch row
+     - Offset taken out, or the code's span widened.
+     - Open: the tracking mode is not built.
+   * - W3
+     - A Vd made from the constant-gm reference's current drifts with temperature, so the
+       trimmed offset error returns.
+     - bench could pass a broken circuit
+     - Vd and the reference current from one temperature-flat current, and the hold row with
+       mismatch samples.
+     - Open: the tracking mode is not built.
+   * - W4
+     - The mode change read only a gain, the wake compared vb with itself, and a dead reference
+       parks the loop at a bound inside the old start-up window.
+     - bench could pass a broken circuit
+     - The lock itself is judged, and mode changes compare vb with the locked value of the same
+       mode.
+     - Open: the tracking mode is not built.
+   * - W5
+     - Nothing in the 3.3 V domain watches vdd, so a slow ramp with rst_n held biases the IP
+       through the low-supply common-mode oscillation.
+     - degrades margin
+     - pd resets to 1, a vdd-good detector ORed into pd, the pd shifter rests without vddd, and
+       the start-up held in power-down.
+     - Open: power-down is not built.
+   * - X1
+     - The datasheet's temperature section told an application to hold fc with the master-slave
+       loop, which the IP does not have.
+     - wrong document
+     - The sentence goes until the tracking mode is built.
+     - Datasheet, section 7, read against the cells: it now says that the IP has no tracking
+       loop and that an application that must hold fc over temperature trims again. Fixed.
+   * - X2
+     - Margins on the drawn core were thin: cm_phase_margin 67.74 degrees (ss_hot), group delay
+       238.57 ns (ss_hot), attenuation at 4.5 MHz 26.28 dB (ff_cold), fc at code 0 at ff_cold
+       1.4063 MHz.
+     - degrades margin
+     - Record each margin after the phase mend.
+     - After the mend (signoff sim, one bench at one corner, commit 584c26c): cm_phase_margin
+       67.43 degrees (cmloop, ss_hot), group delay 222.32 ns (trim, ss_hot), attenuation 29.21 dB
+       (trim, ff_cold), fc at code 0 at ff_cold 1.4976 MHz and at code 31 at ss_hot 1.5500 MHz
+       (bracket). The flat phase removed the lead and lag that had widened the code span, so the
+       range now keeps 0.16 % and 3.3 % at its ends against the 10 % aim (failures log, section
+       1.15). Recorded; the range's margin is open.
+   * - X3
+     - The buffer bench reached its operating point only through the transient fallback, and
+       at ss_cold gmin and source stepping failed even with node shunts.
+     - degrades margin
+     - Find the cause, or show with a power-up transient that the state is the same.
+     - Cause found: gmin stepping's node conductance puts the constant-gm reference on a
+       low-current branch that ends in a fold at 0.52 uS, at ss_cold only (reference_gmin). A
+       300 us power-up at ss_cold, code 0 reached the bench's state within 2.3 uV on vb (failures
+       log, section 1.16). Fixed (recorded, no circuit change).
+   * - X4
+     - XFOUR

@@ -265,6 +265,129 @@ With DETAILED_ROUTE_END_ITERATION = 0 the detailed router left six violations in
 register, Metal2 spacing and a short between two clock-tree nets. The stock flow clears them in
 its first iteration, so the flow keeps the default iteration count.
 
+1.15 Phase of the ota's G moving with vb
+------------------------------------------
+
+The phase of the extracted ota's G at 1.5 MHz ran from +2.66 degrees at vb = 0.30 V to -4.95
+degrees at 0.78 V at tt, and with vb set for G = 60 uS it read +0.48 degrees at ff_cold against
+-2.07 at ss_hot, where the ladder moves fc by about 1.7 % a degree. The low gates lag the high
+gates by R' C_low (5.65 degrees at tt, extracted), and the low pair's current is subtracted, so G
+leads by gm_low / G times that lag, which falls from about one at low vb to zero at high vb. The
+follower's lag on the high gates (2.9 to 4.5 degrees) grew with vb, since its current was 20 uA
+less the shift current (ota_phase_split, tt, layout of commit db78682). The attempts are listed
+below, each measured by the ota_phase bench on the extracted ota.
+
+- Lanes of the two signal sides apart and the shift strings beside the quad (layout only). The
+  low-gate lag fell to 2.26 degrees and the high-gate lag to 1.32 to 1.82 degrees, but the phase
+  still spread 1.64 to 2.05 degrees over codes 0 to 31 at a corner and ran from +0.48 (ff_cold) to
+  -2.07 degrees (ss_hot) at G = 60 uS. Kept.
+- A matching resistor of 25.4 kOhm in series with each high gate, so that both gates lag alike.
+  The lag difference fell to 1.3 degrees, and the ota's input noise rose from 58.7 to 73.0 nV/rtHz
+  (ota_ac, tt, schematic), past its 60 nV/rtHz budget. Not kept.
+- Quad devices of L = 1 um with half the shift string, which quarters the low gates' charge. The
+  spread over codes fell to 0.75 to 1.15 degrees, but the input noise rose to 75.4 nV/rtHz with
+  flicker (296 nV/rtHz at 10 kHz) and HD3 lost 5.5 dB (ota_gm, tt and ff_cold). Not kept.
+- Twice the shift current through half the string, and the followers' fixed sources replaced by
+  a fixed 10 uA plus a feed of exactly the shift current from ota_shift, so the followers' current
+  no longer moved with vb. The spread over codes fell to 0.58 to 0.80 degrees, but at G = 60 uS
+  the phase ran from -0.61 (ff_cold) to -1.87 degrees (ss_hot) against -1.30 at tt, and the ota
+  drew 237 uA against its 230 uA budget. Followers 40 um wide, with the fold sources and tail cut
+  to pay for the feed, brought the current to 227.7 uA and the phase to -0.40 to -1.48 degrees
+  against -1.00, still 0.6 degrees off at ff_cold. With a smaller fixed source (7.9 uA) the block
+  deck's operating point at ff_cold fell into the transient fallback. Not kept.
+- Fix: the shift current doubled as above, the followers 40 um wide and fed only by 1.75 times the
+  shift current, and the fold sources and tail cut from 34 and 52 units to 32 and 48. The followers'
+  current then follows vb, which at a held G rises with temperature, so their lag stays nearly
+  constant over temperature and falls with the code as the low gates' lead falls. At G = 60 uS the
+  phase reads -0.66 to -1.135 degrees against -0.94 at tt, and it moves at most 0.40 degrees over
+  codes 0 to 31 at a corner (ota_phase, five corners, commit 709166e). The ota draws 228.9 uA,
+  its input noise is 53.7 nV/rtHz and its HD3 at code 16 lost 0.8 dB (ota_ac and ota_gm, tt,
+  schematic).
+
+The flat phase also removed the lead at low vb and cold and the lag at high vb and hot that had
+widened the drawn filter's code span to 1.811. The span is now 1.640 (make ratios), within 3 % of
+the design law at every code, and fc at code 0 at ff_cold rose from 1.4063 to 1.4976 MHz (bracket,
+ff_cold), inside the 1.5 MHz limit by 0.16 % against the 10 % that the range should keep. fc at
+code 31 at ss_hot is 1.5500 MHz, 3.3 % above the limit. The dac's span covers the corner spread of
+1.58 : 1 at a fixed code, but not with 10 % at each end, which needs about 1.91 : 1 (open).
+
+1.16 Operating point of the buffer bench at ss_cold
+-------------------------------------------------
+
+The buffer bench reached its operating point at ss_cold only through ngspice's transient fallback,
+at both codes and with 1 TOhm from every node to ground (signoff sim, buffer, ss_cold, 134 s, on the
+layout of commit db78682). Newton's first iteration from the bench's start found the KLU matrix
+singular. Dynamic gmin stepping then stopped at 0.52245 uS a node in every run, with and without
+the bench's probes and nodesets, and source stepping stopped at 17.55 % of the supplies with KLU
+and at 39.9 % with Sparse 1.3.
+
+Gmin stepping puts one conductance from every node to ground. Above about 0.5 uS a node, the
+start-up's pull-up chain, which carries 11 nA in operation, is lost in it. The kick device then
+stays off, and the constant-gm reference rests on a low-current branch with 0.21 uA in its
+resistor against 7.54 uA in operation. At ss_cold this branch ends at 0.5227 uS, where the current
+must jump to the running branch, and at 50 iterations a gmin step Newton does not make the jump in
+the whole filter. Operating points held just above that conductance show the slopes of the
+reference's nodes rising as it nears, while the ladder's stay constant, and ngspice's node dump
+after the last step shows Newton diverging first at the reference nodes. The dac alone reaches the
+same branch, but there Newton happened to jump, so every block converged alone.
+
+The block deck reference_gmin finds the node conductance at which the reference current halves,
+and the ratio of the currents on either side of it. The table below gives it at the five corners.
+
+=======  ============================  =====================
+corner   half-current point (uS)       current ratio across
+=======  ============================  =====================
+tt       1.928                         1.001
+ss_cold  0.5227                        24.8
+ss_hot   1.218                         1.001
+ff_cold  3.964                         1.001
+ff_hot   4.878                         1.001
+=======  ============================  =====================
+
+Only ss_cold has a jump. Elsewhere the current falls smoothly. The branch exists only while the
+solver's conductance is on every node. A transient of the dac alone at ss_cold, started from the
+branch's node voltages at the ordinary gmin, reached the running reference in 0.2 us. A power-up
+of the bench's own circuit at ss_cold and code 0 was also run, with vdd and vddd ramped over 10 us
+as in the startup deck, for 300 us (a copy of the bench's run folder, 55 s). It settled within
+0.5 nV between 250 and 300 us, and the table below compares its end with the bench's operating
+point.
+
+=============================  ===============================  ===============================
+quantity                       bench operating point            power-up at 300 us
+=============================  ===============================  ===============================
+vb                             0.2990158 V                      0.2990176 V
+dac tap of code 0              0.2991069 V                      0.2991086 V
+reference vn, vc, vp           0.847955, 1.855107, 1.803553 V   0.847955, 1.855107, 1.803553 V
+reference current              7.54120 uA                       7.54120 uA
+vcm                            1.0861636 V                      1.0861629 V
+buffer o1                      0.899875 V                       0.899875 V
+node common modes, 1 to 3      1.0869275 V                      1.0869263 V
+cmc of node 1                  0.8912394 V                      0.8912378 V
+=============================  ===============================  ===============================
+
+Both are one state. The fallback stops at most 2.3 uV short on the dac taps and vb, and an
+operating point found by gmin stepping with 100 iterations a step matches the power-up within 4 nV
+at every node compared. No mend was made. With 200 iterations a gmin step code 0 converged but
+code 31 still stopped at 0.52245 uS, and with 1000 both converged, in 36 and 57 s an operating
+point, longer than the fallback's 25 to 32 s. Nodesets on the reference left the first Newton
+iteration singular, and spice3 gmin stepping in decades failed. The bench keeps its 200 us
+fallback, whose state the power-up confirms, and the reference is unchanged, since its low branch
+needs 0.5 uS of leakage at every node.
+
+1.17 Lead path of the model after the phase mend
+-----------------------------------------------
+
+With the ota's phase mended (section 1.15), the model's lead path was held at zero at the five
+corners (model bench, commit 709166e, ota and cmfb extracted). The pole alone fits the extracted
+ota's excess response within 0.054 to 0.106 degrees from 100 kHz to 6 MHz, against 0.012 to
+0.024 degrees with the lead path. The model filter then agrees with the transistor filter within
+0.030 to 0.183 %, against 0.026 to 0.212 % with the lead path. With the lead path the fit had
+placed the pole near 40 MHz and the lead at 34.6 to 36.7 MHz with a weight of 0.30 to 0.66, two
+terms that cancel most of each other's phase in the band. Fix: the lead path is removed from
+model/ota.va and waitra/model.py, and the pole, now at 72.6 MHz or above over codes 0 to 31,
+carries the whole excess phase. The fit still stops where one pole misses a curve by more than
+1 degree, and tests/test_model.py shows it on a response with a lead like the unmended ota's.
+
 2. Benches
 ==========
 
@@ -362,6 +485,14 @@ or a wrong one.
      - Backward Euler (gear, maxord=1), without the shunts: the ramp case ran at the three
        crossings, the reference starting at 6.33, 7.20 and 6.15 ms (copies of the crossings' run
        folders), and the deck now carries it
+   * - ota_phase
+     - at ss_cold a jump of vb from 0.368 to 0.299 V missed Newton, gmin and source stepping, and
+       ngspice's 10 us transient fallback stopped with the shift loop still slewing (shift 24.5 mV
+       against 239 mV, G 5.15 uS), which the bench first read as a phase of +15.9 degrees. A 200 us
+       fallback settled it but took minutes an operating point
+     - vb walks in steps of at most 20 mV, every operating point's shift is checked against
+       0.8 vb within 10 %, and a miss is retried with 1 TOhm node shunts and then more Newton
+       steps: ss_cold runs in about 3 minutes, and a dead shift loop gives no figure (pytest)
 
 3. Layout
 =========

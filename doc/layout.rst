@@ -62,6 +62,14 @@ supply tracks and spines (vdd, vss) are 0.6 um wide and take two lanes, so they 
 0.6 um from their neighbours. Every port is labelled on its Metal3 track in the top cell. The
 drawn cells hold no ideal elements.
 
+Lanes are ordered, in every channel and among the spines. A plan may name the nets of its
+positive and negative signal sides. The positive side's nets take the first lanes and the
+negative side's the last, in mirror order, and every other net lies between them, so no lane of
+one side runs beside a lane of the other. The ota names the low gates first, then the high gates,
+the shift strings, the inputs, the fold nodes and the outputs. Alphabetical lanes had put highp
+beside highn and lowp beside lown, 54 and 47 fF apart, which doubled the low gates' lag behind the
+high gates at 1.5 MHz (transconductor datasheet, section 10).
+
 3. Floorplan
 ============
 
@@ -71,13 +79,13 @@ The rows of the ota, from bottom to top, are listed below.
 row  devices
 ===  ================================================================================
 1    ib mirror: xib, xtail, xlegps in one diffusion
-2    quad lower half with dummies, xncasp, xoutsinkp and xoutsinkn, xncasn, the shift sinks and
+2    quad lower half with dummies, the shift sinks, xncasp, xoutsinkp and xoutsinkn, xncasn and
      the shift amplifier pair
 3    quad upper half with dummies, xlegamp, xrefdiode, xlegpf, xlegcp, xcasps, xcndiode
-4    xfollowp, xsourcep and xsourcen, xfollown
+4    the level-shift strings xshiftp and xshiftn, xfollowp, xfollown and the follower feeds
 5    xpcasp, xsrcp, xpsdiode, xsrcn, xpcasn
 6    xpfbias, xcnfeed, xcpdiode and the shift amplifier pMOS
-7    every rppd string and the compensation capacitor xcomp
+7    every other rppd string and the compensation capacitor xcomp
 ===  ================================================================================
 
 The rows of the cmfb, from bottom to top, are listed below.
@@ -98,7 +106,7 @@ The sizes below are the bounding boxes of the GDS.
 =====  ==========  ===========  ==============
 cell   width (um)  height (um)  area (um2)
 =====  ==========  ===========  ==============
-ota    163.35      176.83       28885
+ota    183.19      180.44       33055
 cmfb   155.85      126.93       19782
 =====  ==========  ===========  ==============
 

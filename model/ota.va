@@ -8,8 +8,8 @@ module waitra_ota(inp, inn, outp, outn, vb, cmc, ib, vdd, vss);
     inout inp, inn, outp, outn, vb, cmc, ib, vdd, vss;
     electrical inp, inn, outp, outn, vb, cmc, ib, vdd, vss;
 
-    // second pole and low-gate lag, each an internal node in volts per 100 uA
-    electrical pole, lag;
+    // second pole, an internal node in volts per 100 uA
+    electrical pole;
 
     // ---- polynomials in dvb = vb - vbref ----
     parameter real vbref = 0.45;
@@ -23,15 +23,11 @@ module waitra_ota(inp, inn, outp, outn, vb, cmc, ib, vdd, vss);
     parameter real fp0   = 60e6;        // Hz
     parameter real fp1   = 0.0;
     parameter real fp2   = 0.0;
-    parameter real kl0   = 0.0;         // weight of the low-gate lag path
-    parameter real kl1   = 0.0;
-    parameter real kl2   = 0.0;
     parameter real cout0 = 0.0;         // F, per side
     parameter real cout1 = 0.0;
     parameter real cout2 = 0.0;
 
     // ---- constants of the corner ----
-    parameter real fl    = 10e6;        // Hz, low-gate lag
     parameter real go    = 0.0;         // S, per side, differential
     parameter real cin   = 0.0;         // F, per input
     parameter real gcm   = 100e-6;      // S, output sinks against cmc
@@ -49,11 +45,11 @@ module waitra_ota(inp, inn, outp, outn, vb, cmc, ib, vdd, vss);
     parameter real grail = 1e-3;        // S, outputs beyond the rails
     parameter real wrail = 0.05;        // V
 
-    // internal nodes hold current as voltage; gnode only scales their equations
+    // the internal node holds current as voltage; gnode only scales its equation
     localparam real unit  = 1e-4;
     localparam real gnode = 1e-3;
 
-    real vd, dvb, gm, a3, fp, kl, cout, limit, vc, tp, tl, instant, current, sink;
+    real vd, dvb, gm, a3, fp, cout, limit, vc, tp, instant, current, sink;
 
     // identity within +-reach, then a tanh of width reach / 5, so the slope stays continuous
     analog function real soft;
@@ -92,12 +88,10 @@ module waitra_ota(inp, inn, outp, outn, vb, cmc, ib, vdd, vss);
         gm   = gm0 + dvb * (gm1 + dvb * (gm2 + dvb * gm3));
         a3   = a30 + dvb * (a31 + dvb * a32);
         fp   = fp0 + dvb * (fp1 + dvb * fp2);
-        kl   = kl0 + dvb * (kl1 + dvb * kl2);
         cout = cout0 + dvb * (cout1 + dvb * cout2);
         if (fp < fpmin)
             fp = fpmin;
         tp = 1 / (`M_TWO_PI * fp);
-        tl = 1 / (`M_TWO_PI * fl);
 
         // the cubic must keep a positive slope over the limited input
         limit = vmax;
@@ -105,11 +99,10 @@ module waitra_ota(inp, inn, outp, outn, vb, cmc, ib, vdd, vss);
             limit = 0.4 / sqrt(a3);
         vc = soft(vd, limit);
 
-        // ---- transconductance through the second pole, plus the lead of the low gates ----
+        // ---- transconductance through the second pole ----
         instant = gm * (vc - a3 * vc * vc * vc);
         I(pole) <+ gnode * (V(pole) - instant / unit) + ddt(gnode * tp * V(pole));
-        I(lag)  <+ gnode * (V(lag) - instant / unit) + ddt(gnode * tl * V(lag));
-        current = unit * (V(pole) + kl * (instant / unit - V(lag)));
+        current = unit * V(pole);
 
         // ---- outputs: current out of outp, into outn ----
         I(outp, vss) <+ -current;

@@ -13,9 +13,13 @@ from waitra.model import FitError
 FREQUENCY = np.logspace(5, math.log10(6e6), 37)
 
 
-def lead_response(frequency, fp, kl, fl):
+def pole_response(frequency, fp):
     s = 2j * np.pi * frequency
-    return 1 / (1 + s / (2 * np.pi * fp)) + kl * (s / (2 * np.pi * fl)) / (1 + s / (2 * np.pi * fl))
+    return 1 / (1 + s / (2 * np.pi * fp))
+
+
+def lead_response(frequency, fp, kl, fl):
+    return pole_response(frequency, fp) + kl * (1 - pole_response(frequency, fl))
 
 
 # ------------------------------------------------------------------------------------------------
@@ -88,53 +92,45 @@ def test_hd3_of_a_known_cubic():
 # ------------------------------------------------------------------------------------------------
 # Excess response
 # ------------------------------------------------------------------------------------------------
-@pytest.mark.parametrize("fp", [40e6, 80e6])
+@pytest.mark.parametrize("fp", [40e6, 80e6, 150e6])
 def test_excess_fit_finds_a_single_pole(fp):
-    fl, poles, weights, error = model.excess_fit(FREQUENCY, [lead_response(FREQUENCY, fp, 0.0, 10e6)])
+    poles, error = model.excess_fit(FREQUENCY, [pole_response(FREQUENCY, fp)])
     assert poles[0] == pytest.approx(fp, rel=1e-3)
-    assert weights[0] == pytest.approx(0.0, abs=1e-4)
     assert error < 1e-3
 
 
-def test_excess_fit_separates_pole_and_lead():
-    cases = [(30e6, 0.6), (40e6, 0.1), (55e6, -0.2), (90e6, -0.45)]
-    ratios = [lead_response(FREQUENCY, fp, kl, 12e6) for fp, kl in cases]
-    fl, poles, weights, error = model.excess_fit(FREQUENCY, ratios)
-    assert fl == pytest.approx(12e6, rel=1e-3)
-    assert poles == pytest.approx([fp for fp, _ in cases], rel=2e-3)
-    assert weights == pytest.approx([kl for _, kl in cases], abs=2e-3)
+def test_excess_fit_finds_the_pole_of_each_curve():
+    cases = [30e6, 55e6, 90e6, 300e6]
+    poles, error = model.excess_fit(FREQUENCY, [pole_response(FREQUENCY, fp) for fp in cases])
+    assert poles == pytest.approx(cases, rel=2e-3)
     assert error < 0.01
 
 
-def test_excess_fit_lead_turns_the_phase_positive():
+def test_excess_fit_reports_a_lead_it_cannot_follow():
+    # a lead that turns the phase positive at 1.5 MHz is beyond one pole, and the phase error says so
     ratio = lead_response(FREQUENCY, 30e6, 0.6, 12e6)
     at = np.argmin(np.abs(FREQUENCY - 1.5e6))
     assert np.angle(ratio[at]) > 0
-    fl, poles, weights, _ = model.excess_fit(FREQUENCY, [ratio, lead_response(FREQUENCY, 60e6, -0.3, 12e6)])
-    rebuilt = model.excess(FREQUENCY[at], poles[0], weights[0], fl)
-    assert np.degrees(np.angle(rebuilt)) == pytest.approx(np.degrees(np.angle(ratio[at])), abs=0.01)
+    _, error = model.excess_fit(FREQUENCY, [ratio])
+    assert error > model.PHASE_TOLERANCE
 
 
 def test_excess_polynomials_follow_the_curves_between_points():
     vb = np.linspace(0.42, 0.75, 7)
-    fp = 40e6 + 60e6 * (vb - 0.57) + 200e6 * (vb - 0.57) ** 2
-    kl = -0.1 - 2.0 * (vb - 0.57) + 1.5 * (vb - 0.57) ** 2
-    ratios = [lead_response(FREQUENCY, pole, weight, 9e6) for pole, weight in zip(fp, kl)]
-    poles, weights, fl, error = model.excess_polynomials(vb, FREQUENCY, ratios, 0.57)
-    assert fl == pytest.approx(9e6, rel=1e-3)
-    assert poles == pytest.approx([40e6, 60e6, 200e6], rel=1e-2)
-    assert weights == pytest.approx([-0.1, -2.0, 1.5], abs=1e-2)
+    fp = 80e6 + 60e6 * (vb - 0.57) + 200e6 * (vb - 0.57) ** 2
+    ratios = [pole_response(FREQUENCY, pole) for pole in fp]
+    poles, error = model.excess_polynomials(vb, FREQUENCY, ratios, 0.57)
+    assert poles == pytest.approx([80e6, 60e6, 200e6], rel=1e-2)
     assert error < 0.01
     between = 0.5 * (vb[2] + vb[3])
-    expected = lead_response(1.5e6, model.evaluate([40e6, 60e6, 200e6], between, 0.57),
-                             model.evaluate([-0.1, -2.0, 1.5], between, 0.57), 9e6)
-    found = model.excess(1.5e6, model.evaluate(poles, between, 0.57), model.evaluate(weights, between, 0.57), fl)
+    expected = pole_response(1.5e6, model.evaluate([80e6, 60e6, 200e6], between, 0.57))
+    found = model.excess(1.5e6, model.evaluate(poles, between, 0.57))
     assert np.degrees(np.angle(found / expected)) == pytest.approx(0.0, abs=0.01)
 
 
 def test_excess_polynomials_need_more_curves_than_coefficients():
     vb = np.array([0.4, 0.5])
-    ratios = [lead_response(FREQUENCY, 40e6, 0.0, 10e6)] * 2
+    ratios = [pole_response(FREQUENCY, 40e6)] * 2
     with pytest.raises(FitError, match="cannot fix"):
         model.excess_polynomials(vb, FREQUENCY, ratios, 0.45)
     with pytest.raises(FitError, match="against"):
@@ -142,7 +138,7 @@ def test_excess_polynomials_need_more_curves_than_coefficients():
 
 
 def test_excess_fit_refuses_garbled_input():
-    good = lead_response(FREQUENCY, 40e6, 0.0, 10e6)
+    good = pole_response(FREQUENCY, 40e6)
     with pytest.raises(FitError):
         model.excess_fit(FREQUENCY, [good[:-1]])
     with pytest.raises(FitError):
@@ -187,12 +183,10 @@ def test_balance_needs_exactly_one_crossing():
 def blocks(codes):
     dc_vb = np.linspace(codes[0], codes[-1], 12)
     ac_vb = np.linspace(codes[0], codes[-1], 7)
-    poles = 40e6 + 100e6 * (ac_vb - 0.47)
-    weights = 0.1 - 2.0 * (ac_vb - 0.47)
+    poles = 80e6 + 100e6 * (ac_vb - 0.47)
     return model.Blocks(
         codes=codes, dc_vb=dc_vb, gm=60e-6 + 120e-6 * (dc_vb - 0.47), a3=0.25 + 0.4 * (dc_vb - 0.47),
-        ac_vb=ac_vb, frequency=FREQUENCY, ratios=[lead_response(FREQUENCY, fp, kl, 10e6)
-                                                  for fp, kl in zip(poles, weights)],
+        ac_vb=ac_vb, frequency=FREQUENCY, ratios=[pole_response(FREQUENCY, fp) for fp in poles],
         cout=72e-15 + 130e-15 * (ac_vb - 0.47), go=np.full(7, 20e-9), cin=np.full(7, 3e-15),
         cmc0=0.82, gcm=148e-6, gocm=19e-9, vhold=1.0, icm=18.5e-6, ccmc=230e-15, gib=13.9e-6, cvb=2e-15)
 
@@ -205,10 +199,8 @@ def test_fit_of_synthetic_blocks():
     assert found.vbref == pytest.approx(vb)
     assert at["gm"] == pytest.approx(60e-6 + 120e-6 * (vb - 0.47), rel=1e-6)
     assert at["a3"] == pytest.approx(0.25 + 0.4 * (vb - 0.47), rel=1e-6)
-    assert at["fp"] == pytest.approx(40e6 + 100e6 * (vb - 0.47), rel=2e-3)
-    assert at["kl"] == pytest.approx(0.1 - 2.0 * (vb - 0.47), abs=2e-3)
+    assert at["fp"] == pytest.approx(80e6 + 100e6 * (vb - 0.47), rel=2e-3)
     assert at["cout"] == pytest.approx(72e-15 + 130e-15 * (vb - 0.47), rel=1e-6)
-    assert found.fl == pytest.approx(10e6, rel=1e-3)
 
 
 def test_fit_refuses_a_kinked_gm():
@@ -216,6 +208,14 @@ def test_fit_refuses_a_kinked_gm():
     data = blocks(codes)
     data.gm[5] *= 1.2
     with pytest.raises(FitError, match="gm polynomial"):
+        model.fit(data)
+
+
+def test_fit_refuses_a_phase_lead():
+    codes = 0.36 * 1.68 ** (np.arange(32) / 31)
+    data = blocks(codes)
+    data.ratios = [lead_response(FREQUENCY, 30e6, 0.6, 12e6) for _ in data.ratios]
+    with pytest.raises(FitError, match="excess response misses"):
         model.fit(data)
 
 
@@ -263,7 +263,7 @@ def test_expanded_reports_a_missing_include(tmp_path):
 # Compiled model
 # ------------------------------------------------------------------------------------------------
 MODEL_DECK = """* compiled ota model against its parameters
-.model {card} waitra_ota vbref=0.47 gm0=60u gm1=120u a30=0.25 fp0=40meg kl0=0 fl=10meg
+.model {card} waitra_ota vbref=0.47 gm0=60u gm1=120u a30=0.25 fp0=40meg
 + gcm=150u cmc0=0.8 icm=20u
 vvdd  vdd  0    3.3
 vvb   vb   0    0.47

@@ -6,6 +6,7 @@ import argparse
 import contextlib
 import math
 import os
+import subprocess
 import sys
 from dataclasses import dataclass
 
@@ -97,6 +98,26 @@ def setting(environment=os.environ):
         raise BenchError(f"SIGNOFF_VDDD = {vddd} V is not a core supply")
     return Setting(os.path.abspath(header), os.path.abspath(netlist), os.path.abspath(folder), vddd,
                    environment.get("SIGNOFF_CORNER", ""), environment.get("SIGNOFF_SEED", ""))
+
+
+def source_note(root=ROOT):
+    """The commit of the checkout at root, with the tracked files that differ from it and can change
+    a run (doc/, tests/ and README.md cannot).
+
+    A generated document names the run's circuit by this note, so it is taken when the run starts."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True,
+                                text=True, check=True).stdout.strip()
+        status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
+                                capture_output=True, text=True, check=True).stdout
+    except (OSError, subprocess.CalledProcessError):
+        return "an unknown commit"
+    changed = sorted(path for path in (line[3:] for line in status.splitlines())
+                     if path and not path.startswith(("doc/", "tests/")) and path != "README.md")
+    if not changed:
+        return f"commit {commit}"
+    listed = changed[0] if len(changed) == 1 else ", ".join(changed[:-1]) + " and " + changed[-1]
+    return f"commit {commit} with uncommitted changes to {listed}"
 
 
 def leaf_cells(root, drawn=False):

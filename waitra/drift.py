@@ -15,6 +15,7 @@ import os
 import re
 import subprocess
 import sys
+import textwrap
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -182,7 +183,7 @@ def figures(rows):
     return table(["process", "code", *[f"fc {t} C (MHz)" for t in TEMPERATURES], "drift (ppm/K)"], lines)
 
 
-def record(rows, folder, output, picture):
+def record(rows, folder, output, picture, note):
     failures = [failure for row in rows for failure in row.failures]
     if failures:
         outcome = ("Some points gave no figure, and their rows are incomplete:\n\n"
@@ -190,6 +191,12 @@ def record(rows, folder, output, picture):
     else:
         outcome = "Every point gave a figure."
     low, high = TEMPERATURES[0], TEMPERATURES[-1]
+    circuit = textwrap.fill(
+        f"The one-point trim is made at each corner. A part trimmed once at {TRIM_AT} C keeps its code as "
+        "the die temperature changes, so its corner frequency follows the temperature coefficient of the "
+        f"trimmed filter. The figures below were made on {note}, on the filter as signed off, with the "
+        "ota and cmfb extracted from their layouts and the dac, vb buffer and bias cell as schematics, "
+        "without mismatch.", 96)
     vdd, vddd, passives = supplies()
     models = "typical" if set(passives.values()) == {"typ"} else \
         "at " + ", ".join(f"{key} {value}" for key, value in passives.items())
@@ -205,11 +212,7 @@ Waitra corner frequency over temperature
 1. Fixed-code drift
 ===================
 
-The one-point trim is made at each corner. A part trimmed once at {TRIM_AT} C keeps its code as
-the die temperature changes, so its corner frequency follows the temperature coefficient of the
-trimmed filter. The figures below were made on the filter as signed off, with the ota and cmfb
-extracted from their layouts and the dac, vb buffer and bias cell as schematics, without
-mismatch.
+{circuit}
 
 Each process was run at its nominal supply of {vdd} V with vddd = {vddd} V and the rppd, cap_cmim
 and HBT models {models}, the supplies and passives of the locked {BASE_CORNER} corner. The trim was made at
@@ -293,11 +296,13 @@ def main(argv=None):
     if not 1 <= args.jobs <= MAX_JOBS:
         print(f"drift: at most {MAX_JOBS} ngspice processes run at once", file=sys.stderr)
         return 2
+    from waitra import bench
+    note = bench.source_note()
     rows = sweep(folder, args.jobs)
     draw(rows, args.picture)
-    record(rows, os.path.relpath(folder, ROOT), args.output, args.picture)
+    record(rows, os.path.relpath(folder, ROOT), args.output, args.picture, note)
     vdd, vddd, passives = supplies()
-    print(f"trimmed at {TRIM_AT} C; every point at vdd {vdd} V, vddd {vddd} V, "
+    print(f"{note}: trimmed at {TRIM_AT} C; every point at vdd {vdd} V, vddd {vddd} V, "
           + ", ".join(f"{key} {value}" for key, value in passives.items()) + ", no mismatch, ota and cmfb extracted")
     for row in rows:
         shown = ", ".join(f"{t} C {row.corners[t] / 1e6:.4f} MHz" for t in sorted(row.corners))

@@ -51,7 +51,6 @@ GO_BAND         = (10e3, 100e3)         # Hz, output conductance
 GM_ORDER        = 3
 A3_ORDER        = 2
 FP_ORDER        = 2
-KL_ORDER        = 2
 COUT_ORDER      = 2
 
 # A fit further off than this is no description of the block, so the bench stops
@@ -61,7 +60,6 @@ PHASE_TOLERANCE = 1.0                   # degrees, excess response over the fit 
 # ---- excess-response search ----
 # POLE_SCALE keeps the unknowns of the joint fit near one
 POLE_RANGE      = (2e6, 2e9)            # Hz
-LAG_RANGE       = (1e6, 200e6)          # Hz
 POLE_START_MAX  = 300e6                 # Hz
 POLE_SCALE      = 1e7                   # Hz
 GRID            = 48                    # trial values a search
@@ -131,46 +129,32 @@ def hd3_dbc(a3, amplitude=HD3_AMPLITUDE):
     return 20 * math.log10(third / first)
 
 
-def excess(frequency, fp, kl, fl):
-    """Excess response 1 / (1 + s / wp) + kl (s / wl) / (1 + s / wl) of the model."""
+def excess(frequency, fp):
+    """Excess response 1 / (1 + s / wp) of the model."""
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
-    return 1 / (1 + s / (2 * np.pi * fp)) + kl * (s / (2 * np.pi * fl)) / (1 + s / (2 * np.pi * fl))
+    return 1 / (1 + s / (2 * np.pi * fp))
 
 
-def _best_pole(s, ratio, lag):
-    """Pole time constant and lag weight that best fit one ratio with the lag path fixed; kl is
-    linear, so it is solved in closed form at every trial pole."""
-    weight = lag / ratio
-    stacked = np.concatenate([weight.real, weight.imag])
-    norm = float(stacked @ stacked)
-
+def _best_pole(s, ratio):
+    """Pole time constant that best fits one ratio, by least squares of the relative complex error."""
     def cost(log_tau):
-        pole = 1 / (1 + s * math.exp(log_tau))
-        rest = pole / ratio - 1
-        stacked_rest = np.concatenate([rest.real, rest.imag])
-        kl = -float(stacked @ stacked_rest) / norm if norm > 0 else 0.0
-        residual = stacked_rest + kl * stacked
-        return float(residual @ residual), kl
+        rest = 1 / ((1 + s * math.exp(log_tau)) * ratio) - 1
+        return float(np.sum(rest.real ** 2 + rest.imag ** 2))
 
     low, high = (math.log(1 / (2 * math.pi * f)) for f in POLE_RANGE[::-1])
     grid = np.linspace(low, high, GRID)
-    costs = [cost(value)[0] for value in grid]
+    costs = [cost(value) for value in grid]
     best = int(np.argmin(costs))
-    found = optimize.minimize_scalar(lambda value: cost(value)[0], method="bounded",
+    found = optimize.minimize_scalar(cost, method="bounded",
                                      bounds=(grid[max(best - 1, 0)], grid[min(best + 1, GRID - 1)]),
                                      options={"xatol": 1e-6})
-    log_tau = found.x if found.fun <= costs[best] else grid[best]
-    value, kl = cost(log_tau)
-    return math.exp(log_tau), kl, value
+    return math.exp(found.x if found.fun <= costs[best] else grid[best])
 
 
 def excess_fit(frequency, ratios):
-    """One lag frequency fl for all curves, and fp and kl for each, by least squares of the
-    relative complex error.
+    """fp of each curve, and the largest phase error in degrees.
 
-    ratios holds one response a curve, each normalised to its low-frequency value. Returns fl,
-    the arrays fp and kl, and the largest phase error in degrees.
-    """
+    ratios holds one response a curve, each normalised to its low-frequency value."""
     frequency = _vector(frequency, "frequency")
     if frequency.size < 4 or np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
         raise FitError("frequency needs four or more positive, rising points")
@@ -184,77 +168,52 @@ def excess_fit(frequency, ratios):
             raise FitError("a response is zero at some frequency")
     s = 2j * np.pi * frequency
 
-    def total(log_tau):
-        lag = s * math.exp(log_tau) / (1 + s * math.exp(log_tau))
-        return sum(_best_pole(s, curve, lag)[2] for curve in curves)
-
-    low, high = (math.log(1 / (2 * math.pi * f)) for f in LAG_RANGE[::-1])
-    grid = np.linspace(low, high, GRID)
-    costs = [total(value) for value in grid]
-    best = int(np.argmin(costs))
-    found = optimize.minimize_scalar(total, method="bounded",
-                                     bounds=(grid[max(best - 1, 0)], grid[min(best + 1, GRID - 1)]),
-                                     options={"xatol": 1e-6})
-    log_tau = found.x if found.fun <= costs[best] else grid[best]
-    fl = 1 / (2 * math.pi * math.exp(log_tau))
-    lag = s * math.exp(log_tau) / (1 + s * math.exp(log_tau))
-
-    poles, weights, worst = [], [], 0.0
+    poles, worst = [], 0.0
     for curve in curves:
-        tau, kl, _ = _best_pole(s, curve, lag)
-        poles.append(1 / (2 * math.pi * tau))
-        weights.append(kl)
-        error = excess(frequency, poles[-1], kl, fl) / curve
+        poles.append(1 / (2 * math.pi * _best_pole(s, curve)))
+        error = excess(frequency, poles[-1]) / curve
         worst = max(worst, float(np.max(np.abs(np.degrees(np.angle(error))))))
-    return fl, np.array(poles), np.array(weights), worst
+    return np.array(poles), worst
 
 
-def excess_polynomials(vb, frequency, ratios, centre, orders=(FP_ORDER, KL_ORDER)):
-    """fp(vb) and kl(vb) as polynomials about centre, and the shared fl, fitted to every curve at
-    once.
+def excess_polynomials(vb, frequency, ratios, centre, order=FP_ORDER):
+    """fp(vb) as a polynomial about centre, fitted to every curve at once.
 
-    The pole and the lag path trade phase against each other, so a polynomial through the fp and
-    kl of each curve alone can miss the phase between the curves by a degree; the joint fit starts
-    there and moves the coefficients until the polynomial model itself fits. Returns the fp and kl
-    coefficients, fl and the largest phase error in degrees.
+    A pole far above the band moves the phase little, so a polynomial through the pole of each
+    curve would bend to fit poles that the response hardly shows; the joint fit starts there and
+    moves the coefficients until the polynomial model itself fits. Returns the fp coefficients and
+    the largest phase error in degrees.
     """
     vb = _vector(vb, "vb")
     if vb.size != len(ratios):
         raise FitError(f"{vb.size} vb values against {len(ratios)} responses")
-    if vb.size <= max(orders):
-        raise FitError(f"{vb.size} responses cannot fix polynomials of order {max(orders)}")
-    fl, poles, weights, _ = excess_fit(frequency, ratios)
+    if vb.size <= order:
+        raise FitError(f"{vb.size} responses cannot fix a polynomial of order {order}")
+    poles, _ = excess_fit(frequency, ratios)
     frequency = _vector(frequency, "frequency")
     curves = [_vector(ratio, "ratio", complex_ok=True) for ratio in ratios]
     offset = vb - centre
 
-    # a pole far above the band moves the phase little, so its exact value must not bend the start
-    start_poles = polynomial(vb, np.minimum(poles, POLE_START_MAX) / POLE_SCALE, orders[0], centre)
-    if np.any(poly.polyval(offset, start_poles) <= 0):
-        start_poles = np.zeros(orders[0] + 1)
-        start_poles[0] = np.median(poles) / POLE_SCALE
-    start = np.concatenate([start_poles, polynomial(vb, weights, orders[1], centre), [math.log(fl / POLE_SCALE)]])
-    split = orders[0] + 1
-
-    def unpack(values):
-        return (poly.polyval(offset, values[:split]) * POLE_SCALE, poly.polyval(offset, values[split:-1]),
-                math.exp(values[-1]) * POLE_SCALE)
+    start = polynomial(vb, np.minimum(poles, POLE_START_MAX) / POLE_SCALE, order, centre)
+    if np.any(poly.polyval(offset, start) <= 0):
+        start = np.zeros(order + 1)
+        start[0] = np.median(poles) / POLE_SCALE
 
     def residual(values):
-        fp, kl, lag = unpack(values)
+        fp = poly.polyval(offset, values) * POLE_SCALE
         if np.any(fp <= 0):
             return np.full(2 * frequency.size * len(curves), 1e3)
-        errors = [excess(frequency, fp[index], kl[index], lag) / curve - 1 for index, curve in enumerate(curves)]
+        errors = [excess(frequency, fp[index]) / curve - 1 for index, curve in enumerate(curves)]
         return np.concatenate([part for error in errors for part in (error.real, error.imag)])
 
     found = optimize.least_squares(residual, start, max_nfev=400)
     values = found.x if found.cost <= 0.5 * float(residual(start) @ residual(start)) else start
-    fp, kl, lag = unpack(values)
+    fp = poly.polyval(offset, values) * POLE_SCALE
     if np.any(fp <= 0):
         raise FitError("the fitted second pole is not positive at every vb")
-    worst = max(float(np.max(np.abs(np.degrees(np.angle(excess(frequency, fp[index], kl[index], lag) / curve)))))
+    worst = max(float(np.max(np.abs(np.degrees(np.angle(excess(frequency, fp[index]) / curve)))))
                 for index, curve in enumerate(curves))
-    return values[:split] * POLE_SCALE, values[split:-1], float(lag), worst
+    return values * POLE_SCALE, worst
 
 
 def admittance_fit(frequency, admittance):
@@ -288,7 +247,7 @@ def balance(control, current, points=5):
 # ------------------------------------------------------------------------------------------------
 # Model parameters
 # ------------------------------------------------------------------------------------------------
-CONSTANTS = ("fl", "go", "cin", "gcm", "cmc0", "gocm", "vhold", "icm", "ccmc", "gib", "cvb")
+CONSTANTS = ("go", "cin", "gcm", "cmc0", "gocm", "vhold", "icm", "ccmc", "gib", "cvb")
 
 
 @dataclass
@@ -297,9 +256,7 @@ class Fit:
     gm: tuple
     a3: tuple
     fp: tuple
-    kl: tuple
     cout: tuple
-    fl: float
     go: float
     cin: float
     gcm: float
@@ -314,13 +271,13 @@ class Fit:
     phase_error: float = 0.0
 
     def at(self, vb):
-        """The model's gm, a3, fp, kl and cout at one vb."""
+        """The model's gm, a3, fp and cout at one vb."""
         return {name: float(evaluate(getattr(self, name), vb, self.vbref))
-                for name in ("gm", "a3", "fp", "kl", "cout")}
+                for name in ("gm", "a3", "fp", "cout")}
 
     def parameters(self):
         values = {"vbref": self.vbref}
-        for name in ("gm", "a3", "fp", "kl", "cout"):
+        for name in ("gm", "a3", "fp", "cout"):
             values.update({f"{name}{order}": float(value) for order, value in enumerate(getattr(self, name))})
         values.update({name: getattr(self, name) for name in CONSTANTS})
         return values
@@ -364,14 +321,14 @@ def fit(blocks):
     a3 = polynomial(blocks.dc_vb, blocks.a3, A3_ORDER, centre)
 
     band = (blocks.frequency >= FIT_BAND[0]) & (blocks.frequency <= FIT_BAND[1])
-    fp, kl, fl, phase_error = excess_polynomials(blocks.ac_vb, blocks.frequency[band],
-                                                 [ratio[band] for ratio in blocks.ratios], centre)
+    fp, phase_error = excess_polynomials(blocks.ac_vb, blocks.frequency[band],
+                                         [ratio[band] for ratio in blocks.ratios], centre)
     if phase_error > PHASE_TOLERANCE:
         raise FitError(f"the excess response misses the block by {phase_error:.2f} degrees")
     cout = polynomial(blocks.ac_vb, blocks.cout, COUT_ORDER, centre)
-    return Fit(centre, tuple(gm), tuple(a3), tuple(fp), tuple(kl), tuple(cout), fl,
-               float(np.mean(blocks.go)), float(np.mean(blocks.cin)), blocks.gcm, blocks.cmc0,
-               blocks.gocm, blocks.vhold, blocks.icm, blocks.ccmc, blocks.gib, blocks.cvb, gm_error, phase_error)
+    return Fit(centre, tuple(gm), tuple(a3), tuple(fp), tuple(cout), float(np.mean(blocks.go)),
+               float(np.mean(blocks.cin)), blocks.gcm, blocks.cmc0, blocks.gocm, blocks.vhold, blocks.icm,
+               blocks.ccmc, blocks.gib, blocks.cvb, gm_error, phase_error)
 
 
 # ------------------------------------------------------------------------------------------------
@@ -719,8 +676,6 @@ def model_figures(fitted_model, codes, vb):
         ("gm_model_us", f"{at['gm'] * 1e6:.3f}"),
         ("fp_model_mhz", f"{at['fp'] / 1e6:.2f}"),
         ("fp_model_min_mhz", f"{min(poles) / 1e6:.2f}"),
-        ("fl_model_mhz", f"{fitted_model.fl / 1e6:.2f}"),
-        ("kl_model", f"{at['kl']:.4f}"),
         ("hd3_model_dbc", f"{hd3_dbc(at['a3']):.2f}"),
         ("cout_model_ff", f"{at['cout'] * 1e15:.2f}"),
         ("go_model_ns", f"{fitted_model.go * 1e9:.3f}"),

@@ -23,6 +23,8 @@ def response(corner_name, folder, drawn=False):
     setting = bench.kit_setting(folder, ROOT, corner_name, drawn=drawn)
     with Session(folder, log="plots.log", transient_op=True) as session:
         session.load_text(bench.deck(setting, ROOT, "datasheet plot"), "plots.sp")
+        # The trim bench's 200 us transient fallback, since ngspice's own 10 us misses ss_cold's operating point
+        session.command(bench.OPTRAN)
         fixture = bench.Fixture(session, setting.vddd)
         result, (frequency, transfer) = bench.trimmed(fixture)
     return result.code, frequency, transfer

@@ -1,7 +1,8 @@
 # ------------------------------------------------------------------------------------------------
-# stimulus.py: transmit-DAC staircase as a PWL source
+# stimulus.py: transmit-DAC staircase and trim register loads as PWL sources
 # ------------------------------------------------------------------------------------------------
-"""Staircase of a sampled sine, as the transmit DAC drives the filter.
+"""Staircase of a sampled sine, as the transmit DAC drives the filter, and the host's loads of the
+trim register for the function deck.
 
 Sample n holds sin(2 pi f0 n / fs) from n/fs, and every step moves in a linear edge of the given
 length at the start of its sample period, so each step is exactly one sample wide.
@@ -12,6 +13,22 @@ import sys
 
 RATE = 12e6
 EDGE = 5e-9
+
+# ---- trim register loads: (time of the first clock edge, code) ----
+LOADS = ((40e-6, 15), (55e-6, 0), (70e-6, 31), (85e-6, 21), (100e-6, 10))
+CODE_BITS     = 5
+RESET_RELEASE = 12e-6        # s, rst_n rises after the 10 us supply ramp
+CLOCK_PERIOD  = 100e-9       # s, three rising edges a load, high for half a period
+CLOCK_EDGES   = 3
+LOAD_LEAD     = 50e-9        # s, load rises before the first edge and falls with its clock
+DATA_LEAD     = 100e-9       # s, d settles before the first edge
+# Every register input edge is cut into pieces, each a breakpoint of its source, so that ngspice
+# restarts its step at a tenth of a piece and crosses the cells' input thresholds in steps of
+# 0.13 ns or less. Over one 5 ns ramp it took steps of 0.3 to 1 ns, a Newton iterate in the kit's
+# models turned NaN there and the step fell to its floor ('timestep too small'). The waveform is
+# the same linear ramp.
+EDGE_PIECES   = 20
+SUPPLY        = "vddd"
 
 
 def staircase(frequency, stop, rate=RATE, edge=EDGE, amplitude=1.0, start=0.0):
@@ -43,22 +60,77 @@ def pwl_card(name, plus, minus, points, other=""):
     return "\n".join(lines) + "\n"
 
 
+def ramp(start, rising, edge=EDGE, pieces=EDGE_PIECES, supply=SUPPLY):
+    """PWL points (time, level) of one input edge from start, the levels as expressions of supply."""
+    def level(fraction):
+        share = fraction if rising else 1 - fraction
+        return "0" if share == 0 else f"{{{supply}}}" if share == 1 else f"{{{supply}*{share:.4f}}}"
+    return [(start + edge * step / pieces, level(step / pieces)) for step in range(pieces + 1)]
+
+
+def logic_points(changes, edge=EDGE, pieces=EDGE_PIECES, supply=SUPPLY):
+    """PWL points of a logic input that starts low and takes each (time, high) in turn; a change to
+    the level that the input already holds adds no edge."""
+    points, high = [(0.0, "0")], False
+    for start, target in sorted(changes):
+        if bool(target) == high:
+            continue
+        if start <= points[-1][0]:
+            raise ValueError(f"an edge at {start * 1e6:.4f} us starts before the last one ended")
+        points.append((start, points[-1][1]))
+        points += ramp(start, bool(target), edge, pieces, supply)[1:]
+        high = bool(target)
+    return points
+
+
+def register_sources(loads=LOADS, edge=EDGE, pieces=EDGE_PIECES, supply=SUPPLY):
+    """Reset, clock, load and d sources of the trim register: rst_n rises once, and each code is
+    set on d ahead of a burst of clock edges with load high over the first."""
+    clock, load = [], []
+    bits = [[] for _ in range(CODE_BITS)]
+    for start, code in loads:
+        if not 0 <= code < 2 ** CODE_BITS:
+            raise ValueError(f"code {code} does not fit {CODE_BITS} bits")
+        for count in range(CLOCK_EDGES):
+            clock += [(start + count * CLOCK_PERIOD, 1), (start + (count + 0.5) * CLOCK_PERIOD, 0)]
+        load += [(start - LOAD_LEAD, 1), (start + 0.5 * CLOCK_PERIOD, 0)]
+        for bit in range(CODE_BITS):
+            bits[bit].append((start - DATA_LEAD, code >> bit & 1))
+    cards = [("vrst", "rsts", [(RESET_RELEASE, 1)]), ("vclk", "clks", clock), ("vload", "loads", load)]
+    cards += [(f"vr{bit}", f"rs{bit}", bits[bit]) for bit in range(CODE_BITS)]
+    text = []
+    for name, node, changes in cards:
+        pairs = [f"{time:.9e} {level}" for time, level in logic_points(changes, edge, pieces, supply)]
+        lines = [f"{name} {node} 0 pwl("] + ["+ " + " ".join(pairs[first:first + 6])
+                                            for first in range(0, len(pairs), 6)] + ["+ )"]
+        text.append("\n".join(lines))
+    return "\n".join(text) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--frequency", type=float, required=True, help="tone in Hz")
-    parser.add_argument("--stop", type=float, required=True, help="end of the record in s")
+    parser.add_argument("--register", action="store_true",
+                        help="write the trim register's loads of the function deck in place of a staircase")
+    parser.add_argument("--frequency", type=float, help="tone in Hz")
+    parser.add_argument("--stop", type=float, help="end of the record in s")
     parser.add_argument("--amplitude", type=float, default=1.0, help="peak in V")
     parser.add_argument("--name", default="vsig")
     parser.add_argument("--node", default="sig")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
-    points = staircase(args.frequency, args.stop, amplitude=args.amplitude)
     command = " ".join(["python3 -m waitra.stimulus"] + (argv if argv is not None else sys.argv[1:]))
+    if args.register:
+        what, body = "trim register loads", register_sources()
+    else:
+        if args.frequency is None or args.stop is None:
+            parser.error("a staircase needs --frequency and --stop")
+        what = "staircase"
+        body = pwl_card(args.name, args.node, "0", staircase(args.frequency, args.stop, amplitude=args.amplitude))
     with open(args.out, "w") as handle:
         handle.write("* ----------------------------------------------------------------------\n")
-        handle.write(f"* {args.out.split('/')[-1]}: staircase, generated by {command}\n")
+        handle.write(f"* {args.out.split('/')[-1]}: {what}, generated by {command}\n")
         handle.write("* ----------------------------------------------------------------------\n")
-        handle.write(pwl_card(args.name, args.node, "0", points))
+        handle.write(body)
     return 0
 
 

@@ -5,6 +5,7 @@
 writes doc/sweep.rst and doc/fc_code.png. A corner or code that fails is written as a failure."""
 import argparse
 import concurrent.futures
+import contextlib
 import json
 import os
 import subprocess
@@ -29,8 +30,7 @@ def sweep_corner(corner_name, folder):
     """Fit, then every code on the model filter; returns the record of the corner."""
     import numpy as np
 
-    from waitra import bench, measure, model, stimulus
-    from waitra.ngspice import Session
+    from waitra import bench, model, stimulus
 
     record = {"corner": corner_name, "codes": [], "error": None}
     setting = bench.kit_setting(folder, ROOT, corner_name, drawn=True)
@@ -40,42 +40,71 @@ def sweep_corner(corner_name, folder):
     record["vb"] = [float(value) for value in codes]
     record["fit"] = {"gm16_us": fitted.at(codes[16])["gm"] * 1e6,
                      "fp_mhz": [fitted.at(codes[0])["fp"] / 1e6, fitted.at(codes[-1])["fp"] / 1e6],
-                     "fl_mhz": fitted.fl / 1e6,
                      "hd3_dbc": [model.hd3_dbc(fitted.at(codes[0])["a3"]), model.hd3_dbc(fitted.at(codes[-1])["a3"])]}
 
     period = 1 / bench.THD_FREQUENCY
     stop = (bench.THD_SETTLE + bench.THD_PERIODS) * period
     signal = stimulus.staircase(bench.THD_FREQUENCY, stop, amplitude=bench.THD_SWING / 2)
-    with Session(folder, log="sweep.log", transient_op=True) as session:
-        session.command(f"osdi {osdi}")
-        session.load_text(bench.deck(filter_setting, ROOT, "model sweep", signal, probes=True), "sweep.sp")
-        session.command(bench.OPTRAN)
-        session.save("v(outp)", "v(outn)", *(f"v(cmerr{index})" for index in range(1, len(bench.NODES) + 1)))
-        fixture = bench.Fixture(session, setting.vddd)
-        for code in range(model.CODES):
-            entry = {"code": code}
+    with filter_session(folder, "sweep", osdi, filter_setting, signal, setting.vddd) as (session, fixture):
+        record["codes"] = [measured(session, fixture, code, stop) for code in range(model.CODES)]
+
+    # A failed code runs once more in a session of its own, as each bench runs its trim. The session
+    # that stepped through the earlier codes leaves ngspice a start from which a few codes at ss_cold
+    # miss their operating point, while a fresh session reaches them.
+    for index, entry in enumerate(record["codes"]):
+        if "ac_error" in entry or "thd_error" in entry:
             try:
-                fixture.set_code(code)
-                frequency, response = fixture.response()
-                entry["fc_mhz"] = measure.corner_frequency(frequency, response, bench.REFERENCE) / 1e6
-                entry["gd_ns"] = measure.group_delay(frequency, response, bench.DELAY_AT) * 1e9
-                entry["atten_db"] = measure.attenuation(frequency, response, bench.STOP_AT, bench.REFERENCE)
+                with filter_session(folder, f"sweep_code{entry['code']}", osdi, filter_setting, signal,
+                                    setting.vddd) as (session, fixture):
+                    again = measured(session, fixture, entry["code"], stop)
             except Exception as error:
-                entry["ac_error"] = str(error)
-            try:
-                if "ac_error" in entry:
-                    raise bench.BenchError("no transient, since the AC run failed")
-                model.retried(session, lambda: session.tran(bench.THD_STEP, stop, maximum=bench.THD_STEP))
-                time = session.vector("time").real
-                output = (session.vector("v(outp)") - session.vector("v(outn)")).real
-                entry["thd_dbc"] = measure.thd(time, output, bench.THD_FREQUENCY, start=bench.THD_SETTLE * period,
-                                               stop=stop)
-            except Exception as error:
-                entry["thd_error"] = str(error)
-            record["codes"].append(entry)
+                again = dict(entry, thd_error=entry.get("thd_error", "") + f"; in a session of its own: {error}")
+            again["stepped_error"] = entry.get("ac_error", entry.get("thd_error"))
+            record["codes"][index] = again
     if not np.all(np.isfinite([entry.get("fc_mhz", 0.0) for entry in record["codes"]])):
         record["error"] = "a corner frequency is not finite"
     return record
+
+
+@contextlib.contextmanager
+def filter_session(folder, name, osdi, filter_setting, signal, vddd):
+    """A session with the model filter loaded, and its fixture; the log is folder/name.log."""
+    from waitra import bench
+    from waitra.ngspice import Session
+
+    with Session(folder, log=f"{name}.log", transient_op=True) as session:
+        session.command(f"osdi {osdi}")
+        session.load_text(bench.deck(filter_setting, ROOT, "model sweep", signal, probes=True), f"{name}.sp")
+        session.command(bench.OPTRAN)
+        session.save("v(outp)", "v(outn)", *(f"v(cmerr{index})" for index in range(1, len(bench.NODES) + 1)))
+        yield session, bench.Fixture(session, vddd)
+
+
+def measured(session, fixture, code, stop):
+    """fc, group delay and attenuation from AC, and THD from a transient, at one code."""
+    from waitra import bench, measure, model
+
+    entry = {"code": code}
+    try:
+        fixture.set_code(code)
+        frequency, response = fixture.response()
+        entry["fc_mhz"] = measure.corner_frequency(frequency, response, bench.REFERENCE) / 1e6
+        entry["gd_ns"] = measure.group_delay(frequency, response, bench.DELAY_AT) * 1e9
+        entry["atten_db"] = measure.attenuation(frequency, response, bench.STOP_AT, bench.REFERENCE)
+    except Exception as error:
+        entry["ac_error"] = str(error)
+    try:
+        if "ac_error" in entry:
+            raise bench.BenchError("no transient, since the AC run failed")
+        model.retried(session, lambda: session.tran(bench.THD_STEP, stop, maximum=bench.THD_STEP))
+        time = session.vector("time").real
+        output = (session.vector("v(outp)") - session.vector("v(outn)")).real
+        period = 1 / bench.THD_FREQUENCY
+        entry["thd_dbc"] = measure.thd(time, output, bench.THD_FREQUENCY, start=bench.THD_SETTLE * period,
+                                       stop=stop)
+    except Exception as error:
+        entry["thd_error"] = str(error)
+    return entry
 
 
 def worker(corner_name, folder):
@@ -115,18 +144,6 @@ def run_corner(corner_name, base):
 # ------------------------------------------------------------------------------------------------
 # Table and figure
 # ------------------------------------------------------------------------------------------------
-def source_note():
-    """The commit the sweep ran on, and whether the tree held changes."""
-    try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                                text=True, check=True).stdout.strip()
-        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                                 capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "an unknown commit"
-    return f"commit {commit}" + (" with uncommitted changes" if changed else "")
-
-
 def cell(entry, key, form):
     if entry is None:
         return "failed"
@@ -147,6 +164,12 @@ def failures(records):
     return found
 
 
+def brief(reason, clauses=1, width=160):
+    """The first clauses of an error message, on one line and at most width characters."""
+    text = "; ".join(reason.replace("\n", " ").split("; ")[:clauses])
+    return text if len(text) <= width else text[:width - 3] + "..."
+
+
 def table(rows, header):
     widths = [max(len(str(row[index])) for row in rows + [header]) for index in range(len(header))]
     rule = "  ".join("=" * width for width in widths)
@@ -156,7 +179,7 @@ def table(rows, header):
     return lines
 
 
-def write_rst(records, path, command):
+def write_rst(records, path, command, note):
     corners = [record["corner"] for record in records]
     by_corner = {record["corner"]: {entry["code"]: entry for entry in record.get("codes", [])} for record in records}
     lines = [
@@ -173,7 +196,7 @@ def write_rst(records, path, command):
         "",
     ]
     lines += textwrap.wrap(
-        f"This file was generated by make sweep (``{command}``) on {source_note()}. Every figure comes "
+        f"This file was generated by make sweep (``{command}``) on {note}. Every figure comes "
         "from the model filter, which is cells/ladder.sp and cells/waitra.sp with the Verilog-A model "
         "(model/ota.va) in place of each ota. The model was fitted at each corner to block simulations "
         "of the ota extracted from its layout (build/layout/ota.spice). The cmfb is extracted from its "
@@ -182,18 +205,18 @@ def write_rst(records, path, command):
         "thd benches measure them.", 100)
     lines += [""]
     lines += textwrap.wrap(
-        "The fit of each corner is summarised below: gm at code 16, the second pole fp and the HD3 at "
-        "150 mV peak at codes 0 and 31, and the lag fl of the low-gate path.", 100)
+        "The fit of each corner is summarised below: gm at code 16, and the second pole fp and the HD3 at "
+        "150 mV peak at codes 0 and 31.", 100)
     lines += [""]
     rows = []
     for record in records:
         fit = record.get("fit")
         if fit:
             rows.append((record["corner"], f"{fit['gm16_us']:.2f}", f"{fit['fp_mhz'][0]:.1f}, {fit['fp_mhz'][1]:.1f}",
-                         f"{fit['fl_mhz']:.2f}", f"{fit['hd3_dbc'][0]:.1f}, {fit['hd3_dbc'][1]:.1f}"))
+                         f"{fit['hd3_dbc'][0]:.1f}, {fit['hd3_dbc'][1]:.1f}"))
         else:
-            rows.append((record["corner"], "failed", "failed", "failed", "failed"))
-    lines += table(rows, ("corner", "gm16 (uS)", "fp (MHz)", "fl (MHz)", "HD3 (dBc)"))
+            rows.append((record["corner"], "failed", "failed", "failed"))
+    lines += table(rows, ("corner", "gm16 (uS)", "fp (MHz)", "HD3 (dBc)"))
     for number, (key, title, form) in enumerate(FIGURES, start=2):
         heading = f"{number}. {title[0].upper()}{title[1:]}"
         lines += ["", heading, "=" * len(heading), "",
@@ -203,10 +226,18 @@ def write_rst(records, path, command):
         lines += table(rows, ["code"] + corners)
     heading = f"{len(FIGURES) + 2}. Failures"
     lines += ["", heading, "=" * len(heading), ""]
+    again = [(record["corner"], str(entry["code"]), brief(entry["stepped_error"]))
+             for record in records for entry in record.get("codes", []) if "stepped_error" in entry]
+    if again:
+        lines += textwrap.wrap(
+            "The codes below failed in the session that stepped through the corner's codes, and each ran "
+            "once more in a session of its own, as each bench runs its trim. Their figures in the tables "
+            "above come from that second session, and the reason is the first session's.", 100)
+        lines += [""] + table(again, ("corner", "code", "reason in the stepped session")) + [""]
     found = failures(records)
     if found:
         lines += ["Every code or corner that gave no figure is listed below with the reason.", ""]
-        lines += table([(corner, code, reason.replace("\n", " ")[:160]) for corner, code, reason in found],
+        lines += table([(corner, code, brief(reason)) for corner, code, reason in found],
                        ("corner", "code", "reason"))
     else:
         lines.append("Every corner and code gave all four figures.")
@@ -254,10 +285,12 @@ def main(argv=None):
         print(f"unknown corners {unknown}; choose from {', '.join(CORNERS)}", file=sys.stderr)
         return 2
     jobs = max(1, min(args.jobs, JOBS, len(corners)))
+    from waitra import bench
+    note = bench.source_note()
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         records = list(pool.map(lambda name: run_corner(name, base), corners))
     command = "python3 -m waitra.sweep" + ("" if args.corners == ",".join(CORNERS) else f" --corners {args.corners}")
-    write_rst(records, args.rst, command)
+    write_rst(records, args.rst, command, note)
     write_png(records, args.png)
     for record in records:
         failed = len([entry for entry in record.get("codes", []) if "ac_error" in entry or "thd_error" in entry])

@@ -145,7 +145,7 @@ supply ramp takes about 35 minutes a corner and runs by `make slowramp` instead.
 | make layout | draws build/layout/ota.gds and cmfb.gds, extracts them (signoff extract) and merges each device's fingers into build/layout/ota.spice and cmfb.spice, the netlists that the configurations simulate |
 | make rules | the project's own LU.b and wide-metal spacing measure on those GDS files |
 | make blocks | every block deck at one corner (CORNER=...) |
-| make crossings | each block's shortest deck and the filter's trim and bracket (ota and cmfb extracted) at the crossings, into doc/crossings.rst |
+| make crossings | each block's shortest deck and the filter's trim and bracket (ota and cmfb extracted) at the crossings, and the function deck at vdd 3.0 and 3.6 V against vddd 1.08 and 1.32 V at each corner, into doc/crossings.rst |
 | make samples | one command bench over fixed mismatch seeds, ota and cmfb extracted (BENCH=thd CORNER=ff_cold SAMPLES=20) |
 | make slowramp | the whole filter from a 10 ms supply ramp at the five corners (SLOW_CORNERS=...) |
 | make ratios | sweeps the trim's ratio table on the filter at tt, the ota and cmfb extracted |
@@ -153,7 +153,7 @@ supply ramp takes about 35 minutes a corner and runs by `make slowramp` instead.
 | make logic | the trim register's Icarus bench and OpenROAD flow, outside the sign-off run |
 | make drift | trims at 27 C and measures fc at that code at -40, 27 and 85 C for tt, ss and ff, into doc/drift.rst |
 | make sweep | all 32 codes at every corner on the model filter, into doc/sweep.rst and doc/fc_code.png (20 to 27 minutes on 3 cores) |
-| make stimulus | writes the 100 kHz staircase of the function deck |
+| make stimulus | writes the 100 kHz staircase and the trim register loads of the function deck |
 | make plots | draws doc/response.png, doc/group_delay.png and doc/layout.png |
 
 The trim measures fc once at code 16, picks the code whose ratio in waitra/ratios.csv brings fc
