@@ -27,8 +27,10 @@ vd4    d4s  0 {b4*vddd}
 set num_threads=1
 * The transient fallback of the operating point runs 200 us, not ngspice's 10 us: the cmfb's slow
 * integrator needs about 20 us to cross its range, and a 10 us run left a mismatch sample with node 2
-* 1.2 V above vcm
+* 1.2 V above vcm. 1 TOhm from every node to ground (3.3 pA at vdd) lets that fallback through
+* at ss_cold, code 31, where it had stopped with a time step too small at an rppd node of the ota
 optran 1 1 1 100n 200u 0
+option rshunt=1e12
 
 * code 0
 ac dec 40 10k 20meg
@@ -47,6 +49,7 @@ alterparam b3=1
 alterparam b4=1
 reset
 optran 1 1 1 100n 200u 0
+option rshunt=1e12
 ac dec 40 10k 20meg
 let hdb = db(v(outp)-v(outn))
 meas ac pass31 find hdb at=10k

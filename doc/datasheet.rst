@@ -146,7 +146,8 @@ lands on code 0 or 31. waitra/trim.py holds the procedure and tests/test_trim.py
 answers.
 
 Each code step moves fc by about 1.7 %, so the trimmed fc lies within half a step (0.85 %) of
-1.5 MHz where the table is exact. The table spans fc(31) / fc(0) = 1.811 on the drawn filter.
+1.5 MHz where the table is exact. The table spans fc(31) / fc(0) = 1.640 on the drawn filter,
+within 1.8 % of the dac's geometric design law at every code.
 The codes that run A chose are given in the table below.
 
 =======  ====  ============
@@ -237,8 +238,8 @@ against the specification's 2.5 mA. The output noise integrated from 10 kHz to 1
 input the output carries about 150 mVpp at the passband gain of 0.5, so the noise lies about 54 dB
 below the signal.
 
-The drawn ota measures 163.35 x 176.83 um and the drawn cmfb 155.85 x 126.93 um, so the seven ota
-and three cmfb take 0.26 mm2. The ladder's cap_cmim plates take another 0.02 mm2. The dac, vb
+The drawn ota measures 183.19 x 180.44 um and the drawn cmfb 155.85 x 126.93 um, so the seven ota
+and three cmfb take 0.29 mm2. The ladder's cap_cmim plates take another 0.02 mm2. The dac, vb
 buffer, bias cell and top level are not drawn, so no figure for the whole IP's area is given.
 The trim register is 12 cells of 339 um2, placed and routed by the flow in a die of 99.36 x
 98.28 um.
@@ -332,6 +333,4 @@ The following was not run, or was run outside the sign-off run, as listed.
   code is loaded, adds no noise to it.
 - The fixed-code drift was measured at 3.3 V with typical passives only (section 7), not over
   supply.
-- The ratio table of the trim was swept at tt alone. It leaves the dac's design law by 3.8 % at
-  codes 0 and 31 on the drawn filter (failures log, section 1.11), which stands in
-  signoff/pending.
+- The ratio table of the trim was swept at tt alone.

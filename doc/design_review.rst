@@ -291,4 +291,15 @@ stands. W2 to W5 belong to the tracking mode and to power-down, which are not bu
        300 us power-up at ss_cold, code 0 reached the bench's state within 2.3 uV on vb (failures
        log, section 1.16). Fixed (recorded, no circuit change).
    * - X4
-     - XFOUR
+     - At a crossing of process, temperature, vdd and vddd outside the five corners, the function
+       bench stopped with 'timestep too small' at a register load edge, so that run gave no
+       figure.
+     - bench could fail to run
+     - Find the cause and mend it; make crossings then runs the function bench at vdd 3.0 and
+       3.6 V against vddd 1.08 and 1.32 V at each corner's process and temperature.
+     - Cause found: a NaN in a Newton iterate of the kit's models while a register input crossed
+       its cells' thresholds in steps of 0.3 to 1 ns. The host's edges are now cut into 20
+       breakpoints, the same ramp (failures log, section 2). make crossings runs the 20 supply
+       crossings; on the ota and cmfb of commit db78682 all 20 ran, -6.0400 to -6.0545 dB. On the
+       mended ota they were not run, and doc/crossings.rst still holds the crossings of the
+       earlier core. Fixed; the record on the mended core is open.

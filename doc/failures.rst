@@ -485,6 +485,29 @@ or a wrong one.
      - Backward Euler (gear, maxord=1), without the shunts: the ramp case ran at the three
        crossings, the reference starting at 6.33, 7.20 and 6.15 ms (copies of the crossings' run
        folders), and the deck now carries it
+   * - function
+     - with the narrow-finger reference the run stopped with 'timestep too small' at an edge of
+       the trim register's inputs, at ss, -40 C, 3.6 V, vddd 1.08 V at 40.0018 us (node d0s) and at
+       tt, 3.0 V, vddd 1.2 V at 85.2517 us (node ibias) (signoff sim, the deck of commit db78682). A
+       copy holding the register and the dac alone stopped the same way at ss, -40 C in 25 to 60 s
+       on both references. With ngspice's debug output the solution was NaN at the failing step and
+       at every shorter retry. A Newton iterate in the kit's models turned NaN while a register
+       input crossed its cells' thresholds (30 to 45 % of vddd rising, 66 % falling) in steps of
+       0.3 to 1 ns, and each retry started from it, so the step fell to its floor and the node
+       named is only the first of the list. Edges moved 1 ns off the staircase's breakpoints,
+       20 ns edges, trtol 1000, itl4 1000, reltol 1e-3, gmin 1e-10, second-order gear and Sparse
+       1.3 in place of KLU each still stopped. Trap, a 2 ns largest step, vntol 1e-5, 1 TOhm or
+       1 fF on every node and ideal resistors for rppd each let some of the stopping copies run and
+       not others. The model evaluation that gives the NaN was not isolated. With the reference as
+       built the deck of commit db78682 ran at 13 crossings of vdd 3.0 and 3.6 V against vddd 1.08
+       and 1.32 V
+     - each edge of the host's sources cut into 20 breakpoints 0.25 ns apart, the same linear
+       ramp, written by make stimulus, so that ngspice crosses the thresholds in steps of 0.13 ns
+       or less. The ten copies that had stopped ran to 115 us. signoff sim on the narrow-finger
+       reference gave -6.0548 dB at ss, -40 C, 3.6 V, vddd 1.08 V and -6.0463 dB at tt, 3.0 V (519
+       and 513 s). On db78682's ota and cmfb, make crossings ran the function deck at all 20
+       supply crossings, -6.0400 to -6.0545 dB with vb within 0.049 LSB, the figures as before the
+       fix to four decimals, at 8 to 9 % more time points
    * - ota_phase
      - at ss_cold a jump of vb from 0.368 to 0.299 V missed Newton, gmin and source stepping, and
        ngspice's 10 us transient fallback stopped with the shift loop still slewing (shift 24.5 mV

@@ -47,8 +47,9 @@ PASSBAND_WINDOW = 1.0        # dB, a response further off is no operating point 
 STATE_WINDOW    = 0.2        # V, a node common mode further from vcm is a latched state
 
 # A few mismatch samples at ss_cold miss the operating point even through the transient
-# fallback; 1 TOhm from every node to ground (5 ppm on vb) or more Newton steps find it
-SOLVER_AIDS     = ("option rshunt=1e12", "option itl1=300")
+# fallback; 1 TOhm from every node to ground (5 ppm on vb) or more Newton steps find it. Sample 3
+# at ss_cold of the mended ota needed 10 GOhm (40 pA on vb, 3.5 mV of node common mode at most)
+SOLVER_AIDS     = ("option rshunt=1e12", "option itl1=300", "option rshunt=1e10")
 
 # The transient fallback runs 200 us, not ngspice's 10 us: the cmfb's slow integrator needs about
 # 20 us to cross its range, and a 10 us run left a mismatch sample at ss_cold with node 2 1.2 V
