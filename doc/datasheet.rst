@@ -71,46 +71,47 @@ bias cell are schematics with estimated wire loads. The runs are named below the
 =========================  =====================  ========================  ===========================  =============  ====
 row                        limit                  worst figure              where                        view           run
 =========================  =====================  ========================  ===========================  =============  ====
-fc_trimmed                 1.44 to 1.56 MHz       1.4910 to 1.5043 MHz      ff_cold, ff_hot              extracted      A
-fc_trimmed_mismatch        1.44 to 1.56 MHz       1.4788 to 1.5138 MHz      ff_hot and tt samples        extracted      A
-fc_code0                   at most 1.5 MHz        1.4063 MHz                ff_cold                      extracted      A
-fc_code31                  at least 1.5 MHz       1.7448 MHz                ss_hot                       extracted      A
-group_delay_100k           at most 250 ns         238.57 ns                 ss_hot                       extracted      A
-atten_4p5M                 at least 24 dB         26.28 dB                  ff_cold                      extracted      A
-thd                        at most -40 dBc        -54.60 dBc                ss_cold                      extracted      A
-noise                      at most 250 uVrms      106.84 uVrms              tt                           extracted      A
-supply_current             at most 2.5 mA         1.9548 mA                 tt                           extracted      A
-function_tt                at most 0.5 dB         0.1532 dB                 tt                           extracted      A
-function_corners           -6.52 to -5.52 dB      -6.0545 dB                ff_cold, 3.0 V               extracted      B
-buffer_phase_margin        at least 60 deg        81.79 deg                 ff_hot                       extracted      A
-cm_phase_margin            at least 60 deg        67.74 deg                 ss_hot                       extracted      A
-cm_startup                 at most 50 us          16.91 us                  ss_cold                      extracted      A
-model_agreement            at most 3 %            0.374 %                   ff_cold                      model          B
-logic_bench                0 failures             0 in 8354 checks          no corner                    RTL            C
-flow_setup_slack           at least 0 ns          15.0601 ns                slow, 5 % derate             routed         C
-flow_hold_slack            at least 0 ns          0.1394 ns                 fast, 5 % derate             routed         C
-flow_violations            0                      0                         no corner                    routed         C
-thd_stretch (stretch)      at most -50 dBc        -54.60 dBc, met           ss_cold                      extracted      A
-fc_trimmed_stretch         1.47 to 1.53 MHz       1.4910 to 1.5043, met     ff_cold, ff_hot              extracted      A
-node_cm_error_mismatch     at most 20 mV          8.72 mV                   ss_hot sample 4              extracted      A
-ota_gm_code16              45 to 79 uS            53.80 to 70.30 uS          ss_hot, ff_cold              model          B
-core_thd                   at most -40 dBc        -51.61 dBc                ff_cold                      ota and cmfb   A
+fc_trimmed                 1.44 to 1.56 MHz       1.4852 to 1.5099 MHz      ss_hot, ff_hot               extracted      D
+fc_trimmed_mismatch        1.44 to 1.56 MHz       1.4883 to 1.5120 MHz      ss_cold and tt samples       extracted      E
+fc_code0                   at most 1.5 MHz        1.4951 MHz                ff_cold                      extracted      E
+fc_code31                  at least 1.5 MHz       1.5481 MHz                ss_hot                       extracted      E
+group_delay_100k           at most 250 ns         222.32 ns                 ss_hot                       extracted      D
+atten_4p5M                 at least 24 dB         29.15 dB                  ss_cold                      extracted      D
+thd                        at most -40 dBc        -53.73 dBc                ff_cold                      extracted      D
+noise                      at most 250 uVrms      95.91 uVrms               tt                           extracted      D
+supply_current             at most 2.5 mA         1.9832 mA                 tt                           extracted      D
+function_tt                at most 0.5 dB         0.1411 dB                 tt                           extracted      D
+function_corners           -6.52 to -5.52 dB      -6.0544 dB                ff_cold, 3.0 V               extracted      D
+buffer_phase_margin        at least 60 deg        81.78 deg                 ff_hot                       extracted      D
+cm_phase_margin            at least 60 deg        67.41 deg                 ss_hot                       extracted      D
+cm_startup                 at most 50 us          19.84 us                  ss_cold                      extracted      D
+model_agreement            at most 3 %            0.183 %                   ss_cold                      model          D
+logic_bench                0 failures             0 in 8354 checks          no corner                    RTL            D
+flow_setup_slack           at least 0 ns          15.0601 ns                slow, 5 % derate             routed         D
+flow_hold_slack            at least 0 ns          0.1394 ns                 fast, 5 % derate             routed         D
+flow_violations            0                      0                         no corner                    routed         D
+thd_stretch (stretch)      at most -50 dBc        -53.73 dBc, met           ff_cold                      extracted      D
+fc_trimmed_stretch         1.47 to 1.53 MHz       1.4852 to 1.5099, met     ss_hot, ff_hot               extracted      D
+node_cm_error_mismatch     at most 20 mV          8.62 mV                   ss_hot sample 4              extracted      D
+ota_gm_code16              45 to 79 uS            53.54 to 69.37 uS         ss_hot, ff_cold              model          D
+ota_phase                  -1.44 to -0.44 deg     -1.135 to -0.660 deg      ss_hot, ff_cold              extracted      D
+ota_phase_codes            at most 1 deg          0.404 deg                 ss_cold                      extracted      D
+core_thd                   at most -40 dBc        -51.04 dBc                ff_cold                      ota and cmfb   E
 =========================  =====================  ========================  ===========================  =============  ====
 
 The runs are the following:
 
-- A: the sign-off run of the clean-clone ``.ci/run`` on commit 5d0a03b. The circuits of these
-  rows are unchanged since, and two later clean-clone runs gave the same figures.
-- B: ``signoff sim`` of the function, model and ota_fit benches at the five corners on commit
-  586b91f, whose circuit this datasheet describes (the function bench at 3.0 and 3.6 V at each
-  corner, the trim register in the kit's standard cells; ss_cold on the same circuit and deck
-  before that commit).
-- C: the sign-off run of the clean-clone ``.ci/run`` on commit 47faf5d. The register and its flow
-  are unchanged since.
+- D: the sign-off run of the clean-clone ``.ci/run`` on commit e78debc. It gave no figure for the
+  bracket at ss_cold and for one mismatch sample of the trim at ss_cold, whose operating points
+  stopped with a time step too small.
+- E: the sign-off run of the clean-clone ``.ci/run`` on commit 98d5b95, which added node shunts
+  to the bracket deck and a third solver aid to the trim bench and changed nothing else that a
+  bench runs.
 
 The mismatch rows take 20 fixed-seed samples at each of their three corners. core_thd drives one
-drawn ota with its cmfb alone. thd with 20 mismatch samples at ss_cold, its worst corner, gave
--53.10 to -54.96 dBc (`make samples`, on the circuit of commit 5d0a03b).
+drawn ota with its cmfb alone. thd with 20 mismatch samples at ss_cold gave -53.10 to -54.96 dBc
+(`make samples`, on the circuit of commit 5d0a03b, before the ota's phase mend); it was not run
+again on the mended ota.
 
 4. Typical curves
 =================
@@ -118,8 +119,7 @@ drawn ota with its cmfb alone. thd with 20 mismatch samples at ss_cold, its wors
 The response after trim at each corner is drawn below against the ideal third-order Butterworth
 at 1.5 MHz (`make plots` on commit 709166e, ota and cmfb extracted). That run's uncommitted
 changes left the circuit as committed. Each corner runs at the code that its own trim chose,
-given in the legend. These codes come from the circuit with the ota's phase mend and differ from
-the codes of run A in section 5.
+given in the legend, the codes of section 5.
 
 .. image:: response.png
 
@@ -147,18 +147,23 @@ answers.
 
 Each code step moves fc by about 1.7 %, so the trimmed fc lies within half a step (0.85 %) of
 1.5 MHz where the table is exact. The table spans fc(31) / fc(0) = 1.640 on the drawn filter,
-within 1.8 % of the dac's geometric design law at every code.
-The codes that run A chose are given in the table below.
+within 1.8 % of the dac's geometric design law at every code. The codes that the trim chose are
+given in the table below (the transistor trim inside the model bench, signoff sim on commit
+709166e; the trim bench of run D read the same fc at ss_hot and ff_hot).
 
 =======  ====  ============
 corner   code  fc (MHz)
 =======  ====  ============
-tt       14    1.4918
-ss_cold  18    1.4922
-ss_hot   23    1.4933
-ff_cold  3     1.4910
-ff_hot   8     1.5043
+tt       15    1.4976
+ss_cold  18    1.4990
+ss_hot   28    1.4852
+ff_cold  0     1.4964
+ff_hot   10    1.5099
 =======  ====  ============
+
+At ff_cold the trim lands on code 0, the end of the range, and fc at code 0 lies just below
+1.5 MHz there. The range keeps far less than the 10 % at each end that it was set for
+(failures log, section 1.15).
 
 6. Trim register
 ================
@@ -232,9 +237,9 @@ common-mode loop its step margin at ss_hot, and it was not kept.
 8. Supply, area and noise
 =========================
 
-The IP draws 1.9548 mA from vdd and vddd at tt after trim, bench bias current excluded (run A),
+The IP draws 1.9832 mA from vdd and vddd at tt after trim, bench bias current excluded (run D),
 against the specification's 2.5 mA. The output noise integrated from 10 kHz to 1.5 MHz is
-106.84 uVrms at tt (run A, .noise after trim), against 250 uVrms. With a 300 mVpp differential
+95.91 uVrms at tt (run D, .noise after trim), against 250 uVrms. With a 300 mVpp differential
 input the output carries about 150 mVpp at the passband gain of 0.5, so the noise lies about 54 dB
 below the signal.
 

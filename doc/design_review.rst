@@ -275,12 +275,12 @@ stands. W2 to W5 belong to the tracking mode and to power-down, which are not bu
        1.4063 MHz.
      - degrades margin
      - Record each margin after the phase mend.
-     - After the mend (signoff sim, one bench at one corner, commit 584c26c): cm_phase_margin
-       67.43 degrees (cmloop, ss_hot), group delay 222.32 ns (trim, ss_hot), attenuation 29.21 dB
-       (trim, ff_cold), fc at code 0 at ff_cold 1.4976 MHz and at code 31 at ss_hot 1.5500 MHz
-       (bracket). The flat phase removed the lead and lag that had widened the code span, so the
-       range now keeps 0.16 % and 3.3 % at its ends against the 10 % aim (failures log, section
-       1.15). Recorded; the range's margin is open.
+     - After the mend (the clean-clone sign-off runs on e78debc and 98d5b95, README): cm_phase_margin
+       67.41 degrees (ss_hot), group delay 222.32 ns (ss_hot), attenuation 29.15 dB at the worst
+       corner (ss_cold; 29.21 dB at ff_cold in signoff sim on 584c26c), fc at code 0 at ff_cold
+       1.4951 MHz and at code 31 at ss_hot 1.5481 MHz (bracket). The flat phase removed the lead and lag
+       that had widened the code span, so the range now keeps little margin at its ends against the
+       10 % aim (failures log, section 1.15). Recorded; the range's margin is open.
    * - X3
      - The buffer bench reached its operating point only through the transient fallback, and
        at ss_cold gmin and source stepping failed even with node shunts.

@@ -306,9 +306,9 @@ below, each measured by the ota_phase bench on the extracted ota.
 
 The flat phase also removed the lead at low vb and cold and the lag at high vb and hot that had
 widened the drawn filter's code span to 1.811. The span is now 1.640 (make ratios), within 3 % of
-the design law at every code, and fc at code 0 at ff_cold rose from 1.4063 to 1.4976 MHz (bracket,
-ff_cold), inside the 1.5 MHz limit by 0.16 % against the 10 % that the range should keep. fc at
-code 31 at ss_hot is 1.5500 MHz, 3.3 % above the limit. The dac's span covers the corner spread of
+the design law at every code, and fc at code 0 at ff_cold rose from 1.4063 to 1.4951 MHz (bracket,
+ff_cold, clean-clone run on 98d5b95), inside the 1.5 MHz limit by 0.33 % against the 10 % that
+the range should keep. fc at code 31 at ss_hot is 1.5481 MHz, 3.2 % above the limit. The dac's span covers the corner spread of
 1.58 : 1 at a fixed code, but not with 10 % at each end, which needs about 1.91 : 1 (open).
 
 1.16 Operating point of the buffer bench at ss_cold

@@ -135,23 +135,22 @@ python3 -m waitra.rules build/layout/*.gds      the project's own LU.b and wide-
 5. Verification
 ===============
 
-The figures below are from ``signoff run signoff/core.toml -j 2`` (run folder
-build/work/layout/run3) on layouts drawn from the netlists of that run. It ended SIGNOFF PASS
-in 331 s on two cores, 330 s of them in the core_thd row. DRC is the kit's KLayout
-deck (main and maximal rules). LVS is Magic's extraction matched by netgen, and the extraction is
-capacitance only.
+The figures below are from ``signoff run signoff/core.toml`` in the clean-clone run of
+``.ci/run`` on commit 98d5b95 (run E), on layouts drawn from that commit's netlists. It ended
+SIGNOFF PASS. DRC is the kit's KLayout deck (main and maximal rules). LVS is Magic's extraction
+matched by netgen, and the extraction is capacitance only.
 
 =====  ==========  ==================  =========================  ====================
 cell   DRC         LVS                 devices, ports             wiring cap (fF)
 =====  ==========  ==================  =========================  ====================
-ota    0 errors    match               91 devices, 9 ports        2394
+ota    0 errors    match               91 devices, 9 ports        2317
 cmfb   0 errors    match               35 devices, 7 ports        1091
 =====  ==========  ==================  =========================  ====================
 
 The project's own measure (python3 -m waitra.rules) finds no LU.b and no wide-metal spacing
-violation on either GDS. The extracted netlists hold the same rppd segments as the schematics
-(46 segments, 2143.93 um in the ota; 10 segments, 401.6 um in the cmfb) and the same cap_cmim
-sizes.
+violation on either GDS (make rules in the same run). The extracted netlists hold the same rppd
+segments as the schematics (46 segments, 1705.9 um in the ota; 10 segments, 401.6 um in the cmfb)
+and the same cap_cmim sizes.
 
 The core_thd bench (benches/core_thd.sp, post script waitra/core.py) drives one ota with its
 cmfb alone on one ladder node. The input is the transmit DAC's 12 MS/s staircase with 5 ns
@@ -160,23 +159,19 @@ floating cap_cmim of 5.4 pF in two anti-parallel halves, 2 pF of cap_cmim a side
 16.7 kOhm of rppd across the outputs. vb is 0.3632 V x 1.68^(16/31) = 0.4747 V, and each block
 gets 10 uA. THD of v(outp) - v(outn) is taken over four whole periods after 10 us, and the
 script gives no figure if the output common mode is more than 50 mV from vcm or the output tone
-is below 30 mV peak. The limit is -40 dBc at every corner. A 43.3 us transient of the same
-deck at ff_cold, run alone on the extracted layout of the previous sign-off run
-(build/work/layout/run2, -51.57 dBc), gives -51.57, -51.56 and -51.57 dBc over windows that
-start at 10, 20 and 30 us, so 10 us of settling is enough. The table below holds the figure at
-each corner from the extracted layout (the sign-off run; the same in the clean-clone run on
-5d0a03b, with the fingers merged) and from the schematic (``signoff sim
-signoff/core.toml core --schematic``, one run a corner on the same netlists).
+is below 30 mV peak. The limit is -40 dBc at every corner. The table below holds the figure at
+each corner from the extracted layout (run E). Before the phase mend the same bench gave -57.61,
+-53.56, -61.41, -51.61 and -60.96 dBc (clean-clone run on 5d0a03b).
 
-=========  ======================  ==================
-corner     extracted (dBc)         schematic (dBc)
-=========  ======================  ==================
-tt         -57.61                  -56.81
-ss_cold    -53.56                  -53.30
-ss_hot     -61.41                  -60.64
-ff_cold    -51.61                  -51.37
-ff_hot     -60.96                  -59.90
-=========  ======================  ==================
+=========  ======================
+corner     extracted (dBc)
+=========  ======================
+tt         -56.80
+ss_cold    -52.99
+ss_hot     -61.12
+ff_cold    -51.04
+ff_hot     -59.95
+=========  ======================
 
 5.1 The core in the filter
 --------------------------
@@ -184,27 +179,26 @@ ff_hot     -60.96                  -59.90
 Both configurations simulate the drawn cells from one netlist each, build/layout/ota.spice and
 cmfb.spice, which `make layout` writes: Magic's extraction (signoff extract) with the parallel
 fingers of each device merged into one instance with m, and every capacitor and resistor as
-extracted (layout/fingers.py). The merge keeps 237 fingers of the ota as 41 devices and 82 of the
-cmfb as 24, and core_thd reads the same to the last printed digit as Magic's netlist before it
-(-57.61, -53.56, -61.41, -51.61 and -60.96 dBc). Every filter row of waitra.toml runs with every
+extracted (layout/fingers.py). The merge keeps 239 fingers of the ota as 41 devices and 82 of the
+cmfb as 24. Before the phase mend core_thd read the same to the last printed digit on Magic's
+netlist and on the merged one. Every filter row of waitra.toml runs with every
 ota and cmfb so extracted and the dac, vb buffer and bias cell schematic. The table below holds the
-trim bench's figures at the five corners from the clean-clone run of .ci/run on 5d0a03b, without
-mismatch, with the ratio table swept on the same filter.
+trim bench's figures at the five corners from run E, without mismatch, with the ratio table swept
+on the same filter.
 
 =========  ====  ========  ========  ===========  ============  ===========
 corner     code  fc (MHz)  gd (ns)   atten (dB)   shape (dB)    cm err (mV)
 =========  ====  ========  ========  ===========  ============  ===========
-tt         14    1.4918    221.54    29.07        0.1532        0.932
-ss_cold    18    1.4922    216.47    28.24        0.0315        0.775
-ss_hot     23    1.4933    238.57    31.89        0.6693        1.061
-ff_cold    3     1.4910    204.80    26.28        0.2077        0.780
-ff_hot     8     1.5043    224.38    29.64        0.2813        1.104
+tt         15    1.4976    219.48    29.30        0.1411        0.968
+ss_cold    18    1.4990    218.36    29.15        0.1171        0.823
+ss_hot     28    1.4852    222.32    29.54        0.1593        1.038
+ff_cold    0     1.4964    217.79    29.21        0.1035        0.846
+ff_hot     10    1.5099    218.50    29.21        0.1636        1.127
 =========  ====  ========  ========  ===========  ============  ===========
 
-Every limit is met, the stretch row too. The shape error grows to 0.67 dB at ss_hot against
-0.15 dB at tt, and the group delay there is 239 ns against the 250 ns limit. The likely cause is
-the excess phase of the wiring at the quad's gates (failures log, section 1.11), which was not
-checked by a run of its own at ss_hot.
+Every limit is met, the stretch row too. Before the ota's phase mend the shape error reached
+0.67 dB and the group delay 238.57 ns at ss_hot (clean-clone run on 5d0a03b); the flat phase
+brought them to 0.16 dB and 222.32 ns.
 
 6. Limitations
 ==============

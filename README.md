@@ -28,69 +28,80 @@ Calgary, 2001, sections 3.2.1 and 3.5), whose gm = 2 K Vb carries no threshold t
 ## 1. Results
 
 The table below holds the locked rows of the specification and the project's own rows. Each
-figure is the worst over the corners that its row names. The filter's analog rows come from the
-sign-off run that `.ci/run` made on a clean clone of commit 5d0a03b (run A), whose circuits are
-unchanged since. The function row with the trim register and the model rows come from `signoff
-sim` runs at every corner on commit 586b91f (run B), and the logic and flow rows from the
-clean-clone run on commit 47faf5d (run C). Every filter row runs on the drawn core: each ota and
-cmfb is Magic's extraction of its layout with every device's fingers merged into one instance
-(`make layout`, layout/fingers.py), and the dac, vb buffer and bias cell, which are not drawn,
-are schematics with estimated wire loads at the top level. signoff's own table marks these runs
-"schematic"; the netlist that each run simulated, cells.spice in its run folder, holds the ota
-and cmfb from build/layout/. core_thd comes from `signoff run signoff/core.toml`, one extracted
-ota with its cmfb alone. doc/datasheet.rst is the IP's datasheet.
+figure is the worst over the corners that its row names. Every figure comes from the sign-off run
+that `.ci/run` made on a clean clone of commit e78debc (run D), except fc_trimmed_mismatch,
+fc_code0, fc_code31 and core_thd, which come from the clean-clone run on commit 98d5b95 (run E).
+Run D gave no figure for the bracket at ss_cold and for one mismatch sample of the trim at
+ss_cold. Commit 98d5b95 added 1 TOhm node shunts to the bracket deck and a third solver aid to the
+trim bench for them and changed nothing else that a bench runs (doc/failures.rst, section 2).
+Every filter row runs on the drawn core: each ota and cmfb is Magic's extraction of its layout with
+every device's fingers merged into one instance (`make layout`, layout/fingers.py), and the dac,
+vb buffer and bias cell, which are not drawn, are schematics with estimated wire loads at the top
+level. signoff's own table marks these runs "schematic"; the netlist that each run simulated,
+cells.spice in its run folder, holds the ota and cmfb from build/layout/. core_thd comes from
+`signoff run signoff/core.toml`, one extracted ota with its cmfb alone. doc/datasheet.rst is the
+IP's datasheet.
 
 | row | limit | worst figure | view | bench, corner |
 |---|---|---|---|---|
-| fc_trimmed | 1.44 to 1.56 MHz | 1.4910 to 1.5043 MHz | ota and cmfb extracted | trim, ff_cold and ff_hot |
-| fc_trimmed_mismatch | 1.44 to 1.56 MHz, 20 samples | 1.4788 to 1.5138 MHz | ota and cmfb extracted | trim, tt, ss_cold and ff_hot |
-| fc_code0 | at most 1.5 MHz | 1.4063 MHz | ota and cmfb extracted | bracket, ff_cold |
-| fc_code31 | at least 1.5 MHz | 1.7448 MHz | ota and cmfb extracted | bracket, ss_hot |
-| group_delay_100k | at most 250 ns | 238.57 ns | ota and cmfb extracted | trim, ss_hot |
-| atten_4p5M | at least 24 dB | 26.28 dB | ota and cmfb extracted | trim, ff_cold |
-| thd | at most -40 dBc | -54.60 dBc | ota and cmfb extracted | thd, ss_cold |
-| noise | at most 250 uVrms | 106.84 uVrms | ota and cmfb extracted | noise, tt |
-| supply_current | at most 2.5 mA | 1.9548 mA | ota and cmfb extracted | supply, tt |
-| function_tt | at most 0.5 dB | 0.1532 dB | ota and cmfb extracted | trim, tt |
-| function_corners | -6.52 to -5.52 dB | -6.0545 dB | ota and cmfb extracted, register in standard cells | function, ff_cold, 3.0 V, run B |
-| buffer_phase_margin | at least 60 deg | 81.79 deg | ota and cmfb extracted | buffer, ff_hot |
-| cm_phase_margin | at least 60 deg | 67.74 deg | ota and cmfb extracted | cmloop, ss_hot |
-| cm_startup | at most 50 us | 16.91 us | ota and cmfb extracted | startup, ss_cold |
-| thd_stretch | at most -50 dBc | -54.60 dBc, met | ota and cmfb extracted | thd, ss_cold |
-| fc_trimmed_stretch | 1.47 to 1.53 MHz | 1.4910 to 1.5043 MHz, met | ota and cmfb extracted | trim |
-| model_agreement | at most 3 % | 0.374 % (ff_cold) | model against ota and cmfb extracted | model, run B |
-| logic_bench | 0 failures | 0 in 8354 checks | RTL | logic, run C |
-| flow_setup_slack | at least 0 ns | 15.0601 ns | routed register | flow, slow corner, run C |
-| flow_hold_slack | at least 0 ns | 0.1394 ns | routed register | flow, fast corner, run C |
-| flow_violations | 0 | 0 | routed register | flow, run C |
-| node_cm_error_mismatch (own) | at most 20 mV, 20 samples | 8.72 mV | ota and cmfb extracted | trim, ss_hot sample 4 |
-| ota_gm_code16 (own) | 45 to 79 uS | 53.80 to 70.30 uS (ss_hot, ff_cold) | model fitted to the extracted ota | ota_fit, run B |
-| core_thd | at most -40 dBc | -51.61 dBc | one ota and cmfb, extracted | core, ff_cold |
+| fc_trimmed | 1.44 to 1.56 MHz | 1.4852 to 1.5099 MHz | ota and cmfb extracted | trim, ss_hot and ff_hot |
+| fc_trimmed_mismatch | 1.44 to 1.56 MHz, 20 samples | 1.4883 to 1.5120 MHz | ota and cmfb extracted | trim, tt, ss_cold and ff_hot, run E |
+| fc_code0 | at most 1.5 MHz | 1.4951 MHz | ota and cmfb extracted | bracket, ff_cold, run E |
+| fc_code31 | at least 1.5 MHz | 1.5481 MHz | ota and cmfb extracted | bracket, ss_hot, run E |
+| group_delay_100k | at most 250 ns | 222.32 ns | ota and cmfb extracted | trim, ss_hot |
+| atten_4p5M | at least 24 dB | 29.15 dB | ota and cmfb extracted | trim, ss_cold |
+| thd | at most -40 dBc | -53.73 dBc | ota and cmfb extracted | thd, ff_cold |
+| noise | at most 250 uVrms | 95.91 uVrms | ota and cmfb extracted | noise, tt |
+| supply_current | at most 2.5 mA | 1.9832 mA | ota and cmfb extracted | supply, tt |
+| function_tt | at most 0.5 dB | 0.1411 dB | ota and cmfb extracted | trim, tt |
+| function_corners | -6.52 to -5.52 dB | -6.0544 dB | ota and cmfb extracted, register in standard cells | function, ff_cold, 3.0 V |
+| buffer_phase_margin | at least 60 deg | 81.78 deg | ota and cmfb extracted | buffer, ff_hot |
+| cm_phase_margin | at least 60 deg | 67.41 deg | ota and cmfb extracted | cmloop, ss_hot |
+| cm_startup | at most 50 us | 19.84 us | ota and cmfb extracted | startup, ss_cold |
+| thd_stretch | at most -50 dBc | -53.73 dBc, met | ota and cmfb extracted | thd, ff_cold |
+| fc_trimmed_stretch | 1.47 to 1.53 MHz | 1.4852 to 1.5099 MHz, met | ota and cmfb extracted | trim |
+| model_agreement | at most 3 % | 0.183 % (ss_cold) | model against ota and cmfb extracted | model |
+| logic_bench | 0 failures | 0 in 8354 checks | RTL | logic |
+| flow_setup_slack | at least 0 ns | 15.0601 ns | routed register | flow, slow corner |
+| flow_hold_slack | at least 0 ns | 0.1394 ns | routed register | flow, fast corner |
+| flow_violations | 0 | 0 | routed register | flow |
+| node_cm_error_mismatch (own) | at most 20 mV, 20 samples | 8.62 mV | ota and cmfb extracted | trim, ss_hot sample 4 |
+| ota_gm_code16 (own) | 45 to 79 uS | 53.54 to 69.37 uS (ss_hot, ff_cold) | model fitted to the extracted ota | ota_fit |
+| ota_phase (own) | -1.44 to -0.44 deg | -1.135 to -0.660 deg (ss_hot, ff_cold) | ota and cmfb extracted | ota_phase |
+| ota_phase_codes (own) | at most 1 deg | 0.404 deg | ota and cmfb extracted | ota_phase, ss_cold |
+| core_thd | at most -40 dBc | -51.04 dBc | one ota and cmfb, extracted | core, run E |
 
 The project's own row node_cm_error_mismatch holds the worst node common-mode error at the
-trimmed code across 20 mismatch samples at tt, ss_hot and ff_cold. The mismatch samples of the
-trim at ff_cold, which that row runs, all reach the target (1.4790 to 1.5088 MHz, codes 1 to 7).
-The thd bench with 20 mismatch samples at ss_cold, its worst corner (`make samples`, ota and
-cmfb extracted, run once on 5d0a03b's circuit), gave -53.10 to -54.96 dBc, every sample a figure.
+trimmed code across 20 mismatch samples at tt, ss_hot and ff_cold. The rows ota_phase and
+ota_phase_codes hold the phase of one extracted ota's G at 1.5 MHz, with vb set for G = 60 uS,
+within 0.5 degrees of its tt value, and its spread over the vb of codes 0, 16 and 31 at each
+corner (doc/ota.rst, section 10). Before the ota was mended, that phase ran from +2.66 to -4.95
+degrees over vb 0.30 to 0.78 V at tt. The thd bench with 20 mismatch samples at ss_cold (`make
+samples`) was run on 5d0a03b's circuit, before the mend, and gave -53.10 to -54.96 dBc; it was not
+run again.
 
 The trim's ratio table was swept on the drawn filter (`make ratios`). It spans fc(31) / fc(0) =
-1.811 against the dac's designed 1.68. Runs with parts of the wiring taken out place the cause in
-the wiring capacitance at the quad's gates, likely as excess phase that grows with gm
-(doc/failures.rst, section 1.11); this stands in signoff/pending, with its test an expected
-failure. The whole filter from a 10 ms supply ramp runs outside the sign-off run (`make slowramp`,
-doc/dac.rst, section 3.4). Every locked row held at every crossing of the ranges, and every block
-deck ran there (`make crossings`, the filter with the ota and cmfb extracted, doc/crossings.rst). A
-part trimmed at 27 C and kept at its code drifts about -2000 ppm/K (`make drift`, doc/drift.rst), a
-datasheet figure (doc/datasheet.rst, section 7). The project has four planted faults, each a patch
-applied to a copy: the core's supply tracks given one lane of the routing channel, too close to
-their neighbours (caught by DRC), the dac's MSB stuck (fc_code31), the quad's fingers drawn 5 um
-wide (ota_gm_code16) and the trim register's reset made synchronous (logic_bench). The figure below
-is the response after trim at every corner against the ideal Butterworth at 1.5 MHz (`make plots`,
-ota and cmfb extracted, the codes of run A).
+1.640 and follows the dac's design law within 1.8 % at every code. With the phase mended, fc at a
+fixed code is 1.58 times higher at ff_cold than at ss_hot, so the codes reach 1.5 MHz at both ends
+with little margin (fc at code 0 at ff_cold and at code 31 at ss_hot above) against the 10 % that
+the range should keep (doc/failures.rst, section 1.15). The whole filter from a 10 ms supply ramp
+runs outside the sign-off run (`make slowramp`, doc/dac.rst, section 3.4). `make crossings` runs
+each block's shortest deck, the trim and bracket at the crossings of the ranges and the function
+deck at vdd 3.0 and 3.6 V against vddd 1.08 and 1.32 V at each corner. doc/crossings.rst holds its
+last run, on the core before the phase mend; on that core the function deck ran at all 20 supply
+crossings (doc/failures.rst, section 2), and it was not run on the mended core. A part trimmed at
+27 C and kept at its code drifts about -2160 ppm/K (`make drift`, doc/drift.rst), a datasheet
+figure (doc/datasheet.rst, section 7). The project has five planted faults, each a patch applied
+to a copy: the core's supply tracks given one lane of the routing channel, too close to their
+neighbours (caught by DRC), the dac's MSB stuck (fc_code31), the quad's fingers drawn 5 um wide
+(ota_gm_code16), the ota's level shift and followers as first drawn (ota_phase) and the trim
+register's reset made synchronous (logic_bench). The figure below is the response after trim at
+every corner against the ideal Butterworth at 1.5 MHz (`make plots` on commit 709166e, ota and
+cmfb extracted).
 
 ![Response after trim at the five corners](doc/response.png)
 
-The drawn ota and cmfb are below (`make plots`), ota 163.35 x 176.83 um and cmfb 155.85 x
+The drawn ota and cmfb are below (`make plots`), ota 183.19 x 180.44 um and cmfb 155.85 x
 126.93 um.
 
 ![Drawn ota and cmfb](doc/layout.png)
@@ -129,11 +140,9 @@ A user runs two commands, `make sim` and `make test`. Each makes its own Python 
 build/venv from requirements.txt on first use. The test command is `make test`: pytest, the
 drawing of the core and its LU.b and wide-metal measure, then `signoff run` on every configuration
 in signoff/ after signoff/pending is printed. `.ci/run` installs what the run uses and calls it.
-The clean-clone runs of `.ci/run` on commits 5d0a03b and 43f305f took 1404 s and 1259 s (23 and
-21 minutes) on the 8 cores of the build machine, with only short pytest runs beside them, and gave
-the figures of run A. The model, ota_fit, logic and flow benches, the register in the function
-bench and two planted faults were added since. In the clean-clone run on commit 47faf5d, with
-other runs sharing the cores, the filter's specification stage took 1913 s and its faults 190 s. The
+The clean-clone run of `.ci/run` on commit 98d5b95 (run E) took 1799 s (30 minutes) on the 8 cores of the
+build machine, with nothing else running beside it. Run D, on commit e78debc, shared the cores with
+three function runs of `make crossings` for most of its length. The
 filter simulates with the KLU solver, which took the operating point of the extracted filter in a
 fourteenth of Sparse 1.3's time (doc/failures.rst, section 1.9). The whole filter from a 10 ms
 supply ramp takes about 35 minutes a corner and runs by `make slowramp` instead.
