@@ -110,13 +110,14 @@ sweep: $(VENV)/ready layout
 
 # ---- generated files ----
 stimulus: $(VENV)/ready
-	$(PYTHON) -m waitra.stimulus --frequency 100e3 --stop 115e-6 --amplitude 0.1 --out benches/stimulus/stair_100k.sp
+	$(PYTHON) -m waitra.stimulus --frequency 100e3 --stop 180e-6 --amplitude 0.1 --out benches/stimulus/stair_100k.sp
 	$(PYTHON) -m waitra.stimulus --register --out benches/stimulus/trim_loads.sp
 
 # the ratio table and the plots run on the filter as signed off: ota and cmfb extracted, the rest
 # schematic
 ratios: $(VENV)/ready layout
 	$(PYTHON) -m waitra.ratios --drawn --dir build/ratios
+	$(PYTHON) -m waitra.ratios --drawn --direct --dir build/ratios_direct
 
 plots: $(VENV)/ready layout
 	$(PYTHON) -m waitra.plots --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --drawn --jobs 2 \

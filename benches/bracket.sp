@@ -11,6 +11,9 @@ Waitra bracket: corner frequency at codes 0 and 31, untrimmed
 * with every ladder node at the design vcm lets gmin stepping find it. The state reached is
 * still checked before any figure is printed.
 .nodeset v(xip.xlad.n1p)=1.0 v(xip.xlad.n1n)=1.0 v(xip.xlad.n2p)=1.0 v(xip.xlad.n2n)=1.0 v(outp)=1.0 v(outn)=1.0
+* tracking mode: o1 beside eax and vb mid-range keep Newton off the state with the master's level
+* shift collapsed, as in the trim bench
+.nodeset v(xip.xtune.o1)=1.5 v(xip.vb)=0.46 v(xip.vbin)=0.46 v(xip.xtune.vint)=0.46
 
 * ---- supplies and stimulus ----
 .param b0=0 b1=0 b2=0 b3=0 b4=0
@@ -22,6 +25,7 @@ vd1    d1s  0 {b1*vddd}
 vd2    d2s  0 {b2*vddd}
 vd3    d3s  0 {b3*vddd}
 vd4    d4s  0 {b4*vddd}
+vtrack tracks 0 {vddd}
 
 .control
 set num_threads=1

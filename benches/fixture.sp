@@ -1,8 +1,8 @@
 * ------------------------------------------------------------------------------------------------
 * fixture.sp: source, code drivers and load around the IP
 * ------------------------------------------------------------------------------------------------
-* the deck gives the supplies vdd and vddd, the signal source on node sig (volts differential)
-* and the code sources on d0s..d4s
+* the deck gives the supplies vdd and vddd, the signal source on node sig (volts differential),
+* the code sources on d0s..d4s and the mode source on tracks
 
 * ---- bias current from a bench supply ----
 vbench vbench 0 {vdd}
@@ -14,16 +14,17 @@ bsrcn  srcn 0 v = v(vcm) - 0.5*v(sig)
 rsrcp  srcp inp 500
 rsrcn  srcn inn 500
 
-* ---- code inputs through 1 kOhm ----
+* ---- code and mode inputs through 1 kOhm ----
 rd0    d0s d0 1k
 rd1    d1s d1 1k
 rd2    d2s d2 1k
 rd3    d3s d3 1k
 rd4    d4s d4 1k
+rtrack tracks track 1k
 
 * ---- line-driver input, 2 pF a side ----
 cloadp outp 0 2p
 cloadn outn 0 2p
 
 * ---- the IP ----
-xip    inp inn outp outn d0 d1 d2 d3 d4 ibias vcm vdd vddd 0 waitra
+xip    inp inn outp outn d0 d1 d2 d3 d4 track ibias vcm vdd vddd 0 waitra

@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------------------------------
 * bias.sp: bench current mirrored to every block, and vcm
 * ------------------------------------------------------------------------------------------------
-.subckt bias ibias ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 vcm vdd vss
+.subckt bias ibias ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 ib13 ib14 vcm vdd vss
 
 * ---- input diode and nMOS mirror ----
 * self-cascoded: the upper devices at a quarter of the lower W/L hold both lower drains at the
@@ -38,6 +38,14 @@ xmo10  s10   pg   vdd  vdd  sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.3
 xmc10  ib10  pc   s10  vdd  sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 xmo11  s11   pg   vdd  vdd  sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 xmc11  ib11  pc   s11  vdd  sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+
+* ---- tune: master ota, its cmfb, and the flat current for Vd and the reference ----
+xmo12  s12   pg   vdd  vdd  sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xmc12  ib12  pc   s12  vdd  sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xmo13  s13   pg   vdd  vdd  sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xmc13  ib13  pc   s13  vdd  sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xmo14  s14   pg   vdd  vdd  sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xmc14  ib14  pc   s14  vdd  sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
 * ---- vcm, 10 uA into 100 kOhm ----
 xmov   sv    pg   vdd  vdd  sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u

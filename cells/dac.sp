@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------------------------------
 * dac.sp: 5-bit geometric trim dac for vb
 * ------------------------------------------------------------------------------------------------
-.subckt dac d0 d1 d2 d3 d4 vdac vdd vddd vss
+.subckt dac d0 d1 d2 d3 d4 vdac vp vdd vddd vss
 
 * ---- level shifters, 1.2 V to 3.3 V ----
 * hN follows dN, hNb is its complement; wide nMOS against narrow long pMOS, so the pull-down

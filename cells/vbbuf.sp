@@ -24,8 +24,8 @@ xmn4   o1     o0     vss    vss    sg13_hv_nmos w=20u  l=8u  ng=2  as=6.8p   ad=
 * ------------------------------------------------------------------------------------------------
 * Output stage
 * ------------------------------------------------------------------------------------------------
-xmn6   out    o1     vss    vss    sg13_hv_nmos w=30u  l=1u  ng=3  as=7.2p   ad=7.2p   ps=41.44u  pd=41.44u  $ 0.55 mS, output pole far above unity gain
-xmp7   out    pb     vdd    vdd    sg13_hv_pmos w=60u  l=4u  ng=6  as=14.4p  ad=11.4p  ps=82.88u  pd=62.28u  $ six units, 60 uA
+xmn6   out    o1     vss    vss    sg13_hv_nmos w=30u  l=1u  ng=3  as=7.2p   ad=7.2p   ps=41.44u  pd=41.44u  $ about 0.4 mS, output pole far above unity gain
+xmp7   out    pb     vdd    vdd    sg13_hv_pmos w=30u  l=4u  ng=3  as=7.2p   ad=7.2p   ps=41.44u  pd=41.44u  $ three units, 30 uA; cut from six to pay for the tune cell
 
 * ------------------------------------------------------------------------------------------------
 * Miller compensation

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------------------------
-# test_bench.py: the four command benches on the ideal filter stand-in
+# test_bench.py: the command benches on the ideal filter stand-in
 # ------------------------------------------------------------------------------------------------
 import math
 import os
@@ -10,12 +10,15 @@ import sys
 import numpy as np
 import pytest
 
-from waitra import bench, corner, stimulus
+from waitra import bench, corner, lock, stimulus
 from waitra import table as ratio_table
 from waitra.ngspice import Session
 
 BOLTZMANN = 1.380649e-23
-R = 1.68 ** (1 / 31)
+R = 1.68 ** (1 / 31)                 # the stand-in's code law in direct mode, the dac's
+R_TRACK = 2.2 ** (1 / 31)            # in tracking mode, the tune string's
+TRIM_FIGURES = ["fc_mhz", "gd_ns", "atten_db", "shape_err_db", "code", "cm_err_mv"]
+LOCK_FIGURES = ["lock_error_pct", "lock_margin_mv", "lock_reference_ua"]
 FIGURE = re.compile(r"^([a-z_0-9]+) = (\S+)$")
 
 
@@ -41,9 +44,21 @@ def environment(cases, folder, header="header_tt.spice", netlist="standin/cells.
     return values
 
 
-def run_bench(name, cases, root, values):
-    return subprocess.run([sys.executable, "-m", "waitra.bench", name, "--root", os.path.join(cases, "standin")],
+def run_bench(name, cases, root, values, *options):
+    return subprocess.run([sys.executable, "-m", "waitra.bench", name, *options, "--root",
+                           os.path.join(cases, "standin")],
                           cwd=root, env=values, capture_output=True, text=True, timeout=120)
+
+
+def planted(cases, folder, **parameters):
+    """The stand-in's tt header with some of its parameters replaced."""
+    text = open(os.path.join(cases, "header_tt.spice")).read()
+    for name, value in parameters.items():
+        text, count = re.subn(rf"(?m)^\.param standin_{name}=\S+$", f".param standin_{name}={value}", text)
+        assert count == 1, name
+    path = folder / "planted.spice"
+    path.write_text(text)
+    return str(path)
 
 
 def figures(done):
@@ -68,7 +83,10 @@ def fails_quietly(done):
 # ------------------------------------------------------------------------------------------------
 def test_trim_bench_at_code_16(cases, root, tmp_path):
     found = figures(run_bench("trim", cases, root, environment(cases, tmp_path)))
-    assert list(found) == ["fc_mhz", "gd_ns", "atten_db", "shape_err_db", "code", "cm_err_mv"]
+    assert list(found) == TRIM_FIGURES + LOCK_FIGURES
+    assert found["lock_error_pct"] == pytest.approx(0.01, abs=1e-4)
+    assert found["lock_margin_mv"] == pytest.approx(270.0, abs=0.1)
+    assert found["lock_reference_ua"] == pytest.approx(7.5, abs=1e-3)
     assert found["code"] == 16
     assert found["cm_err_mv"] == pytest.approx(7.0, abs=1e-3)
     assert found["fc_mhz"] == pytest.approx(1.5, abs=1e-4)
@@ -78,14 +96,20 @@ def test_trim_bench_at_code_16(cases, root, tmp_path):
     assert (tmp_path / "trim.log").is_file() and (tmp_path / "trim.sp").is_file()
 
 
-def test_trim_bench_moves_code(cases, root, tmp_path):
+@pytest.mark.parametrize("name, options, mode, law, codes", [
+    ("trim", (), ratio_table.TRACK, R_TRACK, (22, 28)),
+    ("trim_direct", (), ratio_table.DIRECT, R, (28, 31)),
+    ("trim", ("--direct",), ratio_table.DIRECT, R, (28, 31)),
+])
+def test_trim_bench_moves_code(cases, root, tmp_path, name, options, mode, law, codes):
     values = environment(cases, tmp_path, "header_slow.spice", vddd="1.08")
-    found = figures(run_bench("trim", cases, root, values))
-    # the stand-in follows the geometric law; the trim reads the committed ratio table
-    table = ratio_table.load()
+    found = figures(run_bench(name, cases, root, values, *options))
+    # the stand-in follows the mode's geometric law; the trim reads the mode's committed table
+    table = ratio_table.load(mode)
     code = int(np.argmin(np.abs(1.2e6 * table - 1.5e6)))
-    assert 28 <= code <= 31
-    expected = 1.2e6 * R ** (code - 16)
+    assert codes[0] <= code <= codes[1]
+    assert list(found) == TRIM_FIGURES + (LOCK_FIGURES if mode == ratio_table.TRACK else [])
+    expected = 1.2e6 * law ** (code - 16)
     assert found["code"] == code
     assert found["fc_mhz"] == pytest.approx(expected / 1e6, abs=1e-4)
     assert found["gd_ns"] == pytest.approx(butterworth_delay(100e3, expected) * 1e9, abs=0.02)
@@ -94,8 +118,10 @@ def test_trim_bench_moves_code(cases, root, tmp_path):
 
 def test_trim_bench_with_kit_header(cases, root, tmp_path):
     header = tmp_path / "header.spice"
-    header.write_text(corner.header("tt") + ".param standin_cap_scale=1\n.param standin_a3=2.25\n"
-                      ".param standin_cm1=0\n.param standin_cm2=0\n")
+    standin = [line for line in open(os.path.join(cases, "header_tt.spice")).read().splitlines()
+               if line.startswith(".param standin_")]
+    header.write_text(corner.header("tt") + "\n".join(standin).replace("standin_cm1=3m", "standin_cm1=0")
+                      .replace("standin_cm2=-7m", "standin_cm2=0") + "\n")
     found = figures(run_bench("trim", cases, root, environment(cases, tmp_path, str(header))))
     assert found["code"] == 16
     assert found["fc_mhz"] == pytest.approx(1.5, abs=1e-4)
@@ -119,6 +145,46 @@ def test_trim_bench_refuses_a_latched_node(cases, root, tmp_path):
     done = run_bench("trim", cases, root, environment(cases, tmp_path, str(header)))
     fails_quietly(done)
     assert "not the filter's" in done.stderr
+
+
+@pytest.mark.parametrize("case, parameters, message", [
+    ("dead reference", {"lock_reference": 0, "lock_low": 0}, "reference current 0.000 uA"),
+    ("parked loop", {"lock_error": -90, "lock_high": 0.002}, "current error -90.000 %"),
+    ("reversed sense", {"lock_error": 12, "lock_low": 0.0005}, "lower bound 0.5 mV"),
+    ("loop at its top", {"lock_high": 0.03}, "upper bound 30.0 mV"),
+])
+@pytest.mark.parametrize("name", ["trim", "lock", "thd"])
+def test_bench_refuses_a_failed_lock(cases, root, tmp_path, name, case, parameters, message):
+    done = run_bench(name, cases, root, environment(cases, tmp_path, planted(cases, tmp_path, **parameters)))
+    fails_quietly(done)
+    assert "not locked" in done.stderr and message in done.stderr
+
+
+def test_direct_mode_does_not_judge_the_lock(cases, root, tmp_path):
+    # the master is off in direct mode, so its nodes say nothing
+    values = environment(cases, tmp_path, planted(cases, tmp_path, lock_reference=0, lock_low=0))
+    found = figures(run_bench("trim_direct", cases, root, values))
+    assert list(found) == TRIM_FIGURES
+    assert found["code"] == 16
+
+
+def test_lock_bench(cases, root, tmp_path):
+    values = environment(cases, tmp_path, planted(cases, tmp_path, lock_error=-0.05, lock_low=0.12))
+    found = figures(run_bench("lock", cases, root, values))
+    assert list(found) == ["error_pct", "margin_mv", "reference_ua", "vb_v"]
+    assert found["error_pct"] == pytest.approx(-0.05, abs=1e-4)
+    assert found["margin_mv"] == pytest.approx(120.0, abs=0.1)
+    assert found["reference_ua"] == pytest.approx(7.5, abs=1e-3)
+    assert found["vb_v"] == pytest.approx(0.3632 * 1.68 ** (16 / 31), abs=1e-4)
+    text = (tmp_path / "lock.sp").read_text()
+    assert "ladder.sp" not in text and "fixture.sp" not in text and "xip" not in text
+    assert re.search(r"(?m)^xtune d0 d1 d2 d3 d4 track vdac vpref vbin vb vcm ib12 ib13 ib14 vdd vddd 0 tune$", text)
+
+
+def test_lock_bench_has_no_direct_mode(cases, root, tmp_path):
+    done = run_bench("lock", cases, root, environment(cases, tmp_path), "--direct")
+    fails_quietly(done)
+    assert "tracking mode only" in done.stderr
 
 
 def test_thd_bench(cases, root, tmp_path):
@@ -163,15 +229,15 @@ def test_garbled_vddd_fails(cases, root, tmp_path):
     fails_quietly(run_bench("supply", cases, root, environment(cases, tmp_path, vddd="1.2V")))
 
 
-@pytest.mark.parametrize("name", ["trim", "thd", "noise", "supply"])
+@pytest.mark.parametrize("name", ["trim", "trim_direct", "lock", "thd", "noise", "supply"])
 def test_ngspice_error_fails(cases, root, tmp_path, name):
     values = environment(cases, tmp_path, netlist="standin/broken_cells.spice")
     done = run_bench(name, cases, root, values)
     fails_quietly(done)
-    assert "standin_dac" in done.stderr
+    assert "bias" in done.stderr
 
 
-@pytest.mark.parametrize("name", ["trim", "thd", "noise", "supply"])
+@pytest.mark.parametrize("name", ["trim", "trim_direct", "thd", "noise", "supply"])
 def test_trim_that_cannot_run_fails(cases, root, tmp_path, name):
     done = run_bench(name, cases, root, environment(cases, tmp_path, "header_dead.spice"))
     fails_quietly(done)
@@ -219,9 +285,37 @@ def test_deck_includes_in_order(cases):
     assert includes == ["/h/header.spice", "/h/cells.spice", "/project/cells/ladder.sp", "/project/cells/waitra.sp",
                         bench.FIXTURE]
     assert text.startswith("* waitra trim bench, corner ss_cold sample 4\n")
-    assert re.search(r"(?m)^xip +inp inn outp outn d0 d1 d2 d3 d4 ibias vcm vdd vddd 0 waitra$",
+    assert re.search(r"(?m)^xip +inp inn outp outn d0 d1 d2 d3 d4 track ibias vcm vdd vddd 0 waitra$",
                      open(bench.FIXTURE).read())
     assert text.rstrip().endswith(".end")
+
+
+def test_deck_of_each_mode():
+    setting = bench.Setting("/h/header.spice", "/h/cells.spice", "/tmp/run", 1.2, "tt")
+    tracking = bench.deck(setting, "/project", "trim", probes=True, lock_probes=True)
+    assert re.search(r"(?m)^vtrack tracks 0 dc \{vddd\}$", tracking)
+    assert re.search(r"(?m)^\.nodeset v\(xip\.xtune\.o1\)=1\.5 v\(xip\.vb\)=0\.46 v\(xip\.vbin\)=0\.46 "
+                     r"v\(xip\.xtune\.vint\)=0\.46$", tracking)
+    for name, node in lock.NODES.items():
+        assert f"\nbprobe_{name} probe_{name} 0 v = v({node}) * v(unit)\n" in tracking
+    assert tracking.count("vunit unit 0 dc 0 ac 1") == 1
+    assert bench.deck(setting, "/project", "thd", lock_probes=True).count("vunit unit 0 dc 0 ac 1") == 1
+
+    direct = bench.deck(setting, "/project", "trim", probes=True, mode=bench.DIRECT)
+    assert re.search(r"(?m)^vtrack tracks 0 dc 0$", direct)
+    assert "xtune" not in direct and "probe_" not in direct
+    assert "bcmerr3 cmerr3" in direct and "bcmerr3 cmerr3" in tracking
+    with pytest.raises(bench.BenchError, match="tracking mode"):
+        bench.deck(setting, "/project", "trim", mode=bench.DIRECT, lock_probes=True)
+    with pytest.raises(ratio_table.TableError):
+        bench.deck(setting, "/project", "trim", mode="tracking")
+
+
+@pytest.mark.parametrize("name, direct, mode", [("trim", False, bench.TRACK), ("trim", True, bench.DIRECT),
+                                                ("trim_direct", False, bench.DIRECT), ("lock", False, bench.TRACK),
+                                                ("supply", True, bench.DIRECT)])
+def test_bench_mode(name, direct, mode):
+    assert bench.bench_mode(name, direct) == mode
 
 
 @pytest.mark.parametrize("code", [0, 1, 2, 8, 16, 21, 31])
@@ -253,4 +347,4 @@ def test_leaf_cells_take_the_drawn_cells_from_their_layouts(tmp_path):
     layout = tmp_path / "build" / "layout"
     paths = bench.leaf_cells(str(tmp_path), drawn=True)
     assert paths[:2] == [str(layout / "ota.spice"), str(layout / "cmfb.spice")]
-    assert paths[2:] == [str(tmp_path / "cells" / f"{cell}.sp") for cell in ("dac", "vbbuf", "bias")]
+    assert paths[2:] == [str(tmp_path / "cells" / f"{cell}.sp") for cell in ("dac", "vbbuf", "bias", "tune")]

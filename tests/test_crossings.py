@@ -97,7 +97,7 @@ def test_failure_of_names_the_stop():
 def test_function_lines_keep_failures_without_figures():
     supplies = crossings.function_crossings()[:2]
     found = {(supplies[0]["name"], "function"): (
-                 {"gain_db": -6.0463, "gain16_db": -6.0421, "vb_step_err_lsb": 0.0033, "run_minutes": 7.9}, ""),
+                 {"gain_db": -6.0463, "gain16_db": -6.0421, "vd_step_err_lsb": 0.0033, "run_minutes": 7.9}, ""),
              (supplies[1]["name"], "function"): ({"run_minutes": 2.6}, "timestep too small at 40.002 us, node d0s")}
     first, second = crossings.function_lines(found, supplies)
     assert first[:3] == [supplies[0]["name"], "ran", "-6.0463"] and first[-1] == "7.9"

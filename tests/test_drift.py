@@ -90,8 +90,23 @@ def test_table_lists_every_process_with_its_figure():
     assert lines[0] == lines[2] == lines[-1] and set(lines[0]) == {"=", " "}
     for process, shown in zip(drift.PROCESSES, ("-2000", "-1000", "0")):
         line = next(line for line in lines if line.startswith(process + " "))
-        assert line.split()[-1] == shown
+        assert line.split()[-2] == shown
     assert all(line == line.rstrip() for line in lines)
+
+
+def test_largest_change_over_temperature():
+    row = Row("tt", 16, {-40: 1.49e6, 27: 1.5e6, 85: 1.512e6})
+    assert row.hold() == pytest.approx(0.8, abs=1e-9)
+    assert Row("tt", 16, {27: 1.5e6, 85: 1.512e6}).hold() is None
+
+
+def test_record_gives_both_modes(tmp_path):
+    rows = [Row(process, 15, linear(-100.0), mode=mode) for mode in drift.MODES for process in drift.PROCESSES]
+    output = tmp_path / "drift.rst"
+    drift.record(rows, "build/drift", str(output), str(tmp_path / "drift.png"), "commit 1234567")
+    text = output.read_text()
+    assert "1.1 Tracking mode" in text and "1.2 Direct mode" in text
+    assert text.count("-100") == 6
 
 
 def test_record_names_its_generator_and_failures(tmp_path):

@@ -1,29 +1,46 @@
 # ------------------------------------------------------------------------------------------------
 # test_post_startup.py: known answers of the startup figures
 # ------------------------------------------------------------------------------------------------
+import os
+import re
+import subprocess
+
 import numpy as np
 import pytest
 
-from waitra import post
+from waitra import corner, lock, post
 from waitra.measure import MeasurementError
 from waitra.post import PostError
 
 VCM = 1.0
-NAMES = ("cm1", "cm2", "cm3", "vcm", "vb", "vdd", "tap")
+NAMES = post.SETTLE_NAMES
+DROP = 7.5e-6 * 25e3
+
+
+def lock_nodes(error_pct=0.01, low=0.30, high=0.27, vlo=0.15, mop=1.2, drop=DROP):
+    mon = mop - error_pct / 100 * lock.LOAD_UNITS * drop
+    return {"mop": mop, "mon": mon, "refnd": mop - drop, "refpd": mon + drop,
+            "vint": vlo + low, "vint2": vlo + high, "vlo": vlo}
 
 
 def write_case(folder, case, start, settle, vb_final=post.VB_DESIGN, cm_offset=0.0,
-               vb_start=0.0, stop=None, tap_error=0.0, deck="startup"):
+               vb_start=0.0, stop=None, deck="startup", lock_end=None):
     """One record as the deck writes it: each node CM and vb move linearly from their start
-    values and arrive exactly at start + settle, then stay (cm_offset away from vcm). The string's
-    tap 16 stands at vb_final (1 + tap_error) throughout."""
+    values and arrive exactly at start + settle, then stay (cm_offset away from vcm). The lock
+    nodes hold a locked loop throughout, or the keywords of lock_nodes in lock_end over the
+    record's last 2 us."""
     stop = start + 60e-6 if stop is None else stop
     time = np.union1d(np.linspace(0.0, start, 50), np.linspace(start, stop, 4001))
     fraction = np.clip((time - start) / settle, 0.0, 1.0)
     cm = VCM + cm_offset + (3.3 - VCM - cm_offset) * (1.0 - fraction)
     vb = vb_start + (vb_final - vb_start) * fraction
-    columns = [time, cm, cm, cm, np.full_like(time, VCM), vb, np.full_like(time, 3.3),
-               np.full_like(time, vb_final * (1 + tap_error))]
+    nodes = {name: np.full_like(time, value) for name, value in lock_nodes().items()}
+    if lock_end is not None:
+        late = time > stop - 2e-6
+        for name, value in lock_nodes(**lock_end).items():
+            nodes[name][late] = value
+    columns = [time, cm, cm, cm, np.full_like(time, VCM), vb, np.full_like(time, 3.3)]
+    columns += [nodes[name] for name in lock.NODES]
     path = folder / f"{deck}_{case}.dat"
     header = " ".join(("time",) + NAMES)
     np.savetxt(path, np.column_stack(columns), header=header, comments="")
@@ -43,7 +60,7 @@ def crossing(settle, band):
 # ------------------------------------------------------------------------------------------------
 # Known answers
 # ------------------------------------------------------------------------------------------------
-SETTLES = {"ramp10u": 12e-6, "railhi": 6e-6, "raillo": 4e-6, "refdead": 2e-6}
+SETTLES = {"ramp10u": 12e-6, "railhi": 6e-6, "raillo": 4e-6, "bound": 8e-6, "refdead": 2e-6}
 
 
 def test_each_case_and_the_worst(tmp_path):
@@ -55,7 +72,7 @@ def test_each_case_and_the_worst(tmp_path):
     assert figures["settle_us"] == pytest.approx(figures["settle_ramp10u_us"])
 
 
-@pytest.mark.parametrize("worst", ["railhi", "refdead"])
+@pytest.mark.parametrize("worst", ["railhi", "bound", "refdead"])
 def test_worst_case_in_either_place(tmp_path, worst):
     settles = dict(SETTLES, ramp10u=3e-6)
     settles[worst] = 20e-6
@@ -96,17 +113,22 @@ def test_dead_or_wild_reference_gives_no_figure(tmp_path, vb_final):
         post.startup(str(tmp_path))
 
 
-@pytest.mark.parametrize("tap_error", [0.0086, -0.0086, 0.017])
-def test_vb_away_from_its_tap_gives_no_figure(tmp_path, tap_error):
-    # half an LSB is 0.84 %; a stuck d0 moves vb one LSB (1.69 %) from the tap that was loaded
-    write_all(tmp_path, SETTLES, railhi={"tap_error": tap_error})
-    with pytest.raises(PostError, match="railhi.*tap 16"):
+@pytest.mark.parametrize("case, state, words", [
+    ("refdead", {"drop": 0.0}, "current error nan %.*reference current 0.000 uA"),
+    ("refdead", {"drop": 0.05 * DROP, "error_pct": 0.0}, "reference current 0.375 uA"),
+    ("bound", {"high": 0.0, "error_pct": -23.0}, "current error -23.000 %.*upper bound 0.0 mV"),
+    ("bound", {"high": 0.0, "error_pct": -90.0}, "current error -90.000 %"),
+    ("ramp10u", {"low": 0.02}, "lower bound 20.0 mV"),
+    ("raillo", {"error_pct": 0.3}, "current error 0.300 %"),
+])
+def test_a_loop_out_of_lock_at_the_end_gives_no_figure(tmp_path, case, state, words):
+    write_all(tmp_path, SETTLES, **{case: {"lock_end": state}})
+    with pytest.raises(PostError, match=f"{case}, at .* us: the tracking loop is not locked.*{words}"):
         post.startup(str(tmp_path))
 
 
-@pytest.mark.parametrize("tap_error", [0.008, -0.008])
-def test_vb_near_its_tap_stands(tmp_path, tap_error):
-    write_all(tmp_path, SETTLES, railhi={"tap_error": tap_error})
+def test_lock_within_its_windows_stands(tmp_path):
+    write_all(tmp_path, SETTLES, bound={"lock_end": {"error_pct": -0.19, "high": 0.051}})
     assert "settle_us" in post.startup(str(tmp_path))
 
 
@@ -168,8 +190,51 @@ def test_slow_ramp_with_a_dead_reference_gives_no_figure(tmp_path):
         post.slowramp(str(tmp_path))
 
 
+def test_slow_ramp_out_of_lock_gives_no_figure(tmp_path):
+    write_case(tmp_path, "ramp10m", 10e-3, 5e-6, deck="slowramp", lock_end={"high": 0.01})
+    with pytest.raises(PostError, match="ramp10m.*upper bound"):
+        post.slowramp(str(tmp_path))
+
+
 def test_slow_ramp_reads_its_own_record(tmp_path):
     # the startup deck's records are no slow-ramp record
     write_all(tmp_path, SETTLES)
     with pytest.raises(PostError, match="no record.*slowramp_ramp10m"):
         post.slowramp(str(tmp_path))
+
+
+# ------------------------------------------------------------------------------------------------
+# Planted runs of the startup deck that must give no figure
+# ------------------------------------------------------------------------------------------------
+# The deck's .param planted selects one short case, never released, on the schematic cells: the
+# references held dead in tracking mode at tt, and the integrator held at its upper bound at
+# ff_cold. Each run takes about a minute.
+PLANTED = [(1, "tt", "refdead", 0.2e-6, "reference current"),
+           (2, "ff_cold", "bound", 10e-6, "upper bound")]
+
+
+def run_planted(root, cases, folder, planted, name):
+    with open(os.path.join(root, "benches", "startup.sp")) as handle:
+        title, body = handle.read().split("\n", 1)
+    body, count = re.subn(r"(?m)^\.param planted=0$", f".param planted={planted}", body)
+    assert count == 1, "the startup deck has no line .param planted=0"
+    with open(folder / ".spiceinit", "w") as handle:
+        handle.write(corner.spiceinit())
+    with open(folder / "deck.sp", "w") as handle:
+        handle.write(f"{title}\n{corner.header(name)}.include {os.path.join(cases, 'startup_cells.spice')}\n"
+                     f".option klu\n{body}")
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
+    (folder / "run.log").write_text(done.stdout + done.stderr)
+    assert done.returncode == 0, f"ngspice stopped: {done.stderr[-2000:]}"
+    assert not re.search(r"(?mi)^error", done.stdout + done.stderr), f"ngspice error, see {folder}/run.log"
+
+
+@pytest.mark.parametrize("planted, name, case, judged, words", PLANTED)
+def test_planted_run_gives_no_figure(root, cases, tmp_path, monkeypatch, capsys, planted, name, case, judged, words):
+    run_planted(root, cases, tmp_path, planted, name)
+    assert (tmp_path / f"startup_{case}.dat").is_file()
+    with pytest.raises(PostError, match=f"{case}, at .* us: the tracking loop is not locked.*{words}"):
+        post.settle_case(str(tmp_path), "startup", case, judged)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["startup"]) == 1
+    assert capsys.readouterr().out == ""

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------------------------
-# test_stimulus.py: trim register loads of the function deck
+# test_stimulus.py: trim register loads and mode changes of the function deck
 # ------------------------------------------------------------------------------------------------
 import re
 
@@ -77,7 +77,22 @@ def test_register_sources_refuse_a_code_wider_than_the_register():
         stimulus.register_sources(loads=((40e-6, 32),))
 
 
+def test_mode_source_rises_with_the_supply_and_changes_at_the_held_code():
+    found = sources(stimulus.mode_source())
+    assert set(found) == {"vtrack"}
+    card = found["vtrack"]
+    assert level(card, 0.0) == 0 and level(card, stimulus.SUPPLY_RAMP / 2) == pytest.approx(VDDD / 2)
+    assert level(card, stimulus.SUPPLY_RAMP) == pytest.approx(VDDD)
+    (low, first), (high, second) = stimulus.MODE_CHANGES
+    assert (first, second) == (0, 1)
+    assert stimulus.LOADS[-1][0] < low < high < stimulus.FUNCTION_STOP
+    assert level(card, low - 1e-9) == pytest.approx(VDDD) and level(card, low + stimulus.EDGE) == 0
+    assert level(card, high - 1e-9) == 0 and level(card, high + stimulus.EDGE) == pytest.approx(VDDD)
+    edge = card[0][(card[0] >= low) & (card[0] <= low + stimulus.EDGE)]
+    assert np.diff(edge) == pytest.approx(stimulus.EDGE / stimulus.EDGE_PIECES)
+
+
 def test_generated_file_is_current():
     with open(f"{post.__file__.rsplit('/', 2)[0]}/benches/stimulus/trim_loads.sp") as handle:
         text = handle.read()
-    assert text.split("\n", 3)[3] == stimulus.register_sources()
+    assert text.split("\n", 3)[3] == stimulus.function_sources()

@@ -1,7 +1,9 @@
 # ------------------------------------------------------------------------------------------------
-# bench.py: trimmed command benches of the filter
+# bench.py: command benches of the filter, both modes
 # ------------------------------------------------------------------------------------------------
-"""Runs one trimmed bench of the filter at the corner given in SIGNOFF_*."""
+"""Runs one command bench of the filter at the corner given in SIGNOFF_*, in tracking mode or with
+--direct in direct mode (track = 0); trim_direct is the trim in direct mode, and lock the tracking
+loop alone at code 16."""
 import argparse
 import contextlib
 import math
@@ -10,13 +12,15 @@ import subprocess
 import sys
 from dataclasses import dataclass
 
-from waitra import corner, measure, stimulus, trim
+from waitra import corner, lock, measure, stimulus, trim
+from waitra import table as ratio_table
 from waitra.ngspice import Session, SimulationError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FIXTURE = os.path.join(ROOT, "benches", "fixture.sp")
-LEAF_CELLS = ("ota", "cmfb", "dac", "vbbuf", "bias")
+LEAF_CELLS = ("ota", "cmfb", "dac", "vbbuf", "bias", "tune")
 DRAWN = ("ota", "cmfb")
+TRACK, DIRECT = ratio_table.TRACK, ratio_table.DIRECT
 
 # ------------------------------------------------------------------------------------------------
 # Conditions
@@ -48,8 +52,11 @@ STATE_WINDOW    = 0.2        # V, a node common mode further from vcm is a latch
 
 # A few mismatch samples at ss_cold miss the operating point even through the transient
 # fallback; 1 TOhm from every node to ground (5 ppm on vb) or more Newton steps find it. Sample 3
-# at ss_cold of the mended ota needed 10 GOhm (40 pA on vb, 3.5 mV of node common mode at most)
-SOLVER_AIDS     = ("option rshunt=1e12", "option itl1=300", "option rshunt=1e10")
+# at ss_cold of the mended ota needed 10 GOhm (40 pA on vb, 3.5 mV of node common mode at most).
+# In tracking mode Newton can also land on a state with the master's level shift collapsed and vint
+# at a bound, which no power-up reaches (failures log, section 1.18); the last aid skips Newton and
+# takes the operating point from a 200 us transient after a supply step
+SOLVER_AIDS     = ("option rshunt=1e12", "option itl1=300", "option rshunt=1e10", "optran 0 0 0 100n 200u 0")
 
 # The transient fallback runs 200 us, not ngspice's 10 us: the cmfb's slow integrator needs about
 # 20 us to cross its range, and a 10 us run left a mismatch sample at ss_cold with node 2 1.2 V
@@ -57,12 +64,25 @@ SOLVER_AIDS     = ("option rshunt=1e12", "option itl1=300", "option rshunt=1e10"
 OPTRAN          = "optran 1 1 1 100n 200u 0"
 
 
+# Where the loop sits near its upper bound, Newton can land on a state with the master's level
+# shift collapsed (current error near -90 %, vint at its top); o1 started near mid-supply helps it
+# to the lock, and the lock check rejects the other state. vb started mid-range lets gmin stepping
+# find the whole filter's operating point in tracking mode at tt, which otherwise takes the
+# transient fallback (13 s against 46 s for the first AC run); the loop alone is the other way
+# round (17 s with it, 3 s without), so its deck starts o1 only
+LOCK_START      = 1.5        # V, nodeset of the integrator output o1
+VB_START        = 0.46       # V, nodeset of vb, vbin and vint; 0.28 to 0.74 V at code 16
+LOCK_CODE       = 16
+
+
 # A probe's AC value is its operating-point value: the product with a unit source that is 0 at
 # dc and 1 in AC differentiates to the other factor
+UNIT = "vunit unit 0 dc 0 ac 1"
 NODES = (("xip.xlad.n1p", "xip.xlad.n1n"), ("xip.xlad.n2p", "xip.xlad.n2n"), ("outp", "outn"))
-PROBES = ["vunit unit 0 dc 0 ac 1"] + [
+PROBES = [UNIT] + [
     f"bcmerr{index} cmerr{index} 0 v = ((v({positive}) + v({negative})) / 2 - v(vcm)) * v(unit)"
     for index, (positive, negative) in enumerate(NODES, start=1)]
+LOCK_PROBES = [f"bprobe_{name} probe_{name} 0 v = v({node}) * v(unit)" for name, node in lock.NODES.items()]
 
 
 class BenchError(RuntimeError):
@@ -102,14 +122,14 @@ def setting(environment=os.environ):
 
 
 def source_note(root=ROOT):
-    """The commit of the checkout at root, with the tracked files that differ from it and can change
-    a run (doc/, tests/ and README.md cannot).
+    """The commit of the checkout at root, with the files that differ from it or are not yet in it
+    and can change a run (doc/, tests/ and README.md cannot; build/ is ignored).
 
     A generated document names the run's circuit by this note, so it is taken when the run starts."""
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True,
                                 text=True, check=True).stdout.strip()
-        status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
+        status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=all"], cwd=root,
                                 capture_output=True, text=True, check=True).stdout
     except (OSError, subprocess.CalledProcessError):
         return "an unknown commit"
@@ -159,12 +179,17 @@ def kit_setting(folder, root, corner_name="tt", header=None, netlist=None, drawn
 # ------------------------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------------------------
-def deck(setting, root, title, signal=None, probes=False):
-    """The bench deck: corner, cells, top level and the shared fixture around one waitra.
+def deck(setting, root, title, signal=None, probes=False, mode=TRACK, lock_probes=False):
+    """The bench deck: corner, cells, top level and the shared fixture around one waitra, in
+    tracking or direct mode.
 
     With probes, each node's common-mode error against vcm appears in an AC run as the constant
-    vector v(cmerrN), N = 1 to 3.
+    vector v(cmerrN), N = 1 to 3; with lock_probes (tracking mode), each lock node's voltage as
+    v(probe_NAME), NAME a key of lock.NODES.
     """
+    ratio_table.mode_of(mode)
+    if lock_probes and mode != TRACK:
+        raise BenchError("the lock probes need tracking mode, since direct mode turns the master off")
     lines = [
         f"* waitra {title} bench, corner {setting.corner or 'unnamed'}"
         + (f" sample {setting.seed}" if setting.seed else ""),
@@ -183,6 +208,9 @@ def deck(setting, root, title, signal=None, probes=False):
         "* ladder node at the design vcm lets gmin stepping find it",
         ".nodeset " + " ".join(f"v({node})=1.0" for pair in NODES for node in pair),
     ]
+    if mode == TRACK:
+        lines.append(f".nodeset v(xip.xtune.o1)={LOCK_START} v(xip.vb)={VB_START} v(xip.vbin)={VB_START} "
+                     f"v(xip.xtune.vint)={VB_START}")
     lines += [
         "",
         "* supplies",
@@ -197,9 +225,16 @@ def deck(setting, root, title, signal=None, probes=False):
         lines.append("vsig sig 0 dc 0 ac 1")
     lines += ["", "* code inputs"]
     lines += [f"vd{bit} d{bit}s 0 dc 0" for bit in range(CODE_BITS)]
+    if mode == TRACK:
+        lines += ["", "* mode: tracking", "vtrack tracks 0 dc {vddd}"]
+    else:
+        lines += ["", "* mode: direct", "vtrack tracks 0 dc 0"]
     if probes:
         lines += ["", "* node common-mode probes, no load on the IP"]
         lines += PROBES
+    if lock_probes:
+        lines += ["", "* lock node probes"]
+        lines += ([] if probes else [UNIT]) + LOCK_PROBES
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
@@ -207,12 +242,57 @@ def deck(setting, root, title, signal=None, probes=False):
 # ------------------------------------------------------------------------------------------------
 # Fixture in a session
 # ------------------------------------------------------------------------------------------------
-class Fixture:
-    """The loaded bench: code inputs, AC response, noise and transients."""
+def lock_deck(setting, title="lock"):
+    """The tracking loop alone: bias, dac, tune and vb buffer as in the top level, no ladder."""
+    lines = [
+        f"* waitra {title} bench, corner {setting.corner or 'unnamed'}"
+        + (f" sample {setting.seed}" if setting.seed else ""),
+        f".include {setting.header}",
+        f".include {setting.netlist}",
+        ".option method=gear reltol=1e-4 klu",
+        f".nodeset v(xtune.o1)={LOCK_START}",
+        "",
+        "* supplies and bench current",
+        "vvdd   vdd    0      dc {vdd}",
+        "vvddd  vddd   0      dc {vddd}",
+        "vbench vbench 0      dc {vdd}",
+        "ibias  vbench ibias  dc 10u",
+        "",
+        "* code and mode inputs",
+    ]
+    lines += [f"vd{bit}    d{bit}     0      dc 0" for bit in range(CODE_BITS)]
+    lines += [
+        "vtrack track  0      dc {vddd}",
+        "",
+        "* bias, dac, tracking loop and vb buffer",
+        "xbias ibias ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 ib13 ib14 vcm vdd 0 bias",
+        "xdac  d0 d1 d2 d3 d4 vdac vpref vdd vddd 0 dac",
+        "xtune d0 d1 d2 d3 d4 track vdac vpref vbin vb vcm ib12 ib13 ib14 vdd vddd 0 tune",
+        "xbuf  vbin vb vb ib11 vdd 0 vbbuf",
+        "cwvdac vdac 0 50f",
+        "cwvbin vbin 0 50f",
+        "",
+        "* the ladder's bias currents, each into a sink",
+    ]
+    lines += [f"vsink{index:<2d} ib{index:<2d} 0 dc 0.8" for index in range(1, 11)]
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
 
-    def __init__(self, session, vddd):
+
+class Fixture:
+    """The loaded bench: code inputs, AC response, noise and transients.
+
+    In tracking mode the lock is judged after every analysis whose plot holds the lock nodes
+    (lock probes of an AC run, or the nodes of an operating point), unless judge_lock is off."""
+
+    def __init__(self, session, vddd, mode=TRACK, judge_lock=True, lock_nodes=lock.NODES,
+                 error_window=lock.ERROR_WINDOW):
         self.session = session
         self.vddd = vddd
+        self.mode = ratio_table.mode_of(mode)
+        self.judge_lock = judge_lock
+        self.error_window = error_window
+        self.lock_nodes = dict(lock_nodes)
         self.code = None
 
     def set_code(self, code):
@@ -238,31 +318,63 @@ class Fixture:
         return frequency, response
 
     def _ac(self, sweep):
-        """The AC sweep, retried with each solver aid in turn where the operating point fails."""
+        return self.solve(lambda: self.session.ac(*sweep))
+
+    def solve(self, analysis):
+        """Run analysis(), retried with each solver aid in turn where the operating point fails or
+        is not the filter's."""
         for aid in (None,) + SOLVER_AIDS:
             if aid:
                 self.session.command(aid)
                 self.session.note(f"operating point retried after '{aid}'")
             try:
-                plot = self.session.ac(*sweep)
+                plot = analysis()
                 self._check_state()
                 return plot
             except SimulationError as error:
                 if "operating point" not in str(error).lower() or aid == SOLVER_AIDS[-1]:
                     raise
 
+    def _lock_voltages(self):
+        """The lock nodes' voltages that the current plot holds: probes of an AC run, or the nodes
+        themselves in an operating point."""
+        names = {name.lower() for name in self.session.vectors()}
+        operating_point = self.session.plot().lower().startswith("op")
+        voltages = {}
+        for name, node in self.lock_nodes.items():
+            for vector, usable in ((f"probe_{name}", True), (node, operating_point)):
+                if usable and ({vector.lower(), f"v({vector.lower()})"} & names):
+                    voltages[name] = float(self.session.vector(f"v({vector})")[0].real)
+                    break
+        return voltages
+
+    def lock(self):
+        """The lock figures at the last analysis's operating point."""
+        return lock.figures(self._lock_voltages())
+
     def _check_state(self):
         """Where the deck has the node probes, a node common mode far from vcm is a wrong operating
         point: the transient fallback once settled a mismatch sample at ss_cold with node 2 1.05 V
-        above vcm and the passband gain still within its window."""
+        above vcm and the passband gain still within its window. In tracking mode a lock that
+        misses its windows is one as well, so it is retried with the solver aids and never
+        measured."""
         names = {name.lower() for name in self.session.vectors()}
-        if not names & {"cmerr1", "v(cmerr1)"}:
+        if names & {"cmerr1", "v(cmerr1)"}:
+            errors = node_errors(self.session)
+            if max(abs(error) for error in errors) > STATE_WINDOW:
+                shown = ", ".join(f"{1e3 * error:.1f}" for error in errors)
+                raise SimulationError(f"the operating point is not the filter's: node common-mode errors "
+                                      f"{shown} mV")
+        voltages = self._lock_voltages() if self.mode == TRACK else {}
+        if not voltages:
             return
-        errors = node_errors(self.session)
-        if max(abs(error) for error in errors) > STATE_WINDOW:
-            shown = ", ".join(f"{1e3 * error:.1f}" for error in errors)
-            raise SimulationError(f"the operating point is not the filter's: node common-mode errors "
-                                  f"{shown} mV")
+        found = lock.figures(voltages)
+        self.session.note(f"lock at code {self.code}: {lock.shown(found)}")
+        if self.judge_lock:
+            try:
+                lock.judge(found, self.error_window)
+            except lock.LockError as error:
+                raise SimulationError(f"{error} at code {self.code}, so the operating point is rejected") from None
 
     def corner(self, code):
         self.set_code(code)
@@ -274,7 +386,7 @@ class Fixture:
 
 def trimmed(fixture):
     """Trim from fc at code 16, then set the chosen code and return its AC response."""
-    result = trim.trim(fixture.corner)
+    result = trim.trim(fixture.corner, ratio_table.load(fixture.mode))
     fixture.session.note(f"trim: fc(16) {result.measured:.6g} Hz, code {result.code}, "
                          f"predicted {result.predicted:.6g} Hz")
     fixture.set_code(result.code)
@@ -295,13 +407,34 @@ def run_trim(fixture):
     gain = measure.gain_at(frequency, response, REFERENCE)
     errors = node_errors(fixture.session)
     fixture.session.note("node common-mode errors (mV): " + ", ".join(f"{1e3 * error:.3f}" for error in errors))
-    return [
+    figures = [
         ("fc_mhz", f"{corner / 1e6:.4f}"),
         ("gd_ns", f"{measure.group_delay(frequency, response, DELAY_AT) * 1e9:.2f}"),
         ("atten_db", f"{measure.attenuation(frequency, response, STOP_AT, REFERENCE):.2f}"),
         ("shape_err_db", f"{measure.response_error(frequency, response, corner, gain, REFERENCE):.4f}"),
         ("code", f"{result.code:d}"),
         ("cm_err_mv", f"{1e3 * max(abs(error) for error in errors):.3f}"),
+    ]
+    if fixture.mode == TRACK:
+        found = lock.judge(fixture.lock(), fixture.error_window)
+        figures += [
+            ("lock_error_pct", f"{found.error_pct:.4f}"),
+            ("lock_margin_mv", f"{found.margin_mv:.1f}"),
+            ("lock_reference_ua", f"{found.reference_ua:.3f}"),
+        ]
+    return figures
+
+
+def run_lock(fixture):
+    fixture.set_code(LOCK_CODE)
+    fixture.solve(fixture.session.op)
+    found = lock.judge(fixture.lock(), fixture.error_window)
+    vb = float(fixture.session.vector("v(vb)")[0].real)
+    return [
+        ("error_pct", f"{found.error_pct:.4f}"),
+        ("margin_mv", f"{found.margin_mv:.1f}"),
+        ("reference_ua", f"{found.reference_ua:.3f}"),
+        ("vb_v", f"{vb:.4f}"),
     ]
 
 
@@ -344,13 +477,23 @@ def run_supply(fixture):
     return [("idd_ma", f"{value * 1e3:.4f}")]
 
 
-BENCHES = {"trim": run_trim, "thd": run_thd, "noise": run_noise, "supply": run_supply}
+BENCHES = {"trim": run_trim, "trim_direct": run_trim, "lock": run_lock, "thd": run_thd, "noise": run_noise,
+           "supply": run_supply}
 
 
-def run(name, setting, root=ROOT):
+def bench_mode(name, direct=False):
+    """trim_direct is the trim in direct mode, the lock bench runs in tracking mode only, and
+    every other bench in the mode asked for."""
+    if name == "lock" and direct:
+        raise BenchError("the lock bench runs in tracking mode only, since direct mode turns the master off")
+    return DIRECT if direct or name == "trim_direct" else TRACK
+
+
+def run(name, setting, root=ROOT, direct=False):
     """Build, load and run one bench in a fresh session; returns its figures."""
     if name not in BENCHES:
         raise BenchError(f"no bench {name!r}; choose from {', '.join(BENCHES)}")
+    mode = bench_mode(name, direct)
     for part in ("ladder.sp", "waitra.sp"):
         if not os.path.isfile(os.path.join(root, "cells", part)):
             raise BenchError(f"the top level {os.path.join(root, 'cells', part)} is missing")
@@ -362,10 +505,17 @@ def run(name, setting, root=ROOT):
     # codes, while each block alone converges; the transient fallback then settles it from the
     # solver's last state. The only latches are the level shifters, driven on both sides by the
     # code, and every response is checked against the passband gain before it is used.
+    if name == "lock":
+        text = lock_deck(setting)
+        nodes = {short: node.replace("xip.", "", 1) for short, node in lock.NODES.items()}
+    else:
+        text, nodes = deck(setting, root, name, signal, probes=name.startswith("trim"), mode=mode,
+                           lock_probes=mode == TRACK), lock.NODES
     with Session(setting.folder, log=f"{name}.log", transient_op=True) as session:
-        session.load_text(deck(setting, root, name, signal, probes=name == "trim"), f"{name}.sp")
+        session.load_text(text, f"{name}.sp")
         session.command(OPTRAN)
-        return BENCHES[name](Fixture(session, setting.vddd))
+        return BENCHES[name](Fixture(session, setting.vddd, mode, lock_nodes=nodes,
+                                     error_window=lock.window(setting.seed)))
 
 
 # The sign-off run reads every "name = value" line on stdout as a figure, so only figures may
@@ -388,13 +538,14 @@ def quiet_stdout(path):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("name", choices=sorted(BENCHES))
+    parser.add_argument("--direct", action="store_true", help="direct mode: vb from the dac's tap, master off")
     parser.add_argument("--root", default=ROOT, help="project root holding cells/ladder.sp and cells/waitra.sp")
     args = parser.parse_args(argv)
     try:
         found = setting()
         os.makedirs(found.folder, exist_ok=True)
         with quiet_stdout(os.path.join(found.folder, f"{args.name}.stdout")):
-            figures = run(args.name, found, os.path.abspath(args.root))
+            figures = run(args.name, found, os.path.abspath(args.root), args.direct)
     except Exception as error:
         print(f"{args.name} bench failed: {error}", file=sys.stderr)
         return 1

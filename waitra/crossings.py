@@ -221,7 +221,7 @@ def function_lines(results, supplies):
     for crossing in supplies:
         found, failure = results[(crossing["name"], "function")]
         gains = [found.get(f"gain{code}_db") for code, _, _ in FUNCTION_WINDOWS]
-        numbers = [found.get("gain_db")] + gains + [found.get("vb_step_err_lsb")]
+        numbers = [found.get("gain_db")] + gains + [found.get("vd_step_err_lsb")]
         minutes = found.get("run_minutes")
         lines.append([crossing["name"], failure or "ran"]
                      + ["-" if value is None else f"{value:.4f}" for value in numbers]
@@ -303,7 +303,7 @@ The table below gives the passband gain at 100 kHz after each code load in dB, t
 from -6.02 dB, the largest error of the vb steps in LSB and the run's wall time in minutes. A run
 that stopped or that the post script could not judge gives its reason.
 
-{table(["crossing", "status", "gain_db"] + codes + ["vb_step_err_lsb", "minutes"], functions)}
+{table(["crossing", "status", "gain_db"] + codes + ["vd_step_err_lsb", "minutes"], functions)}
 """
     with open(output, "w") as handle:
         handle.write(text)

@@ -2,7 +2,8 @@
 # drift.py: fc at the 27 C trim code over temperature
 # ------------------------------------------------------------------------------------------------
 """Trims the filter at 27 C for each process at 3.3 V, keeps that code, measures fc at -40, 27 and
-85 C, and writes the table to doc/drift.rst and the curves to doc/drift.png.
+85 C, in tracking and in direct mode, and writes the tables to doc/drift.rst and the curves to
+doc/drift.png.
 
 Every point runs in its own ngspice process, on the filter as signed off: the ota and cmfb from
 build/layout/, the dac, vb buffer and bias cell as schematics."""
@@ -23,6 +24,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 # Conditions
 # ------------------------------------------------------------------------------------------------
 PROCESSES       = ("tt", "ss", "ff")
+MODES           = ("track", "direct")
 TEMPERATURES    = (-40, 27, 85)      # C
 TRIM_AT         = 27                 # C
 BASE_CORNER     = "tt"               # supplies and passives of every point
@@ -71,7 +73,7 @@ def supplies():
     return entry["vdd"], entry["params"]["vddd"], passives
 
 
-def point(process, temperature, code, folder):
+def point(process, temperature, code, folder, mode="track"):
     """fc at one point: with code None the trim bench's own trim, otherwise fc at that code.
 
     Returns (code, fc in Hz)."""
@@ -87,19 +89,21 @@ def point(process, temperature, code, folder):
     setting = dataclasses.replace(setting, corner=entry["name"], vddd=entry["params"]["vddd"])
 
     with Session(folder, log="drift.log", transient_op=True) as session:
-        session.load_text(bench.deck(setting, ROOT, "drift", probes=True), "drift.sp")
+        session.load_text(bench.deck(setting, ROOT, "drift", probes=True, mode=mode,
+                                     lock_probes=mode == bench.TRACK), "drift.sp")
         session.command(bench.OPTRAN)
-        fixture = bench.Fixture(session, setting.vddd)
+        fixture = bench.Fixture(session, setting.vddd, mode)
         if code is None:
             result, (frequency, response) = bench.trimmed(fixture)
             return result.code, measure.corner_frequency(frequency, response, bench.REFERENCE)
         return int(code), fixture.corner(code)
 
 
-def run_point(process, temperature, code, folder):
+def run_point(process, temperature, code, folder, mode="track"):
     """One point in its own Python and ngspice process; returns (code, fc in Hz)."""
     os.makedirs(folder, exist_ok=True)
-    command = [sys.executable, "-m", "waitra.drift", "--point", process, str(temperature), "--dir", folder]
+    command = [sys.executable, "-m", "waitra.drift", "--point", process, str(temperature), "--dir", folder,
+               "--mode", mode]
     if code is not None:
         command += ["--code", str(code)]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
@@ -108,7 +112,7 @@ def run_point(process, temperature, code, folder):
     found = {match[1]: match[2] for match in map(FIGURE.match, done.stdout.splitlines()) if match}
     if done.returncode or not {"code", "fc_hz"} <= set(found):
         reason = done.stderr.strip().splitlines()[-1] if done.stderr.strip() else f"exit {done.returncode}"
-        raise DriftError(f"{process} at {temperature} C: {reason}")
+        raise DriftError(f"{process} at {temperature} C, {mode} mode: {reason}")
     return int(found["code"]), float(found["fc_hz"])
 
 
@@ -121,6 +125,7 @@ class Row:
     code: int | None = None
     corners: dict = dataclasses.field(default_factory=dict)
     failures: list = dataclasses.field(default_factory=list)
+    mode: str = "track"
 
     def drift(self):
         try:
@@ -128,37 +133,47 @@ class Row:
         except DriftError:
             return None
 
+    def hold(self):
+        """The largest |fc(T) / fc(27 C) - 1| in %, or None without every point."""
+        try:
+            drift_ppm(self.corners)
+        except DriftError:
+            return None
+        return max(abs(value / self.corners[TRIM_AT] - 1) for value in self.corners.values()) * 100
 
-def sweep(folder, jobs=MAX_JOBS):
-    """Trim each process at 27 C, then measure at the other temperatures with that code."""
-    rows = {process: Row(process) for process in PROCESSES}
+
+def sweep(folder, jobs=MAX_JOBS, modes=MODES):
+    """Trim each process at 27 C, then measure at the other temperatures with that code, in each
+    mode."""
+    rows = {(mode, process): Row(process, mode=mode) for mode in modes for process in PROCESSES}
     others = [temperature for temperature in TEMPERATURES if temperature != TRIM_AT]
 
-    def place(process, temperature):
-        return os.path.join(folder, process, f"{temperature}C")
+    def place(mode, process, temperature):
+        return os.path.join(folder, mode, process, f"{temperature}C")
 
     with concurrent.futures.ThreadPoolExecutor(min(jobs, MAX_JOBS)) as pool:
-        trims = {pool.submit(run_point, process, TRIM_AT, None, place(process, TRIM_AT)): process
-                 for process in PROCESSES}
+        trims = {pool.submit(run_point, process, TRIM_AT, None, place(mode, process, TRIM_AT), mode): key
+                 for key in rows for mode, process in [key]}
         fixed = {}
         for job in concurrent.futures.as_completed(trims):
-            process = trims[job]
+            key = trims[job]
+            mode, process = key
             try:
-                rows[process].code, rows[process].corners[TRIM_AT] = job.result()
+                rows[key].code, rows[key].corners[TRIM_AT] = job.result()
             except Exception as error:
-                rows[process].failures.append(str(error))
+                rows[key].failures.append(str(error))
                 continue
             for temperature in others:
-                submitted = pool.submit(run_point, process, temperature, rows[process].code,
-                                        place(process, temperature))
-                fixed[submitted] = (process, temperature)
+                submitted = pool.submit(run_point, process, temperature, rows[key].code,
+                                        place(mode, process, temperature), mode)
+                fixed[submitted] = (key, temperature)
         for job in concurrent.futures.as_completed(fixed):
-            process, temperature = fixed[job]
+            key, temperature = fixed[job]
             try:
-                rows[process].corners[temperature] = job.result()[1]
+                rows[key].corners[temperature] = job.result()[1]
             except Exception as error:
-                rows[process].failures.append(str(error))
-    return [rows[process] for process in PROCESSES]
+                rows[key].failures.append(str(error))
+    return [rows[key] for key in rows]
 
 
 # ------------------------------------------------------------------------------------------------
@@ -177,10 +192,12 @@ def figures(rows):
     for row in rows:
         shown = [f"{row.corners[temperature] / 1e6:.4f}" if temperature in row.corners else "no figure"
                  for temperature in TEMPERATURES]
-        drift = row.drift()
+        drift, hold = row.drift(), row.hold()
         lines.append([row.process, "no figure" if row.code is None else row.code, *shown,
-                      "no figure" if drift is None else f"{drift:.0f}"])
-    return table(["process", "code", *[f"fc {t} C (MHz)" for t in TEMPERATURES], "drift (ppm/K)"], lines)
+                      "no figure" if drift is None else f"{drift:.0f}",
+                      "no figure" if hold is None else f"{hold:.2f}"])
+    return table(["process", "code", *[f"fc {t} C (MHz)" for t in TEMPERATURES], "drift (ppm/K)",
+                  "largest change (%)"], lines)
 
 
 def record(rows, folder, output, picture, note):
@@ -193,13 +210,16 @@ def record(rows, folder, output, picture, note):
     low, high = TEMPERATURES[0], TEMPERATURES[-1]
     circuit = textwrap.fill(
         f"The one-point trim is made at each corner. A part trimmed once at {TRIM_AT} C keeps its code as "
-        "the die temperature changes, so its corner frequency follows the temperature coefficient of the "
-        f"trimmed filter. The figures below were made on {note}, on the filter as signed off, with the "
-        "ota and cmfb extracted from their layouts and the dac, vb buffer and bias cell as schematics, "
-        "without mismatch.", 96)
+        "the die temperature changes. In tracking mode the master ota holds G at the code's ratio over "
+        "the tune cell's resistor, so fc follows that resistor and the filter's capacitors. In direct mode "
+        "vb comes from the dac's tap, so fc follows the temperature coefficient of the trimmed filter. The "
+        f"figures below were made on {note}, on the filter as signed off, with the ota and cmfb extracted "
+        "from their layouts and the dac, tune cell, vb buffer and bias cell as schematics, without "
+        "mismatch.", 96)
     vdd, vddd, passives = supplies()
     models = "typical" if set(passives.values()) == {"typ"} else \
         "at " + ", ".join(f"{key} {value}" for key, value in passives.items())
+    by_mode = {mode: [row for row in rows if row.mode == mode] for mode in MODES}
     text = f""".. ------------------------------------------------------------------------------------------------
 .. drift.rst: corner frequency over temperature at a fixed code
 .. ------------------------------------------------------------------------------------------------
@@ -216,20 +236,31 @@ Waitra corner frequency over temperature
 
 Each process was run at its nominal supply of {vdd} V with vddd = {vddd} V and the rppd, cap_cmim
 and HBT models {models}, the supplies and passives of the locked {BASE_CORNER} corner. The trim was made at
-{TRIM_AT} C by the trim bench's own procedure (fc at code 16, then the code from the ratio table),
-and fc was then measured at that code at each temperature, one ngspice run a point. The drift is
-the end-point slope (fc({high} C) - fc({low} C)) / ({high - low} K fc({TRIM_AT} C)).
+{TRIM_AT} C by the trim bench's own procedure (fc at code 16, then the code from the ratio table of
+the mode), and fc was then measured at that code at each temperature, one ngspice run a point. The
+drift is the end-point slope (fc({high} C) - fc({low} C)) / ({high - low} K fc({TRIM_AT} C)), and the
+largest change is the largest |fc(T) / fc({TRIM_AT} C) - 1| over the three temperatures.
 
-The table below gives the trimmed code and fc at each temperature.
+1.1 Tracking mode
+-----------------
 
-{figures(rows)}
+The table below gives the trimmed code and fc at each temperature in tracking mode.
+
+{figures(by_mode["track"])}
+
+1.2 Direct mode
+---------------
+
+The table below gives the same in direct mode.
+
+{figures(by_mode["direct"])}
 
 {outcome}
 
 2. Curves
 =========
 
-The figure below draws the same points, one line a process.
+The figure below draws the same points, one line a process and mode.
 
 .. image:: {os.path.basename(picture)}
 """
@@ -250,8 +281,9 @@ def draw(rows, output):
         temperatures = sorted(row.corners)
         if not temperatures:
             continue
-        label = f"{row.process}, code {row.code}"
-        axes.plot(temperatures, [row.corners[t] / 1e6 for t in temperatures], "o-", label=label)
+        label = f"{row.process} {row.mode}, code {row.code}"
+        style = "o-" if row.mode == "track" else "s--"
+        axes.plot(temperatures, [row.corners[t] / 1e6 for t in temperatures], style, label=label)
     axes.axhline(1.5, color="grey", linestyle="--", linewidth=0.8)
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("fc (MHz)")
@@ -275,6 +307,7 @@ def main(argv=None):
     parser.add_argument("-j", "--jobs", type=int, default=MAX_JOBS)
     parser.add_argument("--point", nargs=2, metavar=("PROCESS", "TEMP"), help=argparse.SUPPRESS)
     parser.add_argument("--code", type=int, help=argparse.SUPPRESS)
+    parser.add_argument("--mode", choices=MODES, default="track", help=argparse.SUPPRESS)
     args = parser.parse_args(argv)
     folder = os.path.abspath(args.dir)
 
@@ -285,7 +318,7 @@ def main(argv=None):
         try:
             os.makedirs(folder, exist_ok=True)
             with bench.quiet_stdout(os.path.join(folder, "ngspice.stdout")):
-                code, value = point(process, temperature, args.code, folder)
+                code, value = point(process, temperature, args.code, folder, args.mode)
         except Exception as error:
             print(f"drift point failed: {error}", file=sys.stderr)
             return 1
@@ -307,7 +340,7 @@ def main(argv=None):
     for row in rows:
         shown = ", ".join(f"{t} C {row.corners[t] / 1e6:.4f} MHz" for t in sorted(row.corners))
         drift = row.drift()
-        print(f"{row.process}: code {row.code}, {shown}"
+        print(f"{row.process} {row.mode}: code {row.code}, {shown}"
               + ("" if drift is None else f", {drift:.0f} ppm/K"))
         for failure in row.failures:
             print(f"  failed: {failure}", file=sys.stderr)

@@ -422,8 +422,8 @@ def code_deck(setting):
         "ibias     vbench ibias  10u",
         "",
         "* trim path as in the top level; vb loads gates only, so its dc value needs no ota",
-        "xbias     ibias ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 vcm vdd 0 bias",
-        "xdac      d0 d1 d2 d3 d4 vdac vdd vddd 0 dac",
+        "xbias     ibias ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 ib13 ib14 vcm vdd 0 bias",
+        "xdac      d0 d1 d2 d3 d4 vdac vpref vdd vddd 0 dac",
         "xbuf      vdac   vb     vb     ib11   vdd    0      vbbuf",
         "cvb       vb     0      1p",
     ]

@@ -1,8 +1,8 @@
 # ------------------------------------------------------------------------------------------------
-# stimulus.py: transmit-DAC staircase and trim register loads as PWL sources
+# stimulus.py: transmit-DAC staircase, trim register loads and mode as PWL sources
 # ------------------------------------------------------------------------------------------------
 """Staircase of a sampled sine, as the transmit DAC drives the filter, and the host's loads of the
-trim register for the function deck.
+trim register and changes of the mode input for the function deck.
 
 Sample n holds sin(2 pi f0 n / fs) from n/fs, and every step moves in a linear edge of the given
 length at the start of its sample period, so each step is exactly one sample wide.
@@ -15,7 +15,7 @@ RATE = 12e6
 EDGE = 5e-9
 
 # ---- trim register loads: (time of the first clock edge, code) ----
-LOADS = ((40e-6, 15), (55e-6, 0), (70e-6, 31), (85e-6, 21), (100e-6, 10))
+LOADS = ((60e-6, 15), (75e-6, 0), (90e-6, 31), (105e-6, 21), (125e-6, 10))
 CODE_BITS     = 5
 RESET_RELEASE = 12e-6        # s, rst_n rises after the 10 us supply ramp
 CLOCK_PERIOD  = 100e-9       # s, three rising edges a load, high for half a period
@@ -29,6 +29,12 @@ DATA_LEAD     = 100e-9       # s, d settles before the first edge
 # the same linear ramp.
 EDGE_PIECES   = 20
 SUPPLY        = "vddd"
+SUPPLY_RAMP   = 10e-6        # s, vddd from 0 V, as the function deck ramps it
+
+# ---- mode input: (time the edge starts, track), at the last code loaded ----
+# tracks rises with vddd and stays high until the first change
+MODE_CHANGES  = ((145e-6, 0), (160e-6, 1))
+FUNCTION_STOP = 180e-6       # s, end of the function deck's record
 
 
 def staircase(frequency, stop, rate=RATE, edge=EDGE, amplitude=1.0, start=0.0):
@@ -68,10 +74,13 @@ def ramp(start, rising, edge=EDGE, pieces=EDGE_PIECES, supply=SUPPLY):
     return [(start + edge * step / pieces, level(step / pieces)) for step in range(pieces + 1)]
 
 
-def logic_points(changes, edge=EDGE, pieces=EDGE_PIECES, supply=SUPPLY):
-    """PWL points of a logic input that starts low and takes each (time, high) in turn; a change to
-    the level that the input already holds adds no edge."""
+def logic_points(changes, edge=EDGE, pieces=EDGE_PIECES, supply=SUPPLY, rise=None):
+    """PWL points of a logic input that starts low, or rises with the supply from 0 to rise and
+    starts high, and takes each (time, high) in turn; a change to the level that the input
+    already holds adds no edge."""
     points, high = [(0.0, "0")], False
+    if rise:
+        points, high = points + [(rise, f"{{{supply}}}")], True
     for start, target in sorted(changes):
         if bool(target) == high:
             continue
@@ -81,6 +90,14 @@ def logic_points(changes, edge=EDGE, pieces=EDGE_PIECES, supply=SUPPLY):
         points += ramp(start, bool(target), edge, pieces, supply)[1:]
         high = bool(target)
     return points
+
+
+def source_card(name, node, points):
+    """A PWL card of logic points, six pairs a line."""
+    pairs = [f"{time:.9e} {level}" for time, level in points]
+    lines = [f"{name} {node} 0 pwl("] + ["+ " + " ".join(pairs[first:first + 6])
+                                        for first in range(0, len(pairs), 6)] + ["+ )"]
+    return "\n".join(lines)
 
 
 def register_sources(loads=LOADS, edge=EDGE, pieces=EDGE_PIECES, supply=SUPPLY):
@@ -98,19 +115,26 @@ def register_sources(loads=LOADS, edge=EDGE, pieces=EDGE_PIECES, supply=SUPPLY):
             bits[bit].append((start - DATA_LEAD, code >> bit & 1))
     cards = [("vrst", "rsts", [(RESET_RELEASE, 1)]), ("vclk", "clks", clock), ("vload", "loads", load)]
     cards += [(f"vr{bit}", f"rs{bit}", bits[bit]) for bit in range(CODE_BITS)]
-    text = []
-    for name, node, changes in cards:
-        pairs = [f"{time:.9e} {level}" for time, level in logic_points(changes, edge, pieces, supply)]
-        lines = [f"{name} {node} 0 pwl("] + ["+ " + " ".join(pairs[first:first + 6])
-                                            for first in range(0, len(pairs), 6)] + ["+ )"]
-        text.append("\n".join(lines))
+    text = [source_card(name, node, logic_points(changes, edge, pieces, supply)) for name, node, changes in cards]
     return "\n".join(text) + "\n"
+
+
+def mode_source(changes=MODE_CHANGES, edge=EDGE, pieces=EDGE_PIECES, supply=SUPPLY):
+    """The host's mode source on tracks: up with vddd, then each (time, track) with the register's
+    edges."""
+    return source_card("vtrack", "tracks", logic_points(changes, edge, pieces, supply, rise=SUPPLY_RAMP)) + "\n"
+
+
+def function_sources():
+    """Every host source of the function deck: the trim register's inputs and the mode."""
+    return register_sources() + mode_source()
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--register", action="store_true",
-                        help="write the trim register's loads of the function deck in place of a staircase")
+                        help="write the trim register's loads and the mode changes of the function deck "
+                             "in place of a staircase")
     parser.add_argument("--frequency", type=float, help="tone in Hz")
     parser.add_argument("--stop", type=float, help="end of the record in s")
     parser.add_argument("--amplitude", type=float, default=1.0, help="peak in V")
@@ -120,7 +144,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     command = " ".join(["python3 -m waitra.stimulus"] + (argv if argv is not None else sys.argv[1:]))
     if args.register:
-        what, body = "trim register loads", register_sources()
+        what, body = "trim register loads and mode changes", function_sources()
     else:
         if args.frequency is None or args.stop is None:
             parser.error("a staircase needs --frequency and --stop")

@@ -38,9 +38,10 @@ def choose_code(measured, ratios, target=TARGET):
     return int(np.argmin(np.abs(measured * ratios - target)))
 
 
-def trim(measure, ratios=None, target=TARGET):
-    """Measure fc once at code 16 with measure(code) and choose the code from the ratio table."""
-    ratios = ratio_table.load() if ratios is None else ratio_table.check(ratios)
+def trim(measure, ratios=None, target=TARGET, mode=ratio_table.TRACK):
+    """Measure fc once at code 16 with measure(code) and choose the code from the ratio table, by
+    default the mode's."""
+    ratios = ratio_table.load(mode) if ratios is None else ratio_table.check(ratios)
     try:
         measured = measure(ratio_table.CENTRE)
     except Exception as error:

@@ -21,7 +21,7 @@ rc3   c3   d3 1k
 rc4   c4   d4 1k
 
 * ---- dac, loaded by one vbbuf gate (estimated) ----
-xdac  d0 d1 d2 d3 d4 vdac vdd vddd 0 dac
+xdac  d0 d1 d2 d3 d4 vdac vpref vdd vddd 0 dac
 cin   vdac 0 0.2p
 
 * ---- quad replica: one 5 um / 2 um finger at 9 and 11 uA gives K ----

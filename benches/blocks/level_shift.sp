@@ -20,7 +20,7 @@ rc2   down d2 1k
 rc3   down d3 1k
 rc4   up   d4 1k
 
-xdac  d0 d1 d2 d3 d4 vdac vdd vddd 0 dac
+xdac  d0 d1 d2 d3 d4 vdac vpref vdd vddd 0 dac
 cin   vdac 0 0.2p
 
 .control

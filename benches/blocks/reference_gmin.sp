@@ -22,7 +22,7 @@ rd3   d3   0 1k
 rd4   d4   0 1k
 
 * ---- dac, loaded by one vbbuf gate (estimated) ----
-xdac  d0 d1 d2 d3 d4 vdac vdd vddd 0 dac
+xdac  d0 d1 d2 d3 d4 vdac vpref vdd vddd 0 dac
 cin   vdac 0 0.2p
 
 .control

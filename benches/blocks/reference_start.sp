@@ -28,7 +28,7 @@ rd2   d2 0 1k
 rd3   d3 0 1k
 rd4   vddd d4 1k
 
-xdac  d0 d1 d2 d3 d4 vdac vdd vddd 0 dac
+xdac  d0 d1 d2 d3 d4 vdac vpref vdd vddd 0 dac
 cin   vdac 0 0.2p
 
 * ---- hold switches: nMOS gates at vss, pMOS gate at vdd, released at t = 0 ----

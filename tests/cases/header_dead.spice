@@ -7,3 +7,9 @@
 .param standin_a3=2.25
 .param standin_cm1=3m
 .param standin_cm2=-7m
+.param standin_cap_tc=0
+.param standin_lock_error=0.01
+.param standin_lock_slope=0
+.param standin_lock_reference=7.5
+.param standin_lock_low=0.3
+.param standin_lock_high=0.27

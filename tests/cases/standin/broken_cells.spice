@@ -1,7 +1,8 @@
 * ------------------------------------------------------------------------------------------------
-* broken_cells.spice: stand-in cells with the code decoder missing
+* broken_cells.spice: stand-in cells without the trim and bias blocks
 * ------------------------------------------------------------------------------------------------
-* Test input only. The top level calls standin_dac, which is not here, so ngspice must stop.
+* Test input only. The top level calls bias, dac, tune and vbbuf, which are not here, so ngspice
+* must stop.
 
 .subckt standin_gm inp inn out vb
 bgm 0 out i = 60u * v(vb) / (0.3632 * pwr(1.68, 16 / 31)) * v(inp, inn)

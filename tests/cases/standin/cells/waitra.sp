@@ -5,9 +5,14 @@
 * header's standin_a3) so that THD has a closed-form answer. The supplies draw fixed currents of
 * 1.2 mA (vdd) and 0.05 mA (vddd).
 
-.subckt waitra inp inn outp outn d0 d1 d2 d3 d4 ibias vcm vdd vddd vss
-* ---- code and ladder ----
-xdac d0 d1 d2 d3 d4 vb vddd vss standin_dac
+.subckt waitra inp inn outp outn d0 d1 d2 d3 d4 track ibias vcm vdd vddd vss
+* ---- bias, code and mode, as in the top level ----
+xbias ibias ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 ib13 ib14 vcm vdd vss bias
+xdac  d0 d1 d2 d3 d4 vdac vpref vdd vddd vss dac
+xtune d0 d1 d2 d3 d4 track vdac vpref vbin vb vcm ib12 ib13 ib14 vdd vddd vss tune
+xbuf  vbin vb vb ib11 vdd vss vbbuf
+
+* ---- ladder ----
 xladder din out vb standin_ladder
 bin din 0 v = v(inp, inn)
 
@@ -21,11 +26,6 @@ rshoutn outn vss 1e12
 
 * ---- ladder nodes 1 and 2, common modes off vcm by the header's standin_cm1 and standin_cm2 ----
 xlad vcm vss standin_nodes
-
-* ---- common mode and bias ----
-vref ref vss dc 1.0
-rvcm ref vcm 1k
-rbias ibias vss 50k
 
 * ---- supply currents ----
 idd vdd vss dc 1.2m
