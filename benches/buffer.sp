@@ -125,7 +125,7 @@ print vb0_v vb31_v vb_ratio vd_ratio
 
 * ---- state at the operating point ----
 * every node common mode within 20 mV of vcm, and vb of each sweep within 1 mV of its code's
-* operating point; Vd(0) / Vd(31) within half an LSB of the tune string's 2.2 (both codes
+* operating point; Vd(0) / Vd(31) within half an LSB of the tune string's 2.66 (both codes
 * loaded); at each code the reference current within 4.5 to 10.5 uA and the loop locked (current
 * error within 0.2 %, both margins at least 50 mV) or parked at a bound with the error pointing
 * past it. Codes 0 and 31 sit at or near a bound at some corners. A master whose level shift
@@ -143,8 +143,8 @@ let vb_list[1] = abs(real(ac2.v(vbop)[0]) - vb0_v)
 let vb_list[2] = abs(real(ac3.v(vbop)[0]) - vb31_v)
 let vb_list[3] = abs(real(ac4.v(vbop)[0]) - vb31_v)
 let vb_hold_mv = 1e3*vecmax(vb_list)
-let vd_err_pct = 100*abs(vd_ratio/2.2 - 1)
-let vd_half_pct = 100*(2.2^(1/62) - 1)
+let vd_err_pct = 100*abs(vd_ratio/2.66 - 1)
+let vd_half_pct = 100*(2.66^(1/62) - 1)
 print cm_worst_mv vb_hold_mv vd_err_pct vd_half_pct
 let state_ok = 1
 if cm_worst_mv > 20 | vb_hold_mv > 1 | vd_err_pct > vd_half_pct

@@ -90,42 +90,44 @@ xrsensep refpd  mon   vss    rppd w=1u l=97.0u b=0
 * ------------------------------------------------------------------------------------------------
 * Vd: 5 uA down a geometric string, tap chosen by the code
 * ------------------------------------------------------------------------------------------------
-* R(k) from vdn to tap k is 17.45 kOhm 2.2^((31 - k) / 31), so G = 1.5 / R(k) and code 16 gives
-* 58.7 uS. Lengths at 257 ohm per um plus 70 ohm of heads. The rhigh share (-2300 ppm/K) against
-* rppd (+170 ppm/K) and the heads' -950 ppm/K leaves every R(k) at about +54 ppm/K.
-xrtune0  vdn     rt      vss    rhigh w=2u l=0.93u b=0                                           $ 0.73 kOhm at -2300 ppm/K
-xrtune1  rt      t31     vss    rppd w=1u l=64.79u b=0
-xs30      t30    t31    vss    rppd w=1u l=1.48u b=0
-xs29      t29    t30    vss    rppd w=1u l=1.52u b=0
-xs28      t28    t29    vss    rppd w=1u l=1.57u b=0
-xs27      t27    t28    vss    rppd w=1u l=1.62u b=0
-xs26      t26    t27    vss    rppd w=1u l=1.66u b=0
-xs25      t25    t26    vss    rppd w=1u l=1.71u b=0
-xs24      t24    t25    vss    rppd w=1u l=1.77u b=0
-xs23      t23    t24    vss    rppd w=1u l=1.82u b=0
-xs22      t22    t23    vss    rppd w=1u l=1.87u b=0
-xs21      t21    t22    vss    rppd w=1u l=1.93u b=0
-xs20      t20    t21    vss    rppd w=1u l=1.98u b=0
-xs19      t19    t20    vss    rppd w=1u l=2.04u b=0
-xs18      t18    t19    vss    rppd w=1u l=2.10u b=0
-xs17      t17    t18    vss    rppd w=1u l=2.16u b=0
-xs16      t16    t17    vss    rppd w=1u l=2.22u b=0
-xs15      t15    t16    vss    rppd w=1u l=2.29u b=0
-xs14      t14    t15    vss    rppd w=1u l=2.36u b=0
-xs13      t13    t14    vss    rppd w=1u l=2.42u b=0
-xs12      t12    t13    vss    rppd w=1u l=2.49u b=0
-xs11      t11    t12    vss    rppd w=1u l=2.56u b=0
-xs10      t10    t11    vss    rppd w=1u l=2.64u b=0
-xs9       t9     t10    vss    rppd w=1u l=2.71u b=0
-xs8       t8     t9     vss    rppd w=1u l=2.79u b=0
-xs7       t7     t8     vss    rppd w=1u l=2.87u b=0
-xs6       t6     t7     vss    rppd w=1u l=2.95u b=0
-xs5       t5     t6     vss    rppd w=1u l=3.03u b=0
-xs4       t4     t5     vss    rppd w=1u l=3.12u b=0
-xs3       t3     t4     vss    rppd w=1u l=3.20u b=0
-xs2       t2     t3     vss    rppd w=1u l=3.29u b=0
-xs1       t1     t2     vss    rppd w=1u l=3.38u b=0
-xs0       t0     t1     vss    rppd w=1u l=3.48u b=0
+* R(k) from vdn to tap k is 15.92 kOhm 2.66^((31 - k) / 31), so G = 1.5 / R(k) and code 16 gives
+* 58.7 uS. The span covers the corners' R C spread and +-3 sigma of the master's G error (5.6 %)
+* with about 10 % at each end. Lengths at 257 ohm per um plus 70 ohm of heads. The rhigh share
+* (-2300 ppm/K) grows toward code 31 as the heads' share (-950 ppm/K) grows toward code 0, so by
+* hand every R(k) sits near +80 ppm/K against rppd's +170 ppm/K.
+xrtune0  vdn     rt      vss    rhigh w=3u l=1.10u b=0                                           $ 0.56 kOhm at -2300 ppm/K
+xrtune1  rt      t31     vss    rppd w=1u l=59.49u b=0
+xs30      t30    t31    vss    rppd w=1u l=1.71u b=0
+xs29      t29    t30    vss    rppd w=1u l=1.78u b=0
+xs28      t28    t29    vss    rppd w=1u l=1.84u b=0
+xs27      t27    t28    vss    rppd w=1u l=1.91u b=0
+xs26      t26    t27    vss    rppd w=1u l=1.98u b=0
+xs25      t25    t26    vss    rppd w=1u l=2.05u b=0
+xs24      t24    t25    vss    rppd w=1u l=2.13u b=0
+xs23      t23    t24    vss    rppd w=1u l=2.20u b=0
+xs22      t22    t23    vss    rppd w=1u l=2.28u b=0
+xs21      t21    t22    vss    rppd w=1u l=2.37u b=0
+xs20      t20    t21    vss    rppd w=1u l=2.45u b=0
+xs19      t19    t20    vss    rppd w=1u l=2.54u b=0
+xs18      t18    t19    vss    rppd w=1u l=2.63u b=0
+xs17      t17    t18    vss    rppd w=1u l=2.72u b=0
+xs16      t16    t17    vss    rppd w=1u l=2.82u b=0
+xs15      t15    t16    vss    rppd w=1u l=2.92u b=0
+xs14      t14    t15    vss    rppd w=1u l=3.02u b=0
+xs13      t13    t14    vss    rppd w=1u l=3.12u b=0
+xs12      t12    t13    vss    rppd w=1u l=3.23u b=0
+xs11      t11    t12    vss    rppd w=1u l=3.34u b=0
+xs10      t10    t11    vss    rppd w=1u l=3.46u b=0
+xs9       t9     t10    vss    rppd w=1u l=3.58u b=0
+xs8       t8     t9     vss    rppd w=1u l=3.70u b=0
+xs7       t7     t8     vss    rppd w=1u l=3.83u b=0
+xs6       t6     t7     vss    rppd w=1u l=3.96u b=0
+xs5       t5     t6     vss    rppd w=1u l=4.10u b=0
+xs4       t4     t5     vss    rppd w=1u l=4.24u b=0
+xs3       t3     t4     vss    rppd w=1u l=4.38u b=0
+xs2       t2     t3     vss    rppd w=1u l=4.53u b=0
+xs1       t1     t2     vss    rppd w=1u l=4.69u b=0
+xs0       t0     t1     vss    rppd w=1u l=4.85u b=0
 
 * vdn sits Vd(16) / 2 below vcm: the same rppd and current as the bias cell's vcm divider
 xrb1     vdn    rb1   vss    rppd w=1u l=97.2u b=0

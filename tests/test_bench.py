@@ -16,7 +16,7 @@ from waitra.ngspice import Session
 
 BOLTZMANN = 1.380649e-23
 R = 1.68 ** (1 / 31)                 # the stand-in's code law in direct mode, the dac's
-R_TRACK = 2.2 ** (1 / 31)            # in tracking mode, the tune string's
+R_TRACK = 2.66 ** (1 / 31)            # in tracking mode, the tune string's
 TRIM_FIGURES = ["fc_mhz", "gd_ns", "atten_db", "shape_err_db", "code", "cm_err_mv"]
 LOCK_FIGURES = ["lock_error_pct", "lock_margin_mv", "lock_reference_ua"]
 FIGURE = re.compile(r"^([a-z_0-9]+) = (\S+)$")

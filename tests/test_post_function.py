@@ -200,15 +200,15 @@ def test_direct_vb_off_the_tap_gives_no_figure(tmp_path, shift):
         post.function(str(tmp_path))
 
 
-@pytest.mark.parametrize("back", [1.0130, 0.9870, 1.0258])
+@pytest.mark.parametrize("back", [1.0165, 0.9835, 1.0321])
 def test_tracking_vb_off_its_value_before_the_change_gives_no_figure(tmp_path, back):
-    # half an LSB of the tune string's law is 1.28 %
+    # half an LSB of the tune string's law is 1.59 %
     write_record(tmp_path, gains(), back=back)
     with pytest.raises(PostError, match="track mode .*tracking before the change.*half an LSB"):
         post.function(str(tmp_path))
 
 
-@pytest.mark.parametrize("direct, back", [(TAP * 1.008, 1.0), (TAP, 1.012), (TAP * 0.992, 0.988)])
+@pytest.mark.parametrize("direct, back", [(TAP * 1.008, 1.0), (TAP, 1.0145), (TAP * 0.992, 0.986)])
 def test_vb_within_half_an_lsb_stands(tmp_path, direct, back):
     write_record(tmp_path, gains(), direct=direct, back=back)
     figures = post.function(str(tmp_path))

@@ -16,7 +16,7 @@ from waitra.table import DIRECT, TRACK
 from waitra.trim import TrimError
 
 R = 1.68 ** (1 / 31)
-R_TRACK = 2.2 ** (1 / 31)
+R_TRACK = 2.66 ** (1 / 31)
 TARGET = 1.5e6
 
 
@@ -44,7 +44,7 @@ def offset_filter(offset, fc16):
 # ------------------------------------------------------------------------------------------------
 # Ratio table
 # ------------------------------------------------------------------------------------------------
-@pytest.mark.parametrize("mode, span, step", [(DIRECT, 1.68, R), (TRACK, 2.2, R_TRACK)])
+@pytest.mark.parametrize("mode, span, step", [(DIRECT, 1.68, R), (TRACK, 2.66, R_TRACK)])
 def test_ideal_table(mode, span, step):
     table = ratio_table.ideal(mode)
     assert table.size == 32
@@ -135,7 +135,7 @@ def test_table_continues_the_law_over_codes_at_a_bound():
     np.testing.assert_allclose(table[29:], 1.002 * ratio_table.ideal(TRACK)[29:], rtol=1e-12)
     assert remarks == [
         "codes that did not lock at tt (lock windows of the tracking loop missed): 26, 27, 28, 29, 30, 31",
-        "codes whose loop sat at a bound, their ratios continuing the law 2.2^(1/31) from the nearest code "
+        "codes whose loop sat at a bound, their ratios continuing the law 2.66^(1/31) from the nearest code "
         "that regulated: 29, 30, 31",
         "codes whose current error stayed within its window, their ratios as measured: 26, 27, 28",
     ]
@@ -238,10 +238,10 @@ def test_nearest_code_inside_step(mode, step, expected, fraction):
     assert abs(result.predicted / TARGET - 1) <= (step - 1) / 2
 
 
-@pytest.mark.parametrize("fc16, direct, track", [(1.1e6, 31, 28), (2.0e6, 0, 5), (0.9e6, 31, 31), (2.5e6, 0, 0)])
+@pytest.mark.parametrize("fc16, direct, track", [(1.1e6, 31, 26), (2.0e6, 0, 7), (0.9e6, 31, 31), (2.5e6, 0, 0)])
 def test_tracking_law_reaches_further(fc16, direct, track):
     # 1.1 MHz needs 1.364 times fc(16): past code 31 of the dac's 1.68 : 1 (1.285), and code
-    # 16 + ln 1.364 / ln 2.2^(1/31) = 28.2 of the tune string's 2.2 : 1
+    # 16 + ln 1.364 / ln 2.66^(1/31) = 25.8 of the tune string's 2.66 : 1
     measure, _ = geometric_filter(fc16 / TARGET, R_TRACK)
     assert trim.trim(measure, ratio_table.ideal(DIRECT)).code == direct
     assert trim.trim(measure, ratio_table.ideal(TRACK)).code == track

@@ -15,7 +15,7 @@ VB0 = 0.3632                    # V, vb at code 0, tt design
 # ---- modes and their tables ----
 TRACK, DIRECT = "track", "direct"
 MODES = (TRACK, DIRECT)
-SPANS = {TRACK: 2.2, DIRECT: SPAN}
+SPANS = {TRACK: 2.66, DIRECT: SPAN}
 FOLDER = os.path.dirname(os.path.abspath(__file__))
 TABLES = {TRACK: os.path.join(FOLDER, "ratios_track.csv"), DIRECT: os.path.join(FOLDER, "ratios.csv")}
 
@@ -32,7 +32,7 @@ def mode_of(mode):
 
 def ideal(mode=TRACK):
     """The geometric design law of the mode, r^(k - 16): r = 1.68^(1/31) for the dac's string,
-    2.2^(1/31) for the tune cell's."""
+    2.66^(1/31) for the tune cell's."""
     return (SPANS[mode_of(mode)] ** (1 / 31)) ** (np.arange(CODES) - CENTRE)
 
 

@@ -43,9 +43,10 @@ vsink8    ib8    0      0.8
 .control
 set wr_singlescale
 
-* Newton from ngspice's default start lands on a state with the master's level shift collapsed
-* and vint at a bound, which no power-up reaches; o1 beside eax and vb mid-range, as in the trim
-* bench, lead it to the lock
+* Newton from ngspice's default start can land on a state with the master's level shift
+* collapsed and vint at a bound, which no power-up reaches; o1 beside eax and vb mid-range, as in
+* the trim bench, lead it to the lock at most codes, and a state more than 1 % off is taken again
+* from a transient after a supply step
 op
 let high = v(vddd)
 set level = "$&high"
@@ -74,6 +75,13 @@ foreach code 16 0 15 31
     alter vd4 dc = $level
   end
   op
+  let first = 25 * (v(xtune.mop) - v(xtune.mon)) / ((v(xtune.mop) - v(xtune.refnd) + v(xtune.refpd) - v(xtune.mon)) / 2)
+  if abs(first) > 1
+    echo "retried at code $code: Newton's state reads $&first %, taken again from a transient after a supply step"
+    optran 0 0 0 100n 200u 0
+    op
+    optran 1 1 1 100n 10u 0
+  end
   let err_pct = 25 * (v(xtune.mop) - v(xtune.mon)) / ((v(xtune.mop) - v(xtune.refnd) + v(xtune.refpd) - v(xtune.mon)) / 2)
   let vd_mv = 1000 * (v(xtune.vdp) - v(xtune.vdn))
   let iref_ua = 1e6 * (v(xtune.mop) - v(xtune.refnd) + v(xtune.refpd) - v(xtune.mon)) / 2 / 25e3

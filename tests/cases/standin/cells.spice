@@ -41,13 +41,13 @@ bvdac vdac vss v = 0.3632 * pwr(1.68, v(code, vss) / 31)
 rvp   vp   vss 1e12
 .ends dac
 
-* ---- tune: tracking mode follows the tune string's law 2.2^(1/31) about vb(16) ----
+* ---- tune: tracking mode follows the tune string's law 2.66^(1/31) about vb(16) ----
 * The lock nodes read the header's current error (%, plus a slope in % per K from 27 C), with
 * rload four sense units, the reference current (uA) and margins to the lower and upper bound (V)
 .subckt tune d0 d1 d2 d3 d4 track vdac vp vbin vb vcm ibm ibc ibt vdd vddd vss
 bcode code vss v = (v(d0) > v(vddd) / 2 ? 1 : 0) + (v(d1) > v(vddd) / 2 ? 2 : 0)
 + + (v(d2) > v(vddd) / 2 ? 4 : 0) + (v(d3) > v(vddd) / 2 ? 8 : 0) + (v(d4) > v(vddd) / 2 ? 16 : 0)
-bvbin vbin vss v = v(track) > v(vddd) / 2 ? {standin_vb16} * pwr(2.2, (v(code, vss) - 16) / 31) : v(vdac, vss)
+bvbin vbin vss v = v(track) > v(vddd) / 2 ? {standin_vb16} * pwr(2.66, (v(code, vss) - 16) / 31) : v(vdac, vss)
 bdrop drop vss v = {standin_lock_reference} * 1e-6 * 25e3
 berror error vss v = {standin_lock_error} + {standin_lock_slope} * (temper - 27)
 bmop  mop   vss v = 1.2
