@@ -212,9 +212,12 @@ xf1       vdp    h4    e1     vss    sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p
 * ------------------------------------------------------------------------------------------------
 * mop and mon sit within a few mV of each other when locked, so one wide pair in weak inversion
 * compares them. cint holds o1 against the diode side eax rather than ground, so o1 powers up
-* beside eax, inside the steering range. The zero resistor keeps the loop damped at ff_cold, where
-* G is steepest in vb.
-xeatail  eatail tpg   vdd    vdd    sg13_hv_pmos w=4u   l=8u        as=1.36p ad=1.36p ps=8.68u  pd=8.68u   $ one unit, 1.25 uA
+* beside eax, inside the steering range. The pair's tail copies the dac's constant-gm reference,
+* so its gm rises with the vb that the corner needs, while the slope of G against vb falls (about
+* 3 : 1 from ff_cold to ss_hot): the loop's crossover then stays near one frequency. A tail from
+* the flat current left the filter's loop ringing without end at ff_cold, or slow at ss_hot. The
+* zero resistor adds phase at the crossover.
+xeatail  eatail vp    vdd    vdd    sg13_hv_pmos w=1.25u l=4u       as=0.43p ad=0.43p ps=3.18u  pd=3.18u   $ 1/8 of the dac's string feed, 1.25 uA at tt
 xeap     eax    mon   eatail vdd    sg13_hv_pmos w=40u  l=8u  ng=4  as=10.2p ad=7.6p  ps=51.02u pd=40.76u  $ 320 um2 a side, weak inversion; a wider pair's gates put a pole on rload near the crossover
 xean     o1     mop   eatail vdd    sg13_hv_pmos w=40u  l=8u  ng=4  as=10.2p ad=7.6p  ps=51.02u pd=40.76u
 xeacd    eax    eax   eaxm   vss    sg13_hv_nmos w=40u  l=16u ng=4  as=10.2p ad=7.6p  ps=51.02u pd=40.76u  $ cascoded for gain, 640 um2 for offset; W/L keeps eax about 0.6 V below the pair's sources

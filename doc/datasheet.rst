@@ -19,23 +19,30 @@ Amplifiers for Analog Applications" (M.Sc. thesis, University of Calgary, 2001, 
 and 3.5), set the corner through their common control voltage vb, and three common-mode
 feedback cells hold the ladder nodes at vcm.
 
-The -3 dB corner is trimmed to 1.5 MHz by a 5-bit code. A constant-gm reference feeds a
-geometric rppd string, so each code step moves the corner by 1.69 % and the code range covers the
-process, supply and temperature spread of the five sign-off corners. The code is held by a
-register in the 1.2 V core domain, which resets to the middle code 16.
+The -3 dB corner is trimmed to 1.5 MHz by a 5-bit code, once, at test. The IP has two modes,
+chosen by the pin track. In tracking mode (track = 1, the mode after reset) a ninth transconductor,
+the master in the tune cell, is locked by a slow loop to G = 1.5 / R(k), where R(k) is the tap of
+a geometric rppd string chosen by the code, and the loop's vb drives all eight transconductors.
+fc then follows that resistor and the ladder's capacitors, and a part trimmed at 27 C holds fc
+within a few tenths of a percent from -40 to 85 C (section 7). In direct mode (track = 0) a
+constant-gm reference feeds the dac's geometric rppd string, the code's tap drives vb, and the
+master is off; fc then drifts about -2160 ppm/K at a fixed code. The code is held by a register in
+the 1.2 V core domain, which resets to the middle code 16.
 
 ::
 
-            d[4:0] (1.2 V)       ibias (10 uA)
-                 |                    |
-            +----v-----------+   +----v----+  ib to every block, vcm
-            | dac            |   |  bias   |--------------------------------+
-            | level shifters |   +---------+                                |
-            | constant-gm    |  vdac  +-------+  vb (gates of all seven ota) |
-            | reference,     |------->| vbbuf |--------------------------+  |
-            | rppd string,   |        +-------+                          |  |
-            | switch tree    |                                           v  v
-            +----------------+
+            d[4:0], track (1.2 V)      ibias (10 uA)
+                 |                          |
+            +----v-----------+         +----v----+  ib to every block, vcm
+            | dac            |  vp     |  bias   |-----------------------------+
+            | constant-gm    |-------+ +---------+                             |
+            | reference,     | vdac  | +-----------------+                     |
+            | rppd string    |-----+ +-> tune: master ota |                     |
+            +----------------+     +---> + cmfb, R(k),    | vbin +-------+      |
+                                         | integrator,    |----->| vbbuf |--+   |
+                                         | mode mux       |<--+  +-------+  |   |
+                                         +----------------+   |     vb      v   v
+                                                              +------- to all eight ota
  inp/inn --> [Gin] --> node 1 --> [G21] --> node 2 --> [G32] --> node 3 --> outp/outn
                [GR1]<--'  ^ '--[G12]<--'  ^  '--[G23]<--'  ^  '-->[GR2]     (2 pF per side,
                           |               |                |                 line driver)
@@ -45,7 +52,8 @@ register in the 1.2 V core domain, which resets to the middle code 16.
 =======
 
 The filter's pins are listed in the table below. The trim register (section 6) is a separate
-block of the 1.2 V domain whose outputs drive d0 to d4.
+block of the 1.2 V domain whose outputs drive d0 to d4. track comes from the same domain through a
+level shifter of the dac's design, and the benches drive it through 1 kOhm like the code pins.
 
 =========  =========  ==========================================================================
 pin        direction  function
@@ -53,6 +61,7 @@ pin        direction  function
 inp, inn   input      differential input at vcm, from the transmit DAC (1 kOhm differential)
 outp, outn output     differential output at vcm, into the line driver (2 pF a side)
 d0 .. d4   input      trim code, d4 the MSB, 1.2 V logic (vddd)
+track      input      mode, 1.2 V logic (vddd): 1 tracking, 0 direct
 ibias      input      bias current, 10 uA into the pin
 vcm        output     common-mode reference, 1.0 V, made by the bias cell
 vdd        supply     3.3 V (3.0 to 3.6 V)

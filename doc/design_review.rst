@@ -212,7 +212,8 @@ AC runs on copies, found the cases below.
 
 The signed-off filter and the plan's section on its two modes were read again, and one extracted
 ota was run over temperature and vb. The findings below carry their status on the filter as it
-stands. W2 to W5 belong to the tracking mode and to power-down, which are not built yet.
+stands. W2 to W4 belong to the tracking mode, which is built (tune cell, doc/tune.rst), and W5 to
+power-down, which is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -240,21 +241,37 @@ stands. W2 to W5 belong to the tracking mode and to power-down, which are not bu
        does not cover the alpha that tracking needs with its spread.
      - blocks the tracking mode's mismatch row
      - Offset taken out, or the code's span widened.
-     - Open: the tracking mode is not built.
+     - The span is widened. The tune_offset deck over seeds 1 to 20 at tt gave a G error of 5.57 %
+       sigma (-8.6 to +8.0 %), so the span needs 1.57 (1 + 3 sigma) / (1 - 3 sigma) 1.1^2 = 2.66,
+       which the tune string now has (a step of 3.2 %; the ratio table spans 2.75 at tt). The row
+       fc_trimmed_mismatch runs in tracking mode over 20 samples at tt, ss_cold and ff_hot (run F,
+       README). Fixed by the span; taking the offset out is not built.
    * - W3
      - A Vd made from the constant-gm reference's current drifts with temperature, so the
        trimmed offset error returns.
      - bench could pass a broken circuit
      - Vd and the reference current from one temperature-flat current, and the hold row with
        mismatch samples.
-     - Open: the tracking mode is not built.
+     - Vd and the reference current come from one output of the bias cell (ib14, a copy of
+       ibias), so that current cancels from G. The row fc_hold_temperature_mismatch runs 10 samples
+       at tt (run F). The tune_offset deck still shows the master's error drifting by 0.92 % sigma
+       from 27 to -40 C and 0.72 % to 85 C, 5 of 20 seeds by more than 1 %: the offset current of
+       the master's output branches moves with temperature, which only taking the offset out
+       removes. See the row's status in the README.
    * - W4
      - The mode change read only a gain, the wake compared vb with itself, and a dead reference
        parks the loop at a bound inside the old start-up window.
      - bench could pass a broken circuit
      - The lock itself is judged, and mode changes compare vb with the locked value of the same
        mode.
-     - Open: the tracking mode is not built.
+     - The trim, hold and lock benches judge the lock (current error within 0.2 %, both margins
+       at least 50 mV, reference current 4.5 to 10.5 uA) and give no figure when it fails; the
+       function deck judges it at codes 16, 15 and 10 and after the mode change, and compares vb
+       after track 1 to 0 with the dac's tap and after 0 to 1 with its tracking value, within half
+       an LSB of each law; the startup deck judges it at the end of every case. Planted cases give
+       no figure: the dead reference never released (tt) and the integrator held at its upper
+       bound (ff_cold), both pytest runs of the startup deck, and the fault master_sense_reversed,
+       which fails tune_lock. Fixed; wake belongs to power-down, not built.
    * - W5
      - Nothing in the 3.3 V domain watches vdd, so a slow ramp with rst_n held biases the IP
        through the low-supply common-mode oscillation.
@@ -264,11 +281,11 @@ stands. W2 to W5 belong to the tracking mode and to power-down, which are not bu
      - Open: power-down is not built.
    * - X1
      - The datasheet's temperature section told an application to hold fc with the master-slave
-       loop, which the IP does not have.
+       loop, which the IP did not have.
      - wrong document
      - The sentence goes until the tracking mode is built.
-     - Datasheet, section 7, read against the cells: it now says that the IP has no tracking
-       loop and that an application that must hold fc over temperature trims again. Fixed.
+     - The tracking mode is built and measured, and the datasheet's temperature section now gives
+       both modes with their runs (section 7). Fixed.
    * - X2
      - Margins on the drawn core were thin: cm_phase_margin 67.74 degrees (ss_hot), group delay
        238.57 ns (ss_hot), attenuation at 4.5 MHz 26.28 dB (ff_cold), fc at code 0 at ff_cold

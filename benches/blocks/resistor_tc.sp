@@ -21,9 +21,9 @@ vrshhigh  rshhigh  0  {rsh_rhigh}
 * ------------------------------------------------------------------------------------------------
 * Single resistors, 1 uA each
 * ------------------------------------------------------------------------------------------------
-xlong     long     0  0  rppd  w=1u l=64.79u b=0
-xshort    short    0  0  rppd  w=1u l=1.48u  b=0
-xhigh     high     0  0  rhigh w=2u l=0.93u  b=0
+xlong     long     0  0  rppd  w=1u l=59.49u b=0
+xshort    short    0  0  rppd  w=1u l=1.71u  b=0
+xhigh     high     0  0  rhigh w=3u l=1.10u  b=0
 ilong     0  long     1u
 ishort    0  short    1u
 ihigh     0  high     1u
@@ -50,7 +50,7 @@ let rsh_high = v(rshhigh)
 * ------------------------------------------------------------------------------------------------
 * Kit model cards (resistors_mod.lib)
 * ------------------------------------------------------------------------------------------------
-* dw is the card's width offset in the subcircuit plus the model's xw; rz is per head
+* dw is the card's width offset in the subcircuit plus the model's xw; rz is per head, rzspec / w
 let tolerance_pct = 0.01
 let dw_ppd        = 0.012
 let tc1_ppd       = 170e-6
@@ -61,13 +61,15 @@ let tc2rc_ppd     = 0
 let dw_high       = -0.08
 let tc1_high      = -2300e-6
 let tc2_high      = 2.1e-6
-let rz_high       = 40
+let rz_high       = 80 / 3
 let tc1rc_high    = -2300e-6
 let tc2rc_high    = 2.1e-6
 
-* segment lengths of xs0 to xs30 and of xrtune1, in um
-compose seg values 3.48 3.38 3.29 3.20 3.12 3.03 2.95 2.87 2.79 2.71 2.64 2.56 2.49 2.42 2.36 2.29 2.22 2.16 2.10 2.04 1.98 1.93 1.87 1.82 1.77 1.71 1.66 1.62 1.57 1.52 1.48
-let long_um = 64.79
+* segment lengths of xs0 to xs30, xrtune1, and xrtune0's rhigh, in um
+compose seg values 4.85 4.69 4.53 4.38 4.24 4.10 3.96 3.83 3.70 3.58 3.46 3.34 3.23 3.12 3.02 2.92 2.82 2.72 2.63 2.54 2.45 2.37 2.28 2.20 2.13 2.05 1.98 1.91 1.84 1.78 1.71
+let long_um = 59.49
+let high_w  = 3
+let high_l  = 1.10
 
 * ------------------------------------------------------------------------------------------------
 * Resistances at -40, 27 and 85 C
@@ -88,7 +90,7 @@ foreach temperature -40 27 85
   let tcrc_high = 1 + tc1rc_high * dt + tc2rc_high * dt * dt
   let head  = 2 * rz_ppd * tcrc_ppd
   let per_um = rsh_ppd / (1 + dw_ppd) * tcr_ppd
-  let rhigh_hand = rsh_high * 0.93 / (2 + dw_high) * tcr_high + 2 * rz_high * tcrc_high
+  let rhigh_hand = rsh_high * high_l / (high_w + dw_high) * tcr_high + 2 * rz_high * tcrc_high
   let base = 6 * row
 
   alter itap0  dc = 0
@@ -106,7 +108,7 @@ foreach temperature -40 27 85
   let sim[base + 2]  = {$last}.rhigh
   let sim[base + 5]  = {$last}.rtap
   let hand[base]     = per_um * long_um + head
-  let hand[base + 1] = per_um * 1.48 + head
+  let hand[base + 1] = per_um * seg[30] + head
   let hand[base + 2] = rhigh_hand
   let hand[base + 5] = rhigh_hand + per_um * long_um + head
 
