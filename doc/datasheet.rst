@@ -20,7 +20,7 @@ and 3.5), set the corner through their common control voltage vb, and three comm
 feedback cells hold the ladder nodes at vcm.
 
 The -3 dB corner is trimmed to 1.5 MHz by a 5-bit code, once, at test. The IP has two modes,
-chosen by the pin track. In tracking mode (track = 1, the mode after reset) a ninth transconductor,
+chosen by the pin track. In tracking mode (track = 1) a ninth transconductor,
 the master in the tune cell, is locked by a slow loop to G = 1.5 / R(k), where R(k) is the tap of
 a geometric rppd string chosen by the code, and the loop's vb drives all eight transconductors.
 fc then follows that resistor and the ladder's capacitors, and a part trimmed at 27 C holds fc
@@ -73,54 +73,42 @@ vss        supply     ground
 =================
 
 The table below gives every row of the specification and the project's own rows, each with its
-worst figure over the corners that the row names and where it was found. The view says what was
-simulated: the ota and cmfb are Magic's extraction of their layouts, and the dac, vb buffer and
-bias cell are schematics with estimated wire loads. The runs are named below the table.
+worst figure over the corners that the row names and where it was found, in tracking mode. The
+view says what was simulated: the ota and cmfb are Magic's extraction of their layouts, and the
+dac, tune cell, vb buffer and bias cell are schematics with estimated wire loads. The figures come
+from run G, the sign-off run of the clean-clone ``.ci/run`` on commit 83cfea9, which had not ended
+when this datasheet was written; rows without a figure from it say so.
 
-=========================  =====================  ========================  ===========================  =============  ====
-row                        limit                  worst figure              where                        view           run
-=========================  =====================  ========================  ===========================  =============  ====
-fc_trimmed                 1.44 to 1.56 MHz       1.4852 to 1.5099 MHz      ss_hot, ff_hot               extracted      D
-fc_trimmed_mismatch        1.44 to 1.56 MHz       1.4883 to 1.5120 MHz      ss_cold and tt samples       extracted      E
-fc_code0                   at most 1.5 MHz        1.4951 MHz                ff_cold                      extracted      E
-fc_code31                  at least 1.5 MHz       1.5481 MHz                ss_hot                       extracted      E
-group_delay_100k           at most 250 ns         222.32 ns                 ss_hot                       extracted      D
-atten_4p5M                 at least 24 dB         29.15 dB                  ss_cold                      extracted      D
-thd                        at most -40 dBc        -53.73 dBc                ff_cold                      extracted      D
-noise                      at most 250 uVrms      95.91 uVrms               tt                           extracted      D
-supply_current             at most 2.5 mA         1.9832 mA                 tt                           extracted      D
-function_tt                at most 0.5 dB         0.1411 dB                 tt                           extracted      D
-function_corners           -6.52 to -5.52 dB      -6.0544 dB                ff_cold, 3.0 V               extracted      D
-buffer_phase_margin        at least 60 deg        81.78 deg                 ff_hot                       extracted      D
-cm_phase_margin            at least 60 deg        67.41 deg                 ss_hot                       extracted      D
-cm_startup                 at most 50 us          19.84 us                  ss_cold                      extracted      D
-model_agreement            at most 3 %            0.183 %                   ss_cold                      model          D
-logic_bench                0 failures             0 in 8354 checks          no corner                    RTL            D
-flow_setup_slack           at least 0 ns          15.0601 ns                slow, 5 % derate             routed         D
-flow_hold_slack            at least 0 ns          0.1394 ns                 fast, 5 % derate             routed         D
-flow_violations            0                      0                         no corner                    routed         D
-thd_stretch (stretch)      at most -50 dBc        -53.73 dBc, met           ff_cold                      extracted      D
-fc_trimmed_stretch         1.47 to 1.53 MHz       1.4852 to 1.5099, met     ss_hot, ff_hot               extracted      D
-node_cm_error_mismatch     at most 20 mV          8.62 mV                   ss_hot sample 4              extracted      D
-ota_gm_code16              45 to 79 uS            53.54 to 69.37 uS         ss_hot, ff_cold              model          D
-ota_phase                  -1.44 to -0.44 deg     -1.135 to -0.660 deg      ss_hot, ff_cold              extracted      D
-ota_phase_codes            at most 1 deg          0.404 deg                 ss_cold                      extracted      D
-core_thd                   at most -40 dBc        -51.04 dBc                ff_cold                      ota and cmfb   E
-=========================  =====================  ========================  ===========================  =============  ====
+=========================  =====================  ========================  ===========================  =============
+row                        limit                  worst figure              where                        view
+=========================  =====================  ========================  ===========================  =============
+fc_trimmed                 1.44 to 1.56 MHz       1.4800 to 1.5007 MHz      tt, ss_hot                   extracted
+fc_trimmed_mismatch        1.44 to 1.56 MHz       1.4612 to 1.5295 MHz      ff_hot, ss_cold samples      extracted
+fc_code0                   at most 1.5 MHz        1.0730 MHz                ff_hot                       extracted
+fc_code31                  at least 1.5 MHz       1.7215 MHz                ss_hot                       extracted
+group_delay_100k           at most 250 ns         222.00 ns                 tt                           extracted
+atten_4p5M                 at least 24 dB         29.28 dB                  ss_hot                       extracted
+thd                        at most -40 dBc        -53.80 dBc                ff_cold                      extracted
+noise                      at most 250 uVrms      96.97 uVrms               tt                           extracted
+supply_current             at most 2.5 mA         2.2764 mA                 tt                           extracted
+function_tt                at most 0.5 dB         0.1386 dB                 tt                           extracted
+function_corners           -6.52 to -5.52 dB      -6.0568 dB                tt, ss_cold, ss_hot          extracted
+mode_change                -6.52 to -5.52 dB      -6.0518 dB                tt, ss_cold, ss_hot          extracted
+lock_error                 within 0.2 %           0.013 %                   ss_hot                       extracted
+lock_margin                at least 50 mV         112.6 mV                  ff_cold                      extracted
+lock_reference             4.5 to 10.5 uA         6.824 to 8.251 uA         ss_hot, ff_cold              extracted
+node_cm_error_mismatch     at most 20 mV          6.21 mV                   ff_hot samples               extracted
+core_thd                   at most -40 dBc        -51.04 dBc                ff_cold                      ota and cmfb
+=========================  =====================  ========================  ===========================  =============
 
-The runs are the following:
-
-- D: the sign-off run of the clean-clone ``.ci/run`` on commit e78debc. It gave no figure for the
-  bracket at ss_cold and for one mismatch sample of the trim at ss_cold, whose operating points
-  stopped with a time step too small.
-- E: the sign-off run of the clean-clone ``.ci/run`` on commit 98d5b95, which added node shunts
-  to the bracket deck and a third solver aid to the trim bench and changed nothing else that a
-  bench runs.
-
-The mismatch rows take 20 fixed-seed samples at each of their three corners. core_thd drives one
-drawn ota with its cmfb alone. thd with 20 mismatch samples at ss_cold gave -53.10 to -54.96 dBc
-(`make samples`, on the circuit of commit 5d0a03b, before the ota's phase mend); it was not run
-again on the mended ota.
+Three mismatch samples of fc_trimmed_mismatch at ss_cold (5, 9 and 18) had given no figure after 26
+minutes in their first operating point, and function_corners and mode_change had no figure yet at
+ff_cold and ff_hot. buffer_phase_margin, cm_phase_margin, cm_startup, model_agreement, the logic
+and flow rows, ota_gm_code16, ota_phase, ota_phase_codes, fc_trimmed_direct, tune_lock and the two
+hold rows had no figure from run G yet. In the run on commit 4b0bdc3, stopped at 48 minutes,
+cm_startup was 34.86 us at tt and 45.51 us at ss_hot and cm_phase_margin 67.50 degrees at ss_hot.
+Before run G the direct mode's figures were those of run E (commit 98d5b95): fc_trimmed 1.4852 to
+1.5099 MHz and supply 1.9832 mA, with the locked rows then judged in direct mode.
 
 4. Typical curves
 =================
@@ -149,30 +137,29 @@ picks the code nearest it.
 The trim is made once at each operating condition, from one measurement. The part is reset, so
 the register holds code 16, and the -3 dB corner fc(16) is measured against the 10 kHz passband
 gain. The code k that brings fc(16) r(k) nearest 1.5 MHz is then loaded, where r(k) is the ratio
-table fc(k) / fc(16) (waitra/ratios.csv, swept at tt on the filter with the ota and cmfb
-extracted, `make ratios`). A tie goes to the lower code, and a corner beyond the table's reach
-lands on code 0 or 31. waitra/trim.py holds the procedure and tests/test_trim.py its known
-answers.
+table fc(k) / fc(16) of the mode (waitra/ratios_track.csv in tracking mode, waitra/ratios.csv in
+direct mode, each swept at tt on the filter with the ota and cmfb extracted, `make ratios`). A tie
+goes to the lower code, and a corner beyond the table's reach lands on code 0 or 31.
+waitra/trim.py holds the procedure and tests/test_trim.py its known answers for both tables.
 
-Each code step moves fc by about 1.7 %, so the trimmed fc lies within half a step (0.85 %) of
-1.5 MHz where the table is exact. The table spans fc(31) / fc(0) = 1.640 on the drawn filter,
-within 1.8 % of the dac's geometric design law at every code. The codes that the trim chose are
-given in the table below (the transistor trim inside the model bench, signoff sim on commit
-709166e; the trim bench of run D read the same fc at ss_hot and ff_hot).
+In tracking mode each code step moves fc by about 3.2 %, so the trimmed fc lies within about
+1.6 % of 1.5 MHz where the table is exact. The table spans fc(31) / fc(0) = 2.75 at tt; codes 30
+and 31 park the loop at its upper bound at tt, and the table continues the design law 2.66^(1/31)
+there. In direct mode each step moves fc by about 1.7 %, and the table spans 1.640. The codes
+that the trim chose in tracking mode are given in the table below (trim bench, run G).
 
 =======  ====  ============
 corner   code  fc (MHz)
 =======  ====  ============
-tt       15    1.4976
-ss_cold  18    1.4990
-ss_hot   28    1.4852
-ff_cold  0     1.4964
-ff_hot   10    1.5099
+tt       16    1.4800
+ss_cold  22    1.4875
+ss_hot   16    1.5007
+ff_cold  16    1.4825
+ff_hot   10    1.4907
 =======  ====  ============
 
-At ff_cold the trim lands on code 0, the end of the range, and fc at code 0 lies just below
-1.5 MHz there. The range keeps far less than the 10 % at each end that it was set for
-(failures log, section 1.15).
+Over 20 mismatch samples the trimmed codes run from 14 to 20 at tt, 21 to 26 at ss_cold and 8 to
+13 at ff_hot, well inside the range.
 
 6. Trim register
 ================
@@ -214,47 +201,60 @@ have put ideal bridges between the logic and the dac.
 7. Temperature
 ==============
 
-The trim is made at each operating condition. A part trimmed once at 27 C keeps its code, and
-its fc then follows the temperature. The table below gives fc at the code trimmed at 27 C
-(`make drift` on commit 709166e, each process at 3.3 V, vddd 1.2 V and typical passives, ota and
-cmfb extracted, no mismatch). That run's uncommitted changes left the circuit as committed.
+A part is trimmed once, at 27 C, and keeps its code. The tables below give fc at the code trimmed
+at 27 C in each mode (`make drift` on commit 83cfea9, each process at 3.3 V, vddd 1.2 V and
+typical passives, ota and cmfb extracted, no mismatch, doc/drift.rst). In tracking mode fc
+follows the tune string and the ladder's capacitors.
+
+=======  ====  ===============  ===============  ===============  =============  ==============
+process  code  fc at -40 C      fc at 27 C       fc at 85 C       drift          largest change
+               (MHz)            (MHz)            (MHz)            (ppm/K)        (%)
+=======  ====  ===============  ===============  ===============  =============  ==============
+tt       16    1.4780           1.4800           1.4779           -1             0.14
+ss       16    1.4795           1.4815           1.4796           0              0.14
+ff       16    1.4766           1.4785           1.4764           -1             0.14
+=======  ====  ===============  ===============  ===============  =============  ==============
+
+In direct mode fc follows the quad's gm at the dac's vb, as the table below gives.
 
 =======  ====  ===============  ===============  ===============  =============
 process  code  fc at -40 C      fc at 27 C       fc at 85 C       drift
                (MHz)            (MHz)            (MHz)            (ppm/K)
 =======  ====  ===============  ===============  ===============  =============
-tt       15    1.7334           1.4976           1.3282           -2164
-ss       18    1.7454           1.5048           1.3330           -2192
-ff       12    1.7233           1.4931           1.3265           -2126
+tt       15    1.7330           1.4973           1.3279           -2165
+ss       18    1.7450           1.5045           1.3327           -2192
+ff       12    1.7229           1.4927           1.3261           -2126
 =======  ====  ===============  ===============  ===============  =============
 
 .. image:: drift.png
 
-A part trimmed at 27 C at tt therefore stays within the limits of the trimmed corner (1.44 to
-1.56 MHz) only from about 9 C to 47 C, read by straight lines between the three points. The IP
-has no loop that tracks temperature. An application that must hold fc over temperature trims
-again as the die temperature moves.
+The row fc_hold_temperature holds the same figure at the five corners, each trimmed at 27 C with
+its own process, supply and passives, and over 10 mismatch samples at tt (section 3). The string
+itself moves by +60 to +85 ppm/K (resistor_tc deck), and the ota's phase and the master's third
+order move fc by about as much the other way. A part trimmed at 27 C in direct mode stays within
+1.44 to 1.56 MHz only from about 9 C to 47 C, read by straight lines between the three points, so
+an application that must hold fc over temperature in direct mode trims again as the die
+temperature moves.
 
-The drift comes from the quad's gm at a fixed vb, which falls with temperature faster than the
-constant-gm reference raises vb, because the reference's fingers run in moderate inversion, where
-K falls more slowly with temperature than in the quad. On the circuit before the ota's phase mend,
-block decks at tt and code 14 gave a gm that falls about 4400 ppm/K at a fixed vb against a vb
-that rises about 2450 ppm/K, and the filter drifted -2002 ppm/K at tt (failures log, section
-1.12). A reference of narrow fingers in strong inversion halved the drift, but it cost the
-common-mode loop its step margin at ss_hot, and it was not kept.
+The direct mode's drift comes from the quad's gm at a fixed vb, which falls with temperature
+faster than the constant-gm reference raises vb, because the reference's fingers run in moderate
+inversion, where K falls more slowly with temperature than in the quad (failures log, section
+1.12).
 
 8. Supply, area and noise
 =========================
 
-The IP draws 1.9832 mA from vdd and vddd at tt after trim, bench bias current excluded (run D),
-against the specification's 2.5 mA. The output noise integrated from 10 kHz to 1.5 MHz is
-95.91 uVrms at tt (run D, .noise after trim), against 250 uVrms. With a 300 mVpp differential
+The IP draws 2.2764 mA from vdd and vddd at tt after trim in tracking mode, bench bias current
+excluded (run G), against the specification's 2.5 mA and the plan's 2.3 mA for the tracking mode;
+the vb buffer's output stage was cut from 60 to 30 uA to pay for the tune cell (failures log,
+section 1.18). The output noise integrated from 10 kHz to 1.5 MHz is 96.97 uVrms at tt (run G,
+.noise after trim), against 250 uVrms. With a 300 mVpp differential
 input the output carries about 150 mVpp at the passband gain of 0.5, so the noise lies about 54 dB
 below the signal.
 
-The drawn ota measures 183.19 x 180.44 um and the drawn cmfb 155.85 x 126.93 um, so the seven ota
-and three cmfb take 0.29 mm2. The ladder's cap_cmim plates take another 0.02 mm2. The dac, vb
-buffer, bias cell and top level are not drawn, so no figure for the whole IP's area is given.
+The drawn ota measures 183.19 x 180.44 um and the drawn cmfb 155.85 x 126.93 um, so the eight ota
+and four cmfb take 0.34 mm2. The ladder's cap_cmim plates take another 0.02 mm2. The dac, tune
+cell, vb buffer, bias cell and top level are not drawn, so no figure for the whole IP's area is given.
 The trim register is 12 cells of 339 um2, placed and routed by the flow in a die of 99.36 x
 98.28 um.
 
@@ -325,7 +325,44 @@ their trims. On the model the codes span fc(31) / fc(0) = 1.630 to 1.639 at the 
 at code 0 at ff_cold is 1.4956 MHz, and fc at code 31 at ss_hot is 1.5479 MHz. The THD stays at
 -53.0 dBc or below at every code and corner.
 
-10. What was not run
+10. Modes
+=========
+
+track selects the mode at any time; the register's reset does not touch it, and the benches hold
+it at 1 from power-up. The tune cell's datasheet (doc/tune.rst) gives its design and block runs.
+
+In tracking mode the master takes Vd = 5 uA R(k) from the code's tap of the tune string and is
+held by the integrator at G Vd = 7.5 uA, both currents copies of ibias, so G = 1.5 / R(k): 58.7 uS
+at code 16. R(k) spans 2.66 : 1 over the codes (3.2 % a step), which covers the corners' R C spread
+and +-3 sigma of the master's G error with about 10 % at each end. The integrator's output is
+bounded between about 0.15 V and a top that follows the dac's constant-gm reference (0.64 V at
+ff_cold to 0.88 V at ss_hot), below the vb at which the quad's G peaks. A code that asks for more
+or less G than the bounds allow parks the loop at a bound: at tt, ss_hot and ff_hot code 31, and
+at ff_cold code 0. The lock is judged in every bench of the mode by the table below, and a bench
+whose lock misses a window gives no figure.
+
+=============================  ===========================  ==================================
+figure                         window                       read from
+=============================  ===========================  ==================================
+current error                  within +-0.2 % (1 % in a     voltage across rload over four times
+                               mismatch sample)             the mean drop of the sense resistors
+margin to either bound         at least 50 mV               vint - vlo and vint2 - vlo
+reference current              4.5 to 10.5 uA               the sense resistors' drop / 25 kOhm
+=============================  ===========================  ==================================
+
+A mismatch sample reads its integrator's input offset across rload as a static current error
+(0.09 % sigma over 20 seeds at tt, tune_offset), which the trim removes with the rest of the
+master's error, so its state check takes 1 %; a master with its level shift collapsed reads about
+-90 % and a parked loop a margin near 0 mV, and both still give no figure.
+
+In direct mode the dac's tap drives the vb buffer as before the tracking mode, the master, its
+cmfb and the tune cell's currents are switched off, and the trim uses the direct mode's own ratio
+table (waitra/ratios.csv). The function deck switches track from 1 to 0 and back at code 10 and
+holds vb within half an LSB of the dac's tap and then of its tracking value before the change
+(row mode_change). The IP draws most in tracking mode, where the master, its cmfb and the tune
+cell add about 300 uA, so supply_current is measured there.
+
+11. What was not run
 ====================
 
 The following was not run, or was run outside the sign-off run, as listed.
@@ -347,4 +384,14 @@ The following was not run, or was run outside the sign-off run, as listed.
   code is loaded, adds no noise to it.
 - The fixed-code drift was measured at 3.3 V with typical passives only (section 7), not over
   supply.
-- The ratio table of the trim was swept at tt alone.
+- The ratio tables of the trim were swept at tt alone, one a mode.
+- The tune cell is a schematic; it is not drawn. Its loop's phase margin was not measured by a
+  loop-break run; its stability rests on power-up transients of the block at the five corners
+  and on the function and startup decks (failures log, section 1.18).
+- The master's offset is not taken out (no chopping or auto-zero). Its drift over temperature
+  under mismatch (0.92 % sigma of G from 27 to -40 C at tt, tune_offset) is what the row
+  fc_hold_temperature_mismatch measures.
+- The control register of the plan (code, track and power-down in one register) and power-down
+  are not built: track is a pin of its own, and the IP has no pd.
+- The slow supply ramp (`make slowramp`), `make crossings` and `make sweep` were not run in
+  tracking mode.

@@ -244,8 +244,10 @@ power-down, which is not built yet.
      - The span is widened. The tune_offset deck over seeds 1 to 20 at tt gave a G error of 5.57 %
        sigma (-8.6 to +8.0 %), so the span needs 1.57 (1 + 3 sigma) / (1 - 3 sigma) 1.1^2 = 2.66,
        which the tune string now has (a step of 3.2 %; the ratio table spans 2.75 at tt). The row
-       fc_trimmed_mismatch runs in tracking mode over 20 samples at tt, ss_cold and ff_hot (run F,
-       README). Fixed by the span; taking the offset out is not built.
+       fc_trimmed_mismatch runs in tracking mode over 20 samples at tt, ss_cold and ff_hot: the
+       trimmed codes ran 14 to 20, 21 to 26 and 8 to 13 (run G, README), but three samples at
+       ss_cold gave no figure within run G's time (failures log, section 1.18). Span fixed; the
+       row's run is open, and taking the offset out is not built.
    * - W3
      - A Vd made from the constant-gm reference's current drifts with temperature, so the
        trimmed offset error returns.
@@ -254,10 +256,10 @@ power-down, which is not built yet.
        mismatch samples.
      - Vd and the reference current come from one output of the bias cell (ib14, a copy of
        ibias), so that current cancels from G. The row fc_hold_temperature_mismatch runs 10 samples
-       at tt (run F). The tune_offset deck still shows the master's error drifting by 0.92 % sigma
+       at tt (run G). The tune_offset deck still shows the master's error drifting by 0.92 % sigma
        from 27 to -40 C and 0.72 % to 85 C, 5 of 20 seeds by more than 1 %: the offset current of
        the master's output branches moves with temperature, which only taking the offset out
-       removes. See the row's status in the README.
+       removes. The row had no figure from run G yet when this was written. Open.
    * - W4
      - The mode change read only a gain, the wake compared vb with itself, and a dead reference
        parks the loop at a bound inside the old start-up window.
@@ -271,7 +273,8 @@ power-down, which is not built yet.
        an LSB of each law; the startup deck judges it at the end of every case. Planted cases give
        no figure: the dead reference never released (tt) and the integrator held at its upper
        bound (ff_cold), both pytest runs of the startup deck, and the fault master_sense_reversed,
-       which fails tune_lock. Fixed; wake belongs to power-down, not built.
+       which fails tune_lock (its run in run G not yet ended). Built; wake belongs to power-down,
+       not built.
    * - W5
      - Nothing in the 3.3 V domain watches vdd, so a slow ramp with rst_n held biases the IP
        through the low-supply common-mode oscillation.

@@ -437,6 +437,21 @@ ngspice at each corner), before commit 330f7eb.
      - the benches start Newton with o1 at 1.5 V and vb at 0.46 V, the lock check rejects the
        other state, and the last solver aid takes the operating point from a 200 us transient
        after a supply step
+   * - the filter's loop rang without end at ff_cold in the function deck (clean-clone .ci/run on
+       commit 4b0bdc3, stopped before its end): vb swung 0.26 to 0.31 V with a period near 8 us
+       and the current error by +-2 %, so the lock failed at code 16 and the run gave no figure.
+       The block's power-up, with vb loaded by the master alone, had settled there. G is about
+       three times steeper in vb at ff_cold than at ss_hot, so a tail from the flat current gave
+       the loop three times the crossover there
+     - the integrator's tail copies the dac's constant-gm reference, whose current rises with the
+       vb that the corner needs: block power-up with 1.5 pF on vb settles in 34.4, 38.6, 40.2,
+       34.5 and 31.7 us (tt, ss_cold, ss_hot, ff_cold, ff_hot) with no swing left after 60 us
+   * - open: in run G (clean-clone .ci/run on commit 83cfea9) three mismatch samples of the trim
+       at ss_cold (5, 9 and 18) stayed in their first operating point at code 16 for over 35
+       minutes, while the other 17 trimmed in about a minute each. The cause is not found; an
+       operating point taken from a transient after a supply step (optran 0 0 0) from the start was
+       tried on sample 5 and had not ended after 9 minutes on the loaded machine
+     - not mended yet
    * - supply 2.328 mA at tt in tracking mode, against the 2.3 mA budget
      - steering tail and replicas halved into 240 kOhm, and the vb buffer's output stage cut from
        60 to 30 uA (its margin fell from 91.0 to 84.0 degrees at tt): 2.288 mA

@@ -6,19 +6,26 @@ trimmed to 1.5 MHz by a 5-bit code that sets the control voltage vb of every tra
 ladder is a leapfrog simulation of the doubly terminated LC prototype, so the passband gain is
 0.5 (-6.02 dB). The transconductor is the cross-coupled quad of "Design of Low Voltage
 Operational Transconductance Amplifiers for Analog Applications" (M.Sc. thesis, University of
-Calgary, 2001, sections 3.2.1 and 3.5), whose gm = 2 K Vb carries no threshold term.
+Calgary, 2001, sections 3.2.1 and 3.5), whose gm = 2 K Vb carries no threshold term. The pin
+track selects the mode. In tracking mode (track = 1, the mode every bench powers up in) the tune
+cell locks a ninth transconductor to a code-selected rppd resistor and drives vb from that loop,
+so a part trimmed once at 27 C holds fc within 0.14 % from -40 to 85 C at typical passives
+(`make drift`). In direct mode the dac's tap drives vb, as
+before the tune cell existed, and fc drifts about -2160 ppm/K at a fixed code.
 
 ```
-            d[4:0] (1.2 V)       ibias (10 uA from the bench)
-                 |                    |
-            +----v-----------+   +----v----+  ib to every block, vcm
-            | dac            |   |  bias   |--------------------------------+
-            | level shifters |   +---------+                                |
-            | constant-gm    |  vdac  +-------+  vb (gates of all seven ota) |
-            | reference,     |------->| vbbuf |--------------------------+  |
-            | rppd string,   |        +-------+                          |  |
-            | switch tree    |                                           v  v
-            +----------------+
+            d[4:0], track (1.2 V)      ibias (10 uA from the bench)
+                 |                          |
+            +----v-----------+         +----v----+  ib to every block, vcm
+            | dac            |  vp     |  bias   |-----------------------------+
+            | constant-gm    |-------+ +---------+                             |
+            | reference,     | vdac  | +-----------------+                     |
+            | rppd string    |-----+ +-> tune: master ota |                     |
+            +----------------+     +---> + cmfb, R(k),    | vbin +-------+      |
+                                         | integrator,    |----->| vbbuf |--+   |
+                                         | mode mux       |<--+  +-------+  |   |
+                                         +----------------+   |     vb      v   v
+                                                              +------- to all eight ota
  inp/inn --> [Gin] --> node 1 --> [G21] --> node 2 --> [G32] --> node 3 --> outp/outn
                [GR1]<--'  ^ '--[G12]<--'  ^  '--[G23]<--'  ^  '-->[GR2]     (2 pF per side,
                           |               |                |                 line driver)
@@ -28,76 +35,61 @@ Calgary, 2001, sections 3.2.1 and 3.5), whose gm = 2 K Vb carries no threshold t
 ## 1. Results
 
 The table below holds the locked rows of the specification and the project's own rows. Each
-figure is the worst over the corners that its row names. Every figure comes from the sign-off run
-that `.ci/run` made on a clean clone of commit e78debc (run D), except fc_trimmed_mismatch,
-fc_code0, fc_code31 and core_thd, which come from the clean-clone run on commit 98d5b95 (run E).
-Run D gave no figure for the bracket at ss_cold and for one mismatch sample of the trim at
-ss_cold. Commit 98d5b95 added 1 TOhm node shunts to the bracket deck and a third solver aid to the
-trim bench for them and changed nothing else that a bench runs (doc/failures.rst, section 2).
+figure is the worst over the corners that its row names, and every filter row runs in tracking
+mode unless it says otherwise. The figures come from the sign-off run that `.ci/run` was making on
+a clean clone of commit 83cfea9 (run G) when these records were written; that run had not ended,
+and the rows marked "not yet in run G" had no result from it then. Earlier, the clean-clone run
+on commit 4b0bdc3 was stopped at 48 minutes, after its function deck at ff_cold had shown the
+tracking loop ringing without end (doc/failures.rst, section 1.18); commit 83cfea9 mends it.
 Every filter row runs on the drawn core: each ota and cmfb is Magic's extraction of its layout with
 every device's fingers merged into one instance (`make layout`, layout/fingers.py), and the dac,
-vb buffer and bias cell, which are not drawn, are schematics with estimated wire loads at the top
-level. signoff's own table marks these runs "schematic"; the netlist that each run simulated,
-cells.spice in its run folder, holds the ota and cmfb from build/layout/. core_thd comes from
-`signoff run signoff/core.toml`, one extracted ota with its cmfb alone. doc/datasheet.rst is the
-IP's datasheet.
+tune cell, vb buffer and bias cell, which are not drawn, are schematics with estimated wire loads
+at the top level. signoff's own table marks these runs "schematic"; the netlist that each run
+simulated, cells.spice in its run folder, holds the ota and cmfb from build/layout/. core_thd comes
+from `signoff run signoff/core.toml`, one extracted ota with its cmfb alone. doc/datasheet.rst is
+the IP's datasheet and doc/tune.rst the tune cell's.
 
-| row | limit | worst figure | view | bench, corner |
-|---|---|---|---|---|
-| fc_trimmed | 1.44 to 1.56 MHz | 1.4852 to 1.5099 MHz | ota and cmfb extracted | trim, ss_hot and ff_hot |
-| fc_trimmed_mismatch | 1.44 to 1.56 MHz, 20 samples | 1.4883 to 1.5120 MHz | ota and cmfb extracted | trim, tt, ss_cold and ff_hot, run E |
-| fc_code0 | at most 1.5 MHz | 1.4951 MHz | ota and cmfb extracted | bracket, ff_cold, run E |
-| fc_code31 | at least 1.5 MHz | 1.5481 MHz | ota and cmfb extracted | bracket, ss_hot, run E |
-| group_delay_100k | at most 250 ns | 222.32 ns | ota and cmfb extracted | trim, ss_hot |
-| atten_4p5M | at least 24 dB | 29.15 dB | ota and cmfb extracted | trim, ss_cold |
-| thd | at most -40 dBc | -53.73 dBc | ota and cmfb extracted | thd, ff_cold |
-| noise | at most 250 uVrms | 95.91 uVrms | ota and cmfb extracted | noise, tt |
-| supply_current | at most 2.5 mA | 1.9832 mA | ota and cmfb extracted | supply, tt |
-| function_tt | at most 0.5 dB | 0.1411 dB | ota and cmfb extracted | trim, tt |
-| function_corners | -6.52 to -5.52 dB | -6.0544 dB | ota and cmfb extracted, register in standard cells | function, ff_cold, 3.0 V |
-| buffer_phase_margin | at least 60 deg | 81.78 deg | ota and cmfb extracted | buffer, ff_hot |
-| cm_phase_margin | at least 60 deg | 67.41 deg | ota and cmfb extracted | cmloop, ss_hot |
-| cm_startup | at most 50 us | 19.84 us | ota and cmfb extracted | startup, ss_cold |
-| thd_stretch | at most -50 dBc | -53.73 dBc, met | ota and cmfb extracted | thd, ff_cold |
-| fc_trimmed_stretch | 1.47 to 1.53 MHz | 1.4852 to 1.5099 MHz, met | ota and cmfb extracted | trim |
-| model_agreement | at most 3 % | 0.183 % (ss_cold) | model against ota and cmfb extracted | model |
-| logic_bench | 0 failures | 0 in 8354 checks | RTL | logic |
-| flow_setup_slack | at least 0 ns | 15.0601 ns | routed register | flow, slow corner |
-| flow_hold_slack | at least 0 ns | 0.1394 ns | routed register | flow, fast corner |
-| flow_violations | 0 | 0 | routed register | flow |
-| node_cm_error_mismatch (own) | at most 20 mV, 20 samples | 8.62 mV | ota and cmfb extracted | trim, ss_hot sample 4 |
-| ota_gm_code16 (own) | 45 to 79 uS | 53.54 to 69.37 uS (ss_hot, ff_cold) | model fitted to the extracted ota | ota_fit |
-| ota_phase (own) | -1.44 to -0.44 deg | -1.135 to -0.660 deg (ss_hot, ff_cold) | ota and cmfb extracted | ota_phase |
-| ota_phase_codes (own) | at most 1 deg | 0.404 deg | ota and cmfb extracted | ota_phase, ss_cold |
-| core_thd | at most -40 dBc | -51.04 dBc | one ota and cmfb, extracted | core, run E |
+| row | limit | worst figure | bench, corner |
+|---|---|---|---|
+| fc_trimmed | 1.44 to 1.56 MHz | 1.4800 to 1.5007 MHz | trim, tt and ss_hot |
+| fc_trimmed_mismatch | 1.44 to 1.56 MHz, 20 samples | 1.4612 to 1.5295 MHz over the samples that gave a figure; samples 5, 9 and 18 at ss_cold had given none after 26 minutes (first operating point) | trim, ff_hot and ss_cold |
+| fc_code0 | at most 1.5 MHz | 1.0730 MHz | bracket, ff_hot |
+| fc_code31 | at least 1.5 MHz | 1.7215 MHz | bracket, ss_hot |
+| group_delay_100k | at most 250 ns | 222.00 ns | trim, tt |
+| atten_4p5M | at least 24 dB | 29.28 dB | trim, ss_hot |
+| thd | at most -40 dBc | -53.80 dBc | thd, ff_cold |
+| noise | at most 250 uVrms | 96.97 uVrms | noise, tt |
+| supply_current | at most 2.5 mA | 2.2764 mA | supply, tt |
+| function_tt | at most 0.5 dB | 0.1386 dB | trim, tt |
+| function_corners | -6.52 to -5.52 dB | -6.0568 dB at tt, ss_cold and ss_hot; ff not yet in run G | function |
+| mode_change (own) | -6.52 to -5.52 dB | -6.0518 dB at tt, ss_cold and ss_hot; ff not yet in run G | function |
+| lock_error (own) | within 0.2 % | 0.013 % | trim, ss_hot |
+| lock_margin (own) | at least 50 mV | 112.6 mV | trim, ff_cold |
+| lock_reference (own) | 4.5 to 10.5 uA | 6.824 to 8.251 uA | trim, ss_hot and ff_cold |
+| node_cm_error_mismatch (own) | at most 20 mV, 20 samples | 6.21 mV | trim, ff_hot |
+| buffer_phase_margin, cm_phase_margin, cm_startup, model_agreement, logic and flow rows, ota_gm_code16, ota_phase, ota_phase_codes, fc_trimmed_direct, tune_lock, fc_hold_temperature, fc_hold_temperature_mismatch | as limited | not yet in run G | |
+| core_thd | at most -40 dBc | -51.04 dBc | core, ff_cold |
 
-The project's own row node_cm_error_mismatch holds the worst node common-mode error at the
-trimmed code across 20 mismatch samples at tt, ss_hot and ff_cold. The rows ota_phase and
-ota_phase_codes hold the phase of one extracted ota's G at 1.5 MHz, with vb set for G = 60 uS,
-within 0.5 degrees of its tt value, and its spread over the vb of codes 0, 16 and 31 at each
-corner (doc/ota.rst, section 10). Before the ota was mended, that phase ran from +2.66 to -4.95
-degrees over vb 0.30 to 0.78 V at tt. The thd bench with 20 mismatch samples at ss_cold (`make
-samples`) was run on 5d0a03b's circuit, before the mend, and gave -53.10 to -54.96 dBc; it was not
-run again.
+Before run G, signoff sim on the working tree gave at tt fc_hold_temperature 0.265 %, and at the
+other corners 0.378 (ss_cold), 0.195 (ss_hot), 0.295 (ff_cold) and 0.132 % (ff_hot), on the tune
+cell before its span was widened and its integrator retuned; cm_startup 34.86 us at tt and
+45.51 us at ss_hot, and cm_phase_margin 67.50 degrees at ss_hot, came from the stopped run on
+4b0bdc3. `make drift` on commit 83cfea9 gave fc within 0.14 % from -40 to 85 C in tracking mode
+and -2126 to -2192 ppm/K in direct mode at tt, ss and ff (doc/drift.rst, datasheet section 7).
 
-The trim's ratio table was swept on the drawn filter (`make ratios`). It spans fc(31) / fc(0) =
-1.640 and follows the dac's design law within 1.8 % at every code. With the phase mended, fc at a
-fixed code is 1.58 times higher at ff_cold than at ss_hot, so the codes reach 1.5 MHz at both ends
-with little margin (fc at code 0 at ff_cold and at code 31 at ss_hot above) against the 10 % that
-the range should keep (doc/failures.rst, section 1.15). The whole filter from a 10 ms supply ramp
-runs outside the sign-off run (`make slowramp`, doc/dac.rst, section 3.4). `make crossings` runs
-each block's shortest deck, the trim and bracket at the crossings of the ranges and the function
-deck at vdd 3.0 and 3.6 V against vddd 1.08 and 1.32 V at each corner. doc/crossings.rst holds its
-last run, on the core before the phase mend; on that core the function deck ran at all 20 supply
-crossings (doc/failures.rst, section 2), and it was not run on the mended core. A part trimmed at
-27 C and kept at its code drifts about -2160 ppm/K (`make drift`, doc/drift.rst), a datasheet
-figure (doc/datasheet.rst, section 7). The project has five planted faults, each a patch applied
-to a copy: the core's supply tracks given one lane of the routing channel, too close to their
-neighbours (caught by DRC), the dac's MSB stuck (fc_code31), the quad's fingers drawn 5 um wide
-(ota_gm_code16), the ota's level shift and followers as first drawn (ota_phase) and the trim
-register's reset made synchronous (logic_bench). The figure below is the response after trim at
-every corner against the ideal Butterworth at 1.5 MHz (`make plots` on commit 709166e, ota and
-cmfb extracted).
+The project's own rows of the tracking mode judge the lock of the master ota: its current against
+the reference current, the integrator's margin to both bounds, and the reference current, at the
+trimmed code (doc/datasheet.rst, section 10). fc_trimmed_direct trims in direct mode, tune_lock
+runs the loop alone at code 16, and the hold rows trim at 27 C and read fc at -40 and 85 C. The
+project has six planted faults, each a patch applied to a copy: the core's supply tracks given one
+lane of the routing channel (caught by DRC), the dac's MSB stuck (fc_code31), the quad's fingers
+drawn 5 um wide (ota_gm_code16), the ota's level shift and followers as first drawn (ota_phase),
+the master's outputs read the wrong way round by the integrator (tune_lock) and the trim
+register's reset made synchronous (logic_bench). Two planted cases of the startup deck run in
+pytest and must give no figure: the tracking reference held dead (tt) and the integrator held at
+its upper bound (ff_cold). The figure below is the response after trim at every corner against
+the ideal Butterworth at 1.5 MHz (`make plots` on commit 709166e, ota and cmfb extracted, direct
+mode); it was not drawn again in tracking mode.
 
 ![Response after trim at the five corners](doc/response.png)
 
@@ -112,14 +104,14 @@ The project is organised as in the table below.
 
 | path | contents |
 |---|---|
-| cells/ | one hand-written SPICE subcircuit a block: ota, cmfb, dac, vbbuf, bias, and the levels above, ladder and waitra |
+| cells/ | one hand-written SPICE subcircuit a block: ota, cmfb, dac, vbbuf, bias, tune, and the levels above, ladder and waitra |
 | rtl/ | the trim register (trim_reg.sv, SystemVerilog) and its self-checking Icarus testbench |
 | flow/ | the OpenROAD flow settings and constraints of the trim register |
 | model/ | the Verilog-A model of the ota (ota.va, OpenVAF) and its subcircuit in the ota's ports |
 | layout/ | the script that draws the ota and the cmfb in Magic from the kit's device generators (draw.py), its floorplan, the merge of the extracted fingers (fingers.py) and the layout picture |
-| benches/ | the sign-off decks (bracket, function, buffer, cmloop, startup, core_thd), the slow-ramp deck of make slowramp and the shared fixture |
+| benches/ | the sign-off decks (bracket, function, buffer, cmloop, startup, core_thd), the slow-ramp deck of make slowramp, the shared fixture and the generated stimulus of the function deck |
 | benches/blocks/ | block characterisation decks, run by `make blocks CORNER=tt` |
-| waitra/ | measurement, trim procedure and ratio table, the command benches (filter, model, logic and flow), the register's netlist in SPICE (gates.py), the LU.b and wide-metal measure (rules.py), the crossings, mismatch, drift and sweep runs |
+| waitra/ | measurement, trim procedure and the ratio tables of both modes, the lock figures of the tracking loop, the command benches (filter, lock, hold, model, logic and flow), the register's netlist in SPICE (gates.py), the LU.b and wide-metal measure (rules.py), the crossings, mismatch, drift and sweep runs |
 | signoff/ | the sign-off configurations (waitra.toml for the filter, core.toml for the drawn core), the locked limits and the pending list |
 | doc/ | the IP's datasheet (datasheet.rst), datasheets of the blocks, the drawn core, the crossings, the drift and the model sweep, the design note, the design review table and the failures log |
 | tests/ | pytest of the measurement, trim, rules, ngspice session, benches, model fit, register netlist, logic bench and drift, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
@@ -140,9 +132,13 @@ A user runs two commands, `make sim` and `make test`. Each makes its own Python 
 build/venv from requirements.txt on first use. The test command is `make test`: pytest, the
 drawing of the core and its LU.b and wide-metal measure, then `signoff run` on every configuration
 in signoff/ after signoff/pending is printed. `.ci/run` installs what the run uses and calls it.
-The clean-clone run of `.ci/run` on commit 98d5b95 (run E) took 1799 s (30 minutes) on the 8 cores of the
-build machine, with nothing else running beside it. Run D, on commit e78debc, shared the cores with
-three function runs of `make crossings` for most of its length. The
+Before the tracking mode, the clean-clone run of `.ci/run` on commit 98d5b95 (run E) took 1799 s
+(30 minutes) on the 8 cores of the build machine. With the tracking mode, the stopped run on
+4b0bdc3 had not finished the filter's configuration at 48 minutes, and run G had passed 35 minutes
+with its function, hold, model and fault runs still ahead when these records were written, the
+first 12 minutes beside `make drift` on two cores; its wall time is not yet known, and the aim of
+60 minutes is not shown. The function deck now takes about 16 minutes a run, and three mismatch
+samples of the trim at ss_cold spent over 25 minutes in their first operating point. The
 filter simulates with the KLU solver, which took the operating point of the extracted filter in a
 fourteenth of Sparse 1.3's time (doc/failures.rst, section 1.9). The whole filter from a 10 ms
 supply ramp takes about 35 minutes a corner and runs by `make slowramp` instead.
@@ -157,17 +153,17 @@ supply ramp takes about 35 minutes a corner and runs by `make slowramp` instead.
 | make crossings | each block's shortest deck and the filter's trim and bracket (ota and cmfb extracted) at the crossings, and the function deck at vdd 3.0 and 3.6 V against vddd 1.08 and 1.32 V at each corner, into doc/crossings.rst |
 | make samples | one command bench over fixed mismatch seeds, ota and cmfb extracted (BENCH=thd CORNER=ff_cold SAMPLES=20) |
 | make slowramp | the whole filter from a 10 ms supply ramp at the five corners (SLOW_CORNERS=...) |
-| make ratios | sweeps the trim's ratio table on the filter at tt, the ota and cmfb extracted |
+| make ratios | sweeps the trim's ratio tables on the filter at tt, tracking and direct mode, the ota and cmfb extracted |
 | make gates | synthesises the trim register onto the kit's standard cells and writes it as SPICE (build/logic/trim_reg.sp), for the function deck |
 | make logic | the trim register's Icarus bench and OpenROAD flow, outside the sign-off run |
-| make drift | trims at 27 C and measures fc at that code at -40, 27 and 85 C for tt, ss and ff, into doc/drift.rst |
+| make drift | trims at 27 C and measures fc at that code at -40, 27 and 85 C for tt, ss and ff, in both modes, into doc/drift.rst |
 | make sweep | all 32 codes at every corner on the model filter, into doc/sweep.rst and doc/fc_code.png (20 to 27 minutes on 3 cores) |
 | make stimulus | writes the 100 kHz staircase and the trim register loads of the function deck |
 | make plots | draws doc/response.png, doc/group_delay.png and doc/layout.png |
 
-The trim measures fc once at code 16, picks the code whose ratio in waitra/ratios.csv brings fc
-nearest 1.5 MHz, and measures again at that code, all in one ngspice session, so a mismatch
-sample keeps its draw. The committed table was swept by `make ratios` on the filter with the ota
+The trim measures fc once at code 16, picks the code whose ratio in the mode's table
+(waitra/ratios_track.csv or waitra/ratios.csv) brings fc nearest 1.5 MHz, and measures again at that code, all in one ngspice session, so a mismatch
+sample keeps its draw. The committed tables were swept by `make ratios` on the filter with the ota
 and cmfb extracted, as the configurations simulate it.
 
 The function bench loads its codes through the trim register as the kit's standard cells in
