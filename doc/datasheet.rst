@@ -92,8 +92,8 @@ thd                        at most -40 dBc        -53.80 dBc                ff_c
 noise                      at most 250 uVrms      96.97 uVrms               tt                           extracted
 supply_current             at most 2.5 mA         2.2764 mA                 tt                           extracted
 function_tt                at most 0.5 dB         0.1386 dB                 tt                           extracted
-function_corners           -6.52 to -5.52 dB      -6.0568 dB                tt, ss_cold, ss_hot          extracted
-mode_change                -6.52 to -5.52 dB      -6.0518 dB                tt, ss_cold, ss_hot          extracted
+function_corners           -6.52 to -5.52 dB      -6.0617 dB                ff_hot, 3.0 V                extracted
+mode_change                -6.52 to -5.52 dB      -6.0540 dB                ff_cold, 3.0 V               extracted
 lock_error                 within 0.2 %           0.013 %                   ss_hot                       extracted
 lock_margin                at least 50 mV         112.6 mV                  ff_cold                      extracted
 lock_reference             4.5 to 10.5 uA         6.824 to 8.251 uA         ss_hot, ff_cold              extracted
@@ -102,8 +102,9 @@ core_thd                   at most -40 dBc        -51.04 dBc                ff_c
 =========================  =====================  ========================  ===========================  =============
 
 Three mismatch samples of fc_trimmed_mismatch at ss_cold (5, 9 and 18) had given no figure after 26
-minutes in their first operating point, and function_corners and mode_change had no figure yet at
-ff_cold and ff_hot. buffer_phase_margin, cm_phase_margin, cm_startup, model_agreement, the logic
+minutes in their first operating point, and function_corners and mode_change had no figure yet
+from ff_hot at 3.6 V. At ff_cold the function deck's lock held 0.07 % of current error with 63 mV
+to the lower bound after each code. buffer_phase_margin, cm_phase_margin, cm_startup, model_agreement, the logic
 and flow rows, ota_gm_code16, ota_phase, ota_phase_codes, fc_trimmed_direct, tune_lock and the two
 hold rows had no figure from run G yet. In the run on commit 4b0bdc3, stopped at 48 minutes,
 cm_startup was 34.86 us at tt and 45.51 us at ss_hot and cm_phase_margin 67.50 degrees at ss_hot.

@@ -61,8 +61,8 @@ the IP's datasheet and doc/tune.rst the tune cell's.
 | noise | at most 250 uVrms | 96.97 uVrms | noise, tt |
 | supply_current | at most 2.5 mA | 2.2764 mA | supply, tt |
 | function_tt | at most 0.5 dB | 0.1386 dB | trim, tt |
-| function_corners | -6.52 to -5.52 dB | -6.0568 dB at tt, ss_cold and ss_hot; ff not yet in run G | function |
-| mode_change (own) | -6.52 to -5.52 dB | -6.0518 dB at tt, ss_cold and ss_hot; ff not yet in run G | function |
+| function_corners | -6.52 to -5.52 dB | -6.0617 dB (9 of 10 runs; ff_hot at 3.6 V not yet in run G) | function, ff_hot, 3.0 V |
+| mode_change (own) | -6.52 to -5.52 dB | -6.0540 dB (9 of 10 runs; ff_hot at 3.6 V not yet in run G) | function, ff_cold, 3.0 V |
 | lock_error (own) | within 0.2 % | 0.013 % | trim, ss_hot |
 | lock_margin (own) | at least 50 mV | 112.6 mV | trim, ff_cold |
 | lock_reference (own) | 4.5 to 10.5 uA | 6.824 to 8.251 uA | trim, ss_hot and ff_cold |
