@@ -535,23 +535,30 @@ def quiet_stdout(path):
         os.close(saved)
 
 
+def report(name, work, label=None):
+    """Run work(setting) for the corner in SIGNOFF_* with ngspice's own output sent to a file, and
+    print its figures as name = value; an error goes to stderr and gives exit status 1."""
+    try:
+        found = setting()
+        os.makedirs(found.folder, exist_ok=True)
+        with quiet_stdout(os.path.join(found.folder, f"{name}.stdout")):
+            figures = work(found)
+    except Exception as error:
+        print(f"{label or name} bench failed: {error}", file=sys.stderr)
+        return 1
+    for key, value in figures:
+        print(f"{key} = {value}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("name", choices=sorted(BENCHES))
     parser.add_argument("--direct", action="store_true", help="direct mode: vb from the dac's tap, master off")
     parser.add_argument("--root", default=ROOT, help="project root holding cells/ladder.sp and cells/waitra.sp")
     args = parser.parse_args(argv)
-    try:
-        found = setting()
-        os.makedirs(found.folder, exist_ok=True)
-        with quiet_stdout(os.path.join(found.folder, f"{args.name}.stdout")):
-            figures = run(args.name, found, os.path.abspath(args.root), args.direct)
-    except Exception as error:
-        print(f"{args.name} bench failed: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures:
-        print(f"{name} = {value}")
-    return 0
+    root = os.path.abspath(args.root)
+    return report(args.name, lambda found: run(args.name, found, root, args.direct))
 
 
 if __name__ == "__main__":

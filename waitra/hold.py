@@ -114,17 +114,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--root", default=bench.ROOT, help="project root holding cells/ladder.sp and cells/waitra.sp")
     args = parser.parse_args(argv)
-    try:
-        found = bench.setting()
-        os.makedirs(found.folder, exist_ok=True)
-        with bench.quiet_stdout(os.path.join(found.folder, "hold.stdout")):
-            figures = run(found, os.path.abspath(args.root))
-    except Exception as error:
-        print(f"hold bench failed: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures:
-        print(f"{name} = {value}")
-    return 0
+    root = os.path.abspath(args.root)
+    return bench.report("hold", lambda found: run(found, root))
 
 
 if __name__ == "__main__":

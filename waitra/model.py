@@ -712,17 +712,8 @@ def main(argv=None):
     parser.add_argument("--root", default=ROOT, help="project root holding cells/ladder.sp and cells/waitra.sp")
     args = parser.parse_args(argv)
     name = "fit" if args.fit else "model"
-    try:
-        found = bench.setting()
-        os.makedirs(found.folder, exist_ok=True)
-        with bench.quiet_stdout(os.path.join(found.folder, f"{name}.stdout")):
-            figures = run_fit(found) if args.fit else run_agreement(found, os.path.abspath(args.root))
-    except Exception as error:
-        print(f"{name} bench failed: {error}", file=sys.stderr)
-        return 1
-    for key, value in figures:
-        print(f"{key} = {value}")
-    return 0
+    root = os.path.abspath(args.root)
+    return bench.report(name, run_fit if args.fit else lambda found: run_agreement(found, root))
 
 
 if __name__ == "__main__":

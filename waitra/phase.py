@@ -144,17 +144,7 @@ def run(setting):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.parse_args(argv)
-    try:
-        found = bench.setting()
-        os.makedirs(found.folder, exist_ok=True)
-        with bench.quiet_stdout(os.path.join(found.folder, "phase.stdout")):
-            figures = run(found)
-    except Exception as error:
-        print(f"ota_phase bench failed: {error}", file=sys.stderr)
-        return 1
-    for key, value in figures:
-        print(f"{key} = {value}")
-    return 0
+    return bench.report("phase", run, label="ota_phase")
 
 
 if __name__ == "__main__":

@@ -17,6 +17,8 @@ import re
 import subprocess
 import sys
 
+from waitra.drift import table
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK = os.path.join(ROOT, "benches", "blocks", "tune_offset.sp")
 
@@ -201,30 +203,10 @@ def span_needed(sigma_pct, spread=1.57, margin=0.10, sigmas=3.0):
 # Record
 # ------------------------------------------------------------------------------------------------
 def source_note(cell_text):
-    """The commit, the files that differ from it as git status shows them, and the hash of the
-    tune cell as run."""
-    def git(*words):
-        return subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True,
-                              check=True).stdout
-    try:
-        commit = git("rev-parse", "--short", "HEAD").strip()
-        status = git("status", "--porcelain")
-    except (OSError, subprocess.CalledProcessError):
-        return "an unknown commit"
-    changed = sorted(line[3:] for line in status.splitlines()
-                     if line[3:].startswith(("cells/", "benches/")))
-    note = f"commit {commit}"
-    if changed:
-        note += " with uncommitted changes to " + ", ".join(changed)
-    return note + f" (cells/tune.sp as run: sha256 {hashlib.sha256(cell_text.encode()).hexdigest()[:12]})"
-
-
-def table(header, lines):
-    widths = [max(len(str(item)) for item in column) for column in zip(header, *lines)]
-    rule = "  ".join("=" * width for width in widths)
-    text = [rule, "  ".join(str(item).ljust(width) for item, width in zip(header, widths)).rstrip(), rule]
-    text += ["  ".join(str(item).ljust(width) for item, width in zip(line, widths)).rstrip() for line in lines]
-    return "\n".join(text + [rule])
+    """The run's commit and uncommitted files, as the other generated records name them, and the
+    hash of the tune cell as run."""
+    from waitra import bench
+    return bench.source_note() + f" (cells/tune.sp as run: sha256 {hashlib.sha256(cell_text.encode()).hexdigest()[:12]})"
 
 
 def seed_table(runs):
