@@ -63,6 +63,11 @@ SOLVER_AIDS     = ("option rshunt=1e12", "option itl1=300", "option rshunt=1e10"
 # above vcm
 OPTRAN          = "optran 1 1 1 100n 200u 0"
 
+# 1 TOhm from every node to ground from the first operating point on: in tracking mode three
+# mismatch samples at ss_cold (5, 9 and 18) otherwise spent over 35 minutes in their first one,
+# and with it each trims in one to two minutes
+NODE_SHUNT      = "option rshunt=1e12"
+
 
 # Where the loop sits near its upper bound, Newton can land on a state with the master's level
 # shift collapsed (current error near -90 %, vint at its top); o1 started near mid-supply helps it
@@ -119,6 +124,12 @@ def setting(environment=os.environ):
         raise BenchError(f"SIGNOFF_VDDD = {vddd} V is not a core supply")
     return Setting(os.path.abspath(header), os.path.abspath(netlist), os.path.abspath(folder), vddd,
                    environment.get("SIGNOFF_CORNER", ""), environment.get("SIGNOFF_SEED", ""))
+
+
+def start(session, transient=OPTRAN):
+    """The operating-point settings that every filter session starts with."""
+    session.command(transient)
+    session.command(NODE_SHUNT)
 
 
 def source_note(root=ROOT):
@@ -513,7 +524,7 @@ def run(name, setting, root=ROOT, direct=False):
                            lock_probes=mode == TRACK), lock.NODES
     with Session(setting.folder, log=f"{name}.log", transient_op=True) as session:
         session.load_text(text, f"{name}.sp")
-        session.command(OPTRAN)
+        start(session)
         return BENCHES[name](Fixture(session, setting.vddd, mode, lock_nodes=nodes,
                                      error_window=lock.window(setting.seed)))
 

@@ -91,7 +91,7 @@ def point(process, temperature, code, folder, mode="track"):
     with Session(folder, log="drift.log", transient_op=True) as session:
         session.load_text(bench.deck(setting, ROOT, "drift", probes=True, mode=mode,
                                      lock_probes=mode == bench.TRACK), "drift.sp")
-        session.command(bench.OPTRAN)
+        bench.start(session)
         fixture = bench.Fixture(session, setting.vddd, mode)
         if code is None:
             result, (frequency, response) = bench.trimmed(fixture)

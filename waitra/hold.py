@@ -79,7 +79,7 @@ def run(setting, root=bench.ROOT):
 
     with Session(setting.folder, log="hold.log", transient_op=True) as session:
         session.load_text(bench.deck(trimmed_at, root, "hold", probes=True, lock_probes=True), "hold.sp")
-        session.command(OPTRAN)
+        bench.start(session, OPTRAN)
         fixture = bench.Fixture(session, setting.vddd, error_window=lock.window(setting.seed))
 
         def checked(temperature):

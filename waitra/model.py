@@ -648,7 +648,7 @@ def transistor_trim(setting, root=ROOT):
     """The trim bench's own trim on the transistor filter: its code and corner frequency."""
     with Session(setting.folder, log="trim.log", transient_op=True) as session:
         session.load_text(bench.deck(setting, root, "trim", probes=True), "trim.sp")
-        session.command(bench.OPTRAN)
+        bench.start(session)
         result, (frequency, response) = bench.trimmed(bench.Fixture(session, setting.vddd))
     return result.code, measure.corner_frequency(frequency, response, bench.REFERENCE)
 
@@ -658,7 +658,7 @@ def model_corner(setting, osdi, code, root=ROOT):
     with Session(setting.folder, log="model_filter.log", transient_op=True) as session:
         session.command(f"osdi {osdi}")
         session.load_text(bench.deck(setting, root, "model filter", probes=True), "model_filter.sp")
-        session.command(bench.OPTRAN)
+        bench.start(session)
         fixture = bench.Fixture(session, setting.vddd)
         value = fixture.corner(code)
         session.op()

@@ -38,7 +38,7 @@ def sweep(folder, root, header=None, netlist=None, drawn=False, mode=TRACK):
     with Session(folder, log="ratios.log", transient_op=True) as session:
         session.load_text(bench.deck(setting, root, "ratio sweep", probes=True, mode=mode, lock_probes=track),
                           "ratios.sp")
-        session.command(bench.OPTRAN)
+        bench.start(session)
         fixture = bench.Fixture(session, setting.vddd, mode, judge_lock=False)
         for code in range(CODES):
             corners[code] = fixture.corner(code)
