@@ -134,12 +134,14 @@ class Row:
             return None
 
     def hold(self):
-        """The largest |fc(T) / fc(27 C) - 1| in %, or None without every point."""
+        """The largest |fc(T) / fc(27 C) - 1| in %, as the hold bench forms it, or None without every
+        point."""
+        from waitra import hold
         try:
             drift_ppm(self.corners)
         except DriftError:
             return None
-        return max(abs(value / self.corners[TRIM_AT] - 1) for value in self.corners.values()) * 100
+        return hold.hold_pct(self.corners, TRIM_AT)
 
 
 def sweep(folder, jobs=MAX_JOBS, modes=MODES):
