@@ -446,12 +446,20 @@ ngspice at each corner), before commit 330f7eb.
      - the integrator's tail copies the dac's constant-gm reference, whose current rises with the
        vb that the corner needs: block power-up with 1.5 pF on vb settles in 34.4, 38.6, 40.2,
        34.5 and 31.7 us (tt, ss_cold, ss_hot, ff_cold, ff_hot) with no swing left after 60 us
-   * - open: in run G (clean-clone .ci/run on commit 83cfea9) three mismatch samples of the trim
-       at ss_cold (5, 9 and 18) stayed in their first operating point at code 16 for over 35
-       minutes, while the other 17 trimmed in about a minute each. The cause is not found; an
-       operating point taken from a transient after a supply step (optran 0 0 0) from the start was
-       tried on sample 5 and had not ended after 9 minutes on the loaded machine
-     - not mended yet
+   * - in run G (clean-clone .ci/run on commit 83cfea9, stopped before its end) three mismatch
+       samples of the trim at ss_cold (5, 9 and 18) stayed in their first operating point at code
+       16 for over 35 minutes, while the other 17 trimmed in about a minute each. gdb showed
+       ngspice evaluating the PSP devices, Newton still iterating. An operating point taken from a
+       transient after a supply step from the start had not ended after 9 minutes
+     - every filter session starts with 1 TOhm node shunts (bench.start, commit f0f6aed), as the
+       bracket deck already did: the three samples trim in one to two minutes (fc 1.4701, 1.4946
+       and 1.4791 MHz, codes 23, 20 and 23)
+   * - fc_hold_temperature_mismatch: over 10 samples at tt, 1.997 % (sample 1) and 1.079 %
+       (sample 3) against 1 %, the other eight 0.269 to 0.801 % (signoff sim on f0f6aed). The
+       master's error drifts with temperature under mismatch (tune_offset: 0.92 % sigma of G from
+       27 to -40 C), from the offset current of its output branches
+     - open, in signoff/pending: taking the master's offset out (chopping or auto-zero) is the
+       next attempt
    * - supply 2.328 mA at tt in tracking mode, against the 2.3 mA budget
      - steering tail and replicas halved into 240 kOhm, and the vb buffer's output stage cut from
        60 to 30 uA (its margin fell from 91.0 to 84.0 degrees at tt): 2.288 mA
