@@ -127,10 +127,11 @@ print vb0_v vb31_v vb_ratio vd_ratio
 * every node common mode within 20 mV of vcm, and vb of each sweep within 1 mV of its code's
 * operating point; Vd(0) / Vd(31) within half an LSB of the tune string's 2.66 (both codes
 * loaded); at each code the reference current within 4.5 to 10.5 uA and the loop locked (current
-* error within 0.2 %, both margins at least 50 mV) or parked at a bound with the error pointing
-* past it. Codes 0 and 31 sit at or near a bound at some corners. A master whose level shift
-* collapsed reads near -90 % at the upper bound, against about -24 % for the loop parked there at
-* ss_hot, so an error beyond -50 % is no state of the filter.
+* error, read across rload of four sense units, within 0.2 %, both margins at least 50 mV) or
+* parked at a bound with the error pointing past it. Codes 0 and 31 sit at or near a bound at
+* some corners. A master whose level shift collapsed reads near -90 % at the upper bound, against
+* about -24 % for the loop parked there at ss_hot, so an error beyond -50 % is no state of the
+* filter.
 let cm_list = vector(4)
 let cm_list[0] = real(ac1.v(cmerr)[0])
 let cm_list[1] = real(ac2.v(cmerr)[0])
@@ -158,7 +159,7 @@ foreach code 0 31
   end
   let drop = ({$oplot}.v(xtune.mop) - {$oplot}.v(xtune.refnd) + {$oplot}.v(xtune.refpd) - {$oplot}.v(xtune.mon))/2
   let ref_ua = 1e6*drop/25e3
-  let err_pct = 100*({$oplot}.v(xtune.mop) - {$oplot}.v(xtune.mon))/(drop + 1e-9)
+  let err_pct = 100*({$oplot}.v(xtune.mop) - {$oplot}.v(xtune.mon))/(4*drop + 1e-9)
   let lo_mv = 1e3*({$oplot}.v(xtune.vint) - {$oplot}.v(xtune.vlo))
   let hi_mv = 1e3*({$oplot}.v(xtune.vint2) - {$oplot}.v(xtune.vlo))
   echo "code $code: current error $&err_pct %, reference $&ref_ua uA, margins $&lo_mv and $&hi_mv mV"

@@ -79,7 +79,7 @@ iload3n 0 outn     dc 0 pwl(0 0 1 0)
 * point of its expression, so the state is checked without a separate operating point.
 vunit  unit   0 dc 0 ac 1
 bcmall cmall  0 v = max(max(abs(v(xlad.n1p) + v(xlad.n1n) - 2*v(vcm)), abs(v(xlad.n2p) + v(xlad.n2n) - 2*v(vcm))), abs(v(outp) + v(outn) - 2*v(vcm)))/2*v(unit)
-blerr  lockerr 0 v = 100*(v(xtune.mop) - v(xtune.mon))/max((v(xtune.mop) - v(xtune.refnd) + v(xtune.refpd) - v(xtune.mon))/2, 1m)*v(unit)
+blerr  lockerr 0 v = 100*(v(xtune.mop) - v(xtune.mon))/max(4*(v(xtune.mop) - v(xtune.refnd) + v(xtune.refpd) - v(xtune.mon))/2, 1m)*v(unit)
 blref  lockref 0 v = 1e6*(v(xtune.mop) - v(xtune.refnd) + v(xtune.refpd) - v(xtune.mon))/2/25e3*v(unit)
 bllo   locklo  0 v = 1e3*(v(xtune.vint) - v(xtune.vlo))*v(unit)
 blhi   lockhi  0 v = 1e3*(v(xtune.vint2) - v(xtune.vlo))*v(unit)

@@ -241,14 +241,19 @@ def test_without_cell_drops_the_ota_and_keeps_the_rest(cases):
     assert ".subckt dac" in text
 
 
-@pytest.mark.parametrize("name, words", [("two_ota.spice", "2 subcircuits"), ("open_ota.spice", "no .ends")])
-def test_without_cell_refuses_a_wrong_netlist(cases, name, words):
-    with pytest.raises(bench.BenchError, match=words):
-        model.without_cell(model.expanded(os.path.join(cases, "model", name)), "ota")
+def test_without_cell_refuses_an_open_subcircuit(cases):
+    with pytest.raises(bench.BenchError, match="no .ends"):
+        model.without_cell(model.expanded(os.path.join(cases, "model", "open_ota.spice")), "ota")
+
+
+def test_without_cell_drops_every_definition(cases):
+    # the sign-off netlist holds the extracted ota and, for the tune cell, its schematic
+    text = model.without_cell(model.expanded(os.path.join(cases, "model", "two_ota.spice")), "ota")
+    assert ".subckt ota" not in text.lower()
 
 
 def test_without_cell_needs_the_cell(cases):
-    with pytest.raises(bench.BenchError, match="0 subcircuits"):
+    with pytest.raises(bench.BenchError, match="no subcircuit named ota"):
         model.without_cell(model.expanded(os.path.join(cases, "model", "cmfb.spice")), "ota")
 
 

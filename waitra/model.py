@@ -354,7 +354,9 @@ def expanded(path, depth=0):
 
 
 def without_cell(text, cell):
-    """The netlist without the subcircuit named cell; exactly one must be there."""
+    """The netlist without every subcircuit named cell; at least one must be there. The sign-off
+    netlist holds the ota twice since the tune cell came: the extracted one first, which ngspice
+    keeps, and the schematic that signoff adds as the tune cell's own subcircuit."""
     kept, inside, found = [], False, 0
     for line in text.splitlines(keepends=True):
         words = line.split()
@@ -369,8 +371,8 @@ def without_cell(text, cell):
         kept.append(line)
     if inside:
         raise bench.BenchError(f"the subcircuit {cell} has no .ends")
-    if found != 1:
-        raise bench.BenchError(f"the netlist holds {found} subcircuits named {cell}, not one")
+    if not found:
+        raise bench.BenchError(f"the netlist holds no subcircuit named {cell}")
     return "".join(kept)
 
 
