@@ -1,7 +1,9 @@
-Waitra bracket: corner frequency at codes 0 and 31, untrimmed
+Waitra bracket: corner frequency at codes 0 and 31, untrimmed, in both modes
 * ------------------------------------------------------------------------------------------------
-* bracket.sp: corner frequency at codes 0 and 31
+* bracket.sp: corner frequency at codes 0 and 31, tracking mode, then direct mode
 * ------------------------------------------------------------------------------------------------
+* Tracking mode takes the code through the tune cell's level shifters to its resistor string,
+* direct mode through the dac's to its tap; each path brackets 1.5 MHz on its own.
 .include cells/ladder.sp
 .include cells/waitra.sp
 .include benches/fixture.sp
@@ -16,7 +18,7 @@ Waitra bracket: corner frequency at codes 0 and 31, untrimmed
 .nodeset v(xip.xtune.o1)=1.5 v(xip.vb)=0.46 v(xip.vbin)=0.46 v(xip.xtune.vint)=0.46
 
 * ---- supplies and stimulus ----
-.param b0=0 b1=0 b2=0 b3=0 b4=0
+.param b0=0 b1=0 b2=0 b3=0 b4=0 trk=1
 vdd    vdd  0 {vdd}
 vddd   vddd 0 {vddd}
 vsig   sig  0 dc 0 ac 1
@@ -25,7 +27,7 @@ vd1    d1s  0 {b1*vddd}
 vd2    d2s  0 {b2*vddd}
 vd3    d3s  0 {b3*vddd}
 vd4    d4s  0 {b4*vddd}
-vtrack tracks 0 {vddd}
+vtrack tracks 0 {trk*vddd}
 
 .control
 set num_threads=1
@@ -61,5 +63,34 @@ let rel = hdb - pass31
 meas ac fc31 when rel=-3 fall=1
 let fc31_mhz = fc31/1e6
 print fc31_mhz
+
+* direct mode, code 31, then code 0
+alterparam trk=0
+reset
+optran 1 1 1 100n 200u 0
+option rshunt=1e12
+ac dec 40 10k 20meg
+let hdb = db(v(outp)-v(outn))
+meas ac pass31d find hdb at=10k
+let rel = hdb - pass31d
+meas ac fc31d when rel=-3 fall=1
+let fc31_direct_mhz = fc31d/1e6
+print fc31_direct_mhz
+
+alterparam b0=0
+alterparam b1=0
+alterparam b2=0
+alterparam b3=0
+alterparam b4=0
+reset
+optran 1 1 1 100n 200u 0
+option rshunt=1e12
+ac dec 40 10k 20meg
+let hdb = db(v(outp)-v(outn))
+meas ac pass0d find hdb at=10k
+let rel = hdb - pass0d
+meas ac fc0d when rel=-3 fall=1
+let fc0_direct_mhz = fc0d/1e6
+print fc0_direct_mhz
 .endc
 .end
