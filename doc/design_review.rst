@@ -244,10 +244,10 @@ power-down, which is not built yet.
      - The span is widened. The tune_offset deck over seeds 1 to 20 at tt gave a G error of 5.57 %
        sigma (-8.6 to +8.0 %), so the span needs 1.57 (1 + 3 sigma) / (1 - 3 sigma) 1.1^2 = 2.66,
        which the tune string now has (a step of 3.2 %; the ratio table spans 2.75 at tt). The row
-       fc_trimmed_mismatch runs in tracking mode over 20 samples at tt, ss_cold and ff_hot: the
-       trimmed codes ran 14 to 20, 21 to 26 and 8 to 13 (run G, README), but three samples at
-       ss_cold gave no figure within run G's time (failures log, section 1.18). Span fixed; the
-       row's run is open, and taking the offset out is not built.
+       fc_trimmed_mismatch runs in tracking mode over 20 samples at tt, ss_cold and ff_hot, and
+       all 60 trimmed to 1.4612 to 1.5295 MHz in run H (README), after every filter session was
+       given 1 TOhm node shunts (failures log, section 1.18). Span fixed; taking the offset out is
+       not built (W3).
    * - W3
      - A Vd made from the constant-gm reference's current drifts with temperature, so the
        trimmed offset error returns.
@@ -256,10 +256,15 @@ power-down, which is not built yet.
        mismatch samples.
      - Vd and the reference current come from one output of the bias cell (ib14, a copy of
        ibias), so that current cancels from G. The row fc_hold_temperature_mismatch runs 10 samples
-       at tt (run G). The tune_offset deck still shows the master's error drifting by 0.92 % sigma
-       from 27 to -40 C and 0.72 % to 85 C, 5 of 20 seeds by more than 1 %: the offset current of
-       the master's output branches moves with temperature, which only taking the offset out
-       removes. The row had no figure from run G yet when this was written. Open.
+       at tt. The tune_offset deck shows the master's error drifting by 0.92 % sigma from 27 to
+       -40 C and 0.72 % to 85 C, 5 of 20 seeds by more than 1 %. In run H two of the ten samples
+       missed 1 % (1.997 and 1.079 %). A split on samples 1 to 3 puts most of the drift in the
+       master's offset against Vd, little in the reference mirrors. Three attempts are recorded in
+       the failures log (section 1.18): the cell as built, Vd doubled (the master's third order
+       then sets G and the loop leaves its lock at 85 C), and Vd raised by a quarter (sample 1
+       still 1.436 %). Chopping, judged there as two static phases and not built, would bring the
+       three samples to 0.47 to 0.83 % by estimate. Open, in signoff/pending with its best
+       figure.
    * - W4
      - The mode change read only a gain, the wake compared vb with itself, and a dead reference
        parks the loop at a bound inside the old start-up window.

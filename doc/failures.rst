@@ -454,12 +454,46 @@ ngspice at each corner), before commit 330f7eb.
      - every filter session starts with 1 TOhm node shunts (bench.start, commit f0f6aed), as the
        bracket deck already did: the three samples trim in one to two minutes (fc 1.4701, 1.4946
        and 1.4791 MHz, codes 23, 20 and 23)
-   * - fc_hold_temperature_mismatch: over 10 samples at tt, 1.997 % (sample 1) and 1.079 %
-       (sample 3) against 1 %, the other eight 0.269 to 0.801 % (signoff sim on f0f6aed). The
-       master's error drifts with temperature under mismatch (tune_offset: 0.92 % sigma of G from
-       27 to -40 C), from the offset current of its output branches
-     - open, in signoff/pending: taking the master's offset out (chopping or auto-zero) is the
-       next attempt
+   * - attempt 1 at fc_hold_temperature_mismatch, the cell as built: over 10 samples at tt,
+       1.997 % (sample 1) and 1.079 % (sample 3) against 1 %, the other eight 0.269 to 0.801 %
+       (signoff sim on f0f6aed). The master's error drifts with temperature under mismatch
+       (tune_offset: 0.92 % sigma of G from 27 to -40 C)
+     - open, in signoff/pending; split in the next row
+   * - the split, on copies of the hold bench's netlist for samples 1, 2 and 3 and tt without
+       mismatch (the 27 C headers and cells of run H's hold folders, commit cb92a0c, each
+       sample's trimmed code held, one ngspice run a sample through 27, -40 and 85 C). From 27
+       to -40 C, beyond the drift of tt without mismatch: the lock's target drop / Vd (the
+       reference mirrors and resistors) moves -0.09 % in sample 1, the master's small-signal G
+       at 300 kHz (outputs shorted by 1 uF) -1.52 %, and fc -1.88 %. So about 1.4 % of sample 1's
+       2 % is the master's offset against Vd, 0.35 % the master's gain against the filter's otas,
+       and the mirrors almost nothing (sample 3: 0.53, 0.28 and 0.13 %)
+     - the offset is the part to take out
+   * - attempt 2, Vd and the reference current doubled (5 to 10 uA down the string, 7.5 to 15 uA
+       of reference, G unchanged; the same copies): at tt and code 16 the master's large-signal
+       G falls so far below its small-signal G at Vd = 258 mV that the loop raises vb from 0.459
+       to 0.554 V and fc from 1.478 to 1.764 MHz, and at 85 C it parks at the upper bound with
+       -15 % of current error; sample 1 is not locked even at 27 C (-4.5 %)
+     - dropped: the master's third order, not its offset, then sets G, and a larger Vd leaves the
+       quad's range at the hot corners
+   * - attempt 3, Vd and the reference current raised by a quarter (6.25 uA down the string,
+       9.375 uA of reference, Vd 161 mV at tt; the same copies): fc's largest change from 27 C is
+       1.436 % in sample 1 (from 1.998), 0.740 % in sample 3 (from 1.059) and 0.248 % in sample
+       2 (from 0.415); tt without mismatch 0.158 % (from 0.133)
+     - dropped: sample 1 still misses 1 %, and a larger Vd runs into attempt 2's third order
+   * - the next step, by analysis: chopping, judged as two static phases (the same copies, the
+       master's inputs and outputs both swapped in the second phase; a chopped loop sets the mean
+       of the two phases' currents to the reference, which cancels the input offset and the
+       output offset current alike). fc's largest change from 27 C, phase 0 and phase 1 apart,
+       then the two phases combined as the arithmetic mean (an output offset current) and the
+       harmonic mean (an input offset): sample 1 1.998 and 0.907 %, combined 0.475 to 0.706 %;
+       sample 2 0.415 and 1.193 %, combined 0.775 to 0.834 %; sample 3 1.059 and 0.425 %,
+       combined 0.466 to 0.502 %; tt without mismatch 0.133 % in both phases
+     - not built: the chopper needs a clock at the IP (a new pin, or an oscillator that the
+       benches' operating points can hold still), switches at the master's inputs and outputs,
+       and a transient bench for the ripple on vb and the filter's spurs. The three samples would
+       meet 1 % by this estimate, but samples 4 to 10 were not run and sample 2 keeps 0.8 % from
+       the master's gain against the filter's otas, which chopping does not remove. The row stays
+       open in signoff/pending with attempt 1's figure, the best on the product
    * - supply 2.328 mA at tt in tracking mode, against the 2.3 mA budget
      - steering tail and replicas halved into 240 kOhm, and the vb buffer's output stage cut from
        60 to 30 uA (its margin fell from 91.0 to 84.0 degrees at tt): 2.288 mA
