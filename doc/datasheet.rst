@@ -76,40 +76,53 @@ The table below gives every row of the specification and the project's own rows,
 worst figure over the corners that the row names and where it was found, in tracking mode. The
 view says what was simulated: the ota and cmfb are Magic's extraction of their layouts, and the
 dac, tune cell, vb buffer and bias cell are schematics with estimated wire loads. The figures come
-from run G, the sign-off run of the clean-clone ``.ci/run`` on commit 83cfea9, which had not ended
-when this datasheet was written; rows without a figure from it say so.
+from run H, the sign-off run of the clean-clone ``.ci/run`` on commit cb92a0c, except
+buffer_phase_margin and model_agreement, which come from run I (README, section 4), since run H's
+buffer and model benches had faults that run I's commit mends.
 
-=========================  =====================  ========================  ===========================  =============
-row                        limit                  worst figure              where                        view
-=========================  =====================  ========================  ===========================  =============
-fc_trimmed                 1.44 to 1.56 MHz       1.4800 to 1.5007 MHz      tt, ss_hot                   extracted
-fc_trimmed_mismatch        1.44 to 1.56 MHz       1.4612 to 1.5295 MHz      ff_hot, ss_cold samples      extracted
-fc_code0                   at most 1.5 MHz        1.0730 MHz                ff_hot                       extracted
-fc_code31                  at least 1.5 MHz       1.7215 MHz                ss_hot                       extracted
-group_delay_100k           at most 250 ns         222.00 ns                 tt                           extracted
-atten_4p5M                 at least 24 dB         29.28 dB                  ss_hot                       extracted
-thd                        at most -40 dBc        -53.80 dBc                ff_cold                      extracted
-noise                      at most 250 uVrms      96.97 uVrms               tt                           extracted
-supply_current             at most 2.5 mA         2.2764 mA                 tt                           extracted
-function_tt                at most 0.5 dB         0.1386 dB                 tt                           extracted
-function_corners           -6.52 to -5.52 dB      -6.0617 dB                ff_hot, 3.0 V                extracted
-mode_change                -6.52 to -5.52 dB      -6.0540 dB                ff_cold, 3.0 V               extracted
-lock_error                 within 0.2 %           0.013 %                   ss_hot                       extracted
-lock_margin                at least 50 mV         112.6 mV                  ff_cold                      extracted
-lock_reference             4.5 to 10.5 uA         6.824 to 8.251 uA         ss_hot, ff_cold              extracted
-node_cm_error_mismatch     at most 20 mV          6.21 mV                   ff_hot samples               extracted
-core_thd                   at most -40 dBc        -51.04 dBc                ff_cold                      ota and cmfb
-=========================  =====================  ========================  ===========================  =============
+==========================  =====================  ========================  ===========================  ================
+row                         limit                  worst figure              where                        view
+==========================  =====================  ========================  ===========================  ================
+fc_trimmed                  1.44 to 1.56 MHz       1.4800 to 1.5007 MHz      tt, ss_hot                   extracted
+fc_trimmed_mismatch         1.44 to 1.56 MHz       1.4612 to 1.5295 MHz      ff_hot, ss_cold samples      extracted
+fc_code0                    at most 1.5 MHz        1.0730 MHz                ff_hot                       extracted
+fc_code31                   at least 1.5 MHz       1.7215 MHz                ss_hot                       extracted
+group_delay_100k            at most 250 ns         221.99 ns                 tt                           extracted
+atten_4p5M                  at least 24 dB         29.28 dB                  ss_hot                       extracted
+thd                         at most -40 dBc        -53.80 dBc                ff_cold                      extracted
+noise                       at most 250 uVrms      96.97 uVrms               tt                           extracted
+supply_current              at most 2.5 mA         2.2764 mA                 tt                           extracted
+function_tt                 at most 0.5 dB         0.1386 dB                 tt                           extracted
+function_corners            -6.52 to -5.52 dB      -6.0617 dB                ff_hot, 3.0 V                extracted
+buffer_phase_margin         at least 60 deg        79.928 deg                ff_hot, run I                extracted
+cm_phase_margin             at least 60 deg        67.50 deg                 ss_hot                       extracted
+cm_startup                  at most 50 us          40.23 us                  ss_hot                       extracted
+model_agreement             at most 3 %            0.119 %                   tt, run I                    model
+logic_bench                 0 failures             0                         no corner                    RTL
+flow_setup_slack            at least 0 ns          15.0601 ns                slow, 5 % derate             routed
+flow_hold_slack             at least 0 ns          0.1394 ns                 fast, 5 % derate             routed
+flow_violations             0                      0                         no corner                    routed
+thd_stretch (stretch)       at most -50 dBc        -53.80 dBc, met           ff_cold                      extracted
+fc_trimmed_stretch          1.47 to 1.53 MHz       1.4800 to 1.5007, met     tt, ss_hot                   extracted
+node_cm_error_mismatch      at most 20 mV          6.12 mV                   ss_hot sample 3              extracted
+ota_gm_code16               45 to 79 uS            53.53 to 69.35 uS         ss_hot, ff_cold              model
+ota_phase                   -1.44 to -0.44 deg     -1.135 to -0.660 deg      ss_hot, ff_cold              extracted
+ota_phase_codes             at most 1 deg          0.405 deg                 ss_cold                      extracted
+fc_trimmed_direct           1.44 to 1.56 MHz       1.4849 to 1.5095 MHz      ss_hot, ff_hot               extracted
+lock_error                  within 0.2 %           -0.0131 %                 ss_hot                       extracted
+lock_margin                 at least 50 mV         112.6 mV                  ff_cold                      extracted
+lock_reference              4.5 to 10.5 uA         6.824 to 8.251 uA         ss_hot, ff_cold              extracted
+tune_lock                   within 0.2 %           -0.0131 %                 ss_hot                       master extracted
+mode_change                 -6.52 to -5.52 dB      -6.0540 dB                ff_cold, 3.0 V               extracted
+fc_hold_temperature         at most 1 %            0.254 %                   ss_cold                      extracted
+fc_hold_temperature_mism.   at most 1 %            1.997 %, unmet            tt sample 1                  extracted
+core_thd                    at most -40 dBc        -51.04 dBc                ff_cold                      ota and cmfb
+==========================  =====================  ========================  ===========================  ================
 
-Three mismatch samples of fc_trimmed_mismatch at ss_cold (5, 9 and 18) had given no figure after 26
-minutes in their first operating point, and function_corners and mode_change had no figure yet
-from ff_hot at 3.6 V. At ff_cold the function deck's lock held 0.07 % of current error with 63 mV
-to the lower bound after each code. buffer_phase_margin, cm_phase_margin, cm_startup, model_agreement, the logic
-and flow rows, ota_gm_code16, ota_phase, ota_phase_codes, fc_trimmed_direct, tune_lock and the two
-hold rows had no figure from run G yet. In the run on commit 4b0bdc3, stopped at 48 minutes,
-cm_startup was 34.86 us at tt and 45.51 us at ss_hot and cm_phase_margin 67.50 degrees at ss_hot.
-Before run G the direct mode's figures were those of run E (commit 98d5b95): fc_trimmed 1.4852 to
-1.5099 MHz and supply 1.9832 mA, with the locked rows then judged in direct mode.
+fc_hold_temperature_mismatch (10 samples at tt) is unmet and stands in signoff/pending: samples 1
+and 3 read 1.997 and 1.079 %, the other eight 0.269 to 0.801 % (section 7, failures log 1.18).
+Before the tracking mode, run E (commit 98d5b95) judged the locked rows in direct mode, with
+fc_trimmed 1.4852 to 1.5099 MHz and supply 1.9832 mA.
 
 4. Typical curves
 =================
@@ -339,8 +352,10 @@ and +-3 sigma of the master's G error with about 10 % at each end. The integrato
 bounded between about 0.15 V and a top that follows the dac's constant-gm reference (0.64 V at
 ff_cold to 0.88 V at ss_hot), below the vb at which the quad's G peaks. A code that asks for more
 or less G than the bounds allow parks the loop at a bound: at tt, ss_hot and ff_hot code 31, and
-at ff_cold code 0. The lock is judged in every bench of the mode by the table below, and a bench
-whose lock misses a window gives no figure.
+at ff_cold code 0. The lock is judged in every bench of the mode by the table below. A bench of
+the filter whose lock misses a window gives no figure; the lock bench, the loop alone, prints the
+missed lock's figures as they stand after its solver aids, and its rows tune_lock,
+tune_lock_margin and tune_lock_reference judge them.
 
 =============================  ===========================  ==================================
 figure                         window                       read from
@@ -354,7 +369,8 @@ reference current              4.5 to 10.5 uA               the sense resistors'
 A mismatch sample reads its integrator's input offset across rload as a static current error
 (0.09 % sigma over 20 seeds at tt, tune_offset), which the trim removes with the rest of the
 master's error, so its state check takes 1 %; a master with its level shift collapsed reads about
--90 % and a parked loop a margin near 0 mV, and both still give no figure.
+-90 % and a parked loop a margin near 0 mV, and both still give no figure in the filter's
+benches and miss tune_lock or tune_lock_margin in the lock bench.
 
 In direct mode the dac's tap drives the vb buffer as before the tracking mode, the master, its
 cmfb and the tune cell's currents are switched off, and the trim uses the direct mode's own ratio

@@ -271,15 +271,19 @@ power-down, which is not built yet.
      - bench could pass a broken circuit
      - The lock itself is judged, and mode changes compare vb with the locked value of the same
        mode.
-     - The trim, hold and lock benches judge the lock (current error within 0.2 %, both margins
-       at least 50 mV, reference current 4.5 to 10.5 uA) and give no figure when it fails; the
+     - The trim and hold benches judge the lock (current error within 0.2 %, both margins at
+       least 50 mV, reference current 4.5 to 10.5 uA) and give no figure when it fails; the lock
+       bench, the loop alone, prints the three figures as they stand, and the rows tune_lock,
+       tune_lock_margin and tune_lock_reference hold them to the same windows; the
        function deck judges it at codes 16, 15 and 10 and after the mode change, and compares vb
        after track 1 to 0 with the dac's tap and after 0 to 1 with its tracking value, within half
        an LSB of each law; the startup deck judges it at the end of every case. Planted cases give
        no figure: the dead reference never released (tt) and the integrator held at its upper
-       bound (ff_cold), both pytest runs of the startup deck, and the fault master_sense_reversed,
-       which fails tune_lock (its run in run G not yet ended). Built; wake belongs to power-down,
-       not built.
+       bound (ff_cold), both pytest runs of the startup deck. The fault master_sense_reversed
+       parks the loop at its lower bound and fails tune_lock (-64.64 %) and tune_lock_margin
+       (0.2 mV) at tt (signoff sim of the lock bench on a patched copy); in run I it still gave
+       no figure, which signoff counts as no catch, and the lock bench now prints the missed lock.
+       Built; wake belongs to power-down, not built.
    * - W5
      - Nothing in the 3.3 V domain watches vdd, so a slow ramp with rst_n held biases the IP
        through the low-supply common-mode oscillation.

@@ -626,6 +626,33 @@ or a wrong one.
      - vb walks in steps of at most 20 mV, every operating point's shift is checked against
        0.8 vb within 10 %, and a miss is retried with 1 TOhm node shunts and then more Newton
        steps: ss_cold runs in about 3 minutes, and a dead shift loop gives no figure (pytest)
+   * - buffer, cmloop
+     - run H (clean-clone .ci/run on cb92a0c): at ss_hot and ff_hot, where code 31 parks the
+       tracking loop at its upper bound, the buffer bench read the parked loop's current error
+       as -116 and -88 %, beyond the -50 % that marks a collapsed master, and gave no figure. The
+       two decks divided the voltage across rload by one sense unit's drop, and rload is four
+     - the error is read across four units, as in waitra/lock.py: -29 and -22 % there, 80.587
+       and 79.928 degrees (signoff sim at ss_hot and ff_hot)
+   * - model
+     - run H: the model bench refused the sign-off netlist, which holds the ota twice since the
+       tune cell came (the extracted one first, which ngspice keeps, and the schematic one that
+       signoff adds for the tune cell)
+     - every definition of the cell is dropped: 0.119 % at tt and 0.041 % at ss_hot (signoff sim)
+   * - faults
+     - run H: the patch master_sense_reversed no longer applied after the integrator's tail was
+       changed in cells/tune.sp, and dac_msb_stuck no longer failed fc_code31, since tracking
+       mode takes the code through the tune cell's own level shifters, not the dac's
+     - the patch made against the current cell; fc_code0_direct and fc_code31_direct bracket
+       the direct mode's path, dac_msb_stuck is aimed at fc_code31_direct (1.496 MHz at tt with
+       the fault) and tune_msb_stuck, the tune cell's MSB stuck, at fc_code31 (1.430 MHz at tt)
+   * - lock
+     - run I (clean-clone .ci/run on 734c513): master_sense_reversed made the lock bench give no
+       figure, which signoff counts as no catch, since a fault must turn a passing item into a
+       failing one
+     - the lock bench prints the missed lock's figures after its solver aids, judged by
+       tune_lock and the new rows tune_lock_margin and tune_lock_reference: -64.64 % and 0.2 mV
+       at tt with the fault (signoff sim on a patched copy); the filter's benches still refuse a
+       missed lock
 
 3. Layout
 =========

@@ -431,6 +431,32 @@ budget of the architecture (section 5) allows. The other way is the one that the
 auto-zero), which would also remove most of the drift of section 4.3 and let the span return to
 about 1.9 : 1.
 
+4.5 Drift of the filter under mismatch
+--------------------------------------
+
+The row fc_hold_temperature_mismatch trims the whole filter at 27 C and reads fc at -40 and 85
+C over 10 mismatch samples at tt; two of them miss 1 % (1.997 and 1.079 %, README). Copies of the
+hold bench's netlist for samples 1 to 3 and tt without mismatch, each at its trimmed code,
+printed at each temperature the lock's target drop / Vd, the master's small-signal G at 300 kHz
+with its outputs shorted by 1 uF, and fc. The table below gives each change from 27 to -40 C less
+the change of tt without mismatch (failures log, section 1.18, where the runs are named).
+
+========  ==============  ===============  ========
+sample    drop / Vd (%)   master's G (%)   fc (%)
+========  ==============  ===============  ========
+1         -0.09           -1.52            -1.88
+2         -0.09           +0.20            -0.29
+3         -0.13           -0.66            -0.94
+========  ==============  ===============  ========
+
+The master's small-signal G moves against its lock target by the drift of its offset against
+Vd (sample 1: -1.43 %); fc moves against the master's G by the gain mismatch of the filter's
+otas (sample 1: -0.35 %), and the reference mirrors and resistors move little. Raising Vd
+shrinks the offset's share but raises the third order's: at Vd = 161 mV sample 1 still moved
+1.436 %, and at 258 mV the loop left its lock at 85 C. Chopping Vd and the output sense
+together cancels the offset; judged as two static phases it would leave 0.47 to 0.83 % on
+these three samples. It is not built.
+
 5. Simulation notes
 ===================
 

@@ -153,11 +153,32 @@ def test_trim_bench_refuses_a_latched_node(cases, root, tmp_path):
     ("reversed sense", {"lock_error": 12, "lock_low": 0.0005}, "lower bound 0.5 mV"),
     ("loop at its top", {"lock_high": 0.03}, "upper bound 30.0 mV"),
 ])
-@pytest.mark.parametrize("name", ["trim", "lock", "thd"])
+@pytest.mark.parametrize("name", ["trim", "thd"])
 def test_bench_refuses_a_failed_lock(cases, root, tmp_path, name, case, parameters, message):
     done = run_bench(name, cases, root, environment(cases, tmp_path, planted(cases, tmp_path, **parameters)))
     fails_quietly(done)
     assert "not locked" in done.stderr and message in done.stderr
+
+
+@pytest.mark.parametrize("parameters, error, margin, reference", [
+    ({"lock_reference": 0, "lock_low": 0}, None, 0.0, 0.0),
+    ({"lock_error": -90, "lock_high": 0.002}, -90.0, 2.0, 7.5),
+    ({"lock_error": 12, "lock_low": 0.0005}, 12.0, 0.5, 7.5),
+    ({"lock_high": 0.03}, 0.01, 30.0, 7.5),
+])
+def test_lock_bench_reports_a_failed_lock_as_it_stands(cases, root, tmp_path, parameters, error, margin, reference):
+    # the loop alone is judged by its rows (tune_lock, tune_lock_margin, tune_lock_reference):
+    # after the last solver aid the missed lock's figures are printed, and each case misses a row
+    done = run_bench("lock", cases, root, environment(cases, tmp_path, planted(cases, tmp_path, **parameters)))
+    found = figures(done)
+    assert list(found) == ["error_pct", "margin_mv", "reference_ua", "vb_v"]
+    if error is None:
+        assert not math.isfinite(found["error_pct"])
+    else:
+        assert found["error_pct"] == pytest.approx(error, abs=1e-3)
+    assert found["margin_mv"] == pytest.approx(margin, abs=0.1)
+    assert found["reference_ua"] == pytest.approx(reference, abs=1e-3)
+    assert "not locked" in (tmp_path / "lock.log").read_text()
 
 
 def test_direct_mode_does_not_judge_the_lock(cases, root, tmp_path):

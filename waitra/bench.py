@@ -290,6 +290,10 @@ def lock_deck(setting, title="lock"):
     return "\n".join(lines) + "\n"
 
 
+class LockMissed(SimulationError):
+    """A tracking-mode operating point whose lock misses one of its windows."""
+
+
 class Fixture:
     """The loaded bench: code inputs, AC response, noise and transients.
 
@@ -385,7 +389,7 @@ class Fixture:
             try:
                 lock.judge(found, self.error_window)
             except lock.LockError as error:
-                raise SimulationError(f"{error} at code {self.code}, so the operating point is rejected") from None
+                raise LockMissed(f"{error} at code {self.code}, so the operating point is rejected") from None
 
     def corner(self, code):
         self.set_code(code)
@@ -437,9 +441,16 @@ def run_trim(fixture):
 
 
 def run_lock(fixture):
+    """The loop alone at code 16. Its state is retried with the solver aids while it misses the
+    lock's windows; a state that still misses them after the last aid is reported as it stands,
+    and the rows tune_lock, tune_lock_margin and tune_lock_reference judge it. A loop that feeds
+    back positively parks at a bound with a large current error."""
     fixture.set_code(LOCK_CODE)
-    fixture.solve(fixture.session.op)
-    found = lock.judge(fixture.lock(), fixture.error_window)
+    try:
+        fixture.solve(fixture.session.op)
+    except LockMissed as error:
+        fixture.session.note(f"lock bench: {error}; its figures are reported as they stand")
+    found = fixture.lock()
     vb = float(fixture.session.vector("v(vb)")[0].real)
     return [
         ("error_pct", f"{found.error_pct:.4f}"),

@@ -36,53 +36,76 @@ before the tune cell existed, and fc drifts about -2160 ppm/K at a fixed code.
 
 The table below holds the locked rows of the specification and the project's own rows. Each
 figure is the worst over the corners that its row names, and every filter row runs in tracking
-mode unless it says otherwise. The figures come from the sign-off run that `.ci/run` was making on
-a clean clone of commit 83cfea9 (run G) when these records were written; that run had not ended,
-and the rows marked "not yet in run G" had no result from it then. Earlier, the clean-clone run
-on commit 4b0bdc3 was stopped at 48 minutes, after its function deck at ff_cold had shown the
-tracking loop ringing without end (doc/failures.rst, section 1.18); commit 83cfea9 mends it.
-Every filter row runs on the drawn core: each ota and cmfb is Magic's extraction of its layout with
-every device's fingers merged into one instance (`make layout`, layout/fingers.py), and the dac,
-tune cell, vb buffer and bias cell, which are not drawn, are schematics with estimated wire loads
-at the top level. signoff's own table marks these runs "schematic"; the netlist that each run
-simulated, cells.spice in its run folder, holds the ota and cmfb from build/layout/. core_thd comes
-from `signoff run signoff/core.toml`, one extracted ota with its cmfb alone. doc/datasheet.rst is
-the IP's datasheet and doc/tune.rst the tune cell's.
+mode unless it says otherwise. The figures come from run H, the sign-off run that `.ci/run` made
+on a clean clone of commit cb92a0c, whose filter configuration ran every row to its end; it
+failed buffer_phase_margin at ss_hot and ff_hot and model_agreement at every corner, both for
+faults of those benches, and was stopped in its planted faults. Those two rows and the CI
+verdict come from run I, on the commit that mends the two benches (section 4). Every filter row
+runs on the drawn core: each ota and cmfb is Magic's extraction of its layout with every device's
+fingers merged into one instance (`make layout`, layout/fingers.py), and the dac, tune cell, vb
+buffer and bias cell, which are not drawn, are schematics with estimated wire loads at the top
+level. signoff's own table marks these runs "schematic"; the netlist that each run simulated,
+cells.spice in its run folder, holds the ota and cmfb from build/layout/. core_thd comes from
+`signoff run signoff/core.toml`, one extracted ota with its cmfb alone. doc/datasheet.rst is the
+IP's datasheet and doc/tune.rst the tune cell's.
 
-| row | limit | worst figure | bench, corner |
-|---|---|---|---|
-| fc_trimmed | 1.44 to 1.56 MHz | 1.4800 to 1.5007 MHz | trim, tt and ss_hot |
-| fc_trimmed_mismatch | 1.44 to 1.56 MHz, 20 samples | 1.4612 to 1.5295 MHz over the samples that gave a figure; samples 5, 9 and 18 at ss_cold had given none after 26 minutes (first operating point) | trim, ff_hot and ss_cold |
-| fc_code0 | at most 1.5 MHz | 1.0730 MHz | bracket, ff_hot |
-| fc_code31 | at least 1.5 MHz | 1.7215 MHz | bracket, ss_hot |
-| group_delay_100k | at most 250 ns | 222.00 ns | trim, tt |
-| atten_4p5M | at least 24 dB | 29.28 dB | trim, ss_hot |
-| thd | at most -40 dBc | -53.80 dBc | thd, ff_cold |
-| noise | at most 250 uVrms | 96.97 uVrms | noise, tt |
-| supply_current | at most 2.5 mA | 2.2764 mA | supply, tt |
-| function_tt | at most 0.5 dB | 0.1386 dB | trim, tt |
-| function_corners | -6.52 to -5.52 dB | -6.0617 dB (9 of 10 runs; ff_hot at 3.6 V not yet in run G) | function, ff_hot, 3.0 V |
-| mode_change (own) | -6.52 to -5.52 dB | -6.0540 dB (9 of 10 runs; ff_hot at 3.6 V not yet in run G) | function, ff_cold, 3.0 V |
-| lock_error (own) | within 0.2 % | 0.013 % | trim, ss_hot |
-| lock_margin (own) | at least 50 mV | 112.6 mV | trim, ff_cold |
-| lock_reference (own) | 4.5 to 10.5 uA | 6.824 to 8.251 uA | trim, ss_hot and ff_cold |
-| node_cm_error_mismatch (own) | at most 20 mV, 20 samples | 6.21 mV | trim, ff_hot |
-| buffer_phase_margin, cm_phase_margin, cm_startup, model_agreement, logic and flow rows, ota_gm_code16, ota_phase, ota_phase_codes, fc_trimmed_direct, tune_lock, fc_hold_temperature, fc_hold_temperature_mismatch | as limited | not yet in run G | |
-| core_thd | at most -40 dBc | -51.04 dBc | core, ff_cold |
+| row | limit | worst figure | view | bench, corner |
+|---|---|---|---|---|
+| fc_trimmed | 1.44 to 1.56 MHz | 1.4800 to 1.5007 MHz | ota and cmfb extracted | trim, tt and ss_hot |
+| fc_trimmed_mismatch | 1.44 to 1.56 MHz, 20 samples | 1.4612 to 1.5295 MHz | ota and cmfb extracted | trim, ff_hot and ss_cold samples |
+| fc_code0 | at most 1.5 MHz | 1.0730 MHz | ota and cmfb extracted | bracket, ff_hot |
+| fc_code31 | at least 1.5 MHz | 1.7215 MHz | ota and cmfb extracted | bracket, ss_hot |
+| group_delay_100k | at most 250 ns | 221.99 ns | ota and cmfb extracted | trim, tt |
+| atten_4p5M | at least 24 dB | 29.28 dB | ota and cmfb extracted | trim, ss_hot |
+| thd | at most -40 dBc | -53.80 dBc | ota and cmfb extracted | thd, ff_cold |
+| noise | at most 250 uVrms | 96.97 uVrms | ota and cmfb extracted | noise, tt |
+| supply_current | at most 2.5 mA | 2.2764 mA | ota and cmfb extracted | supply, tt |
+| function_tt | at most 0.5 dB | 0.1386 dB | ota and cmfb extracted | trim, tt |
+| function_corners | -6.52 to -5.52 dB | -6.0617 dB | ota and cmfb extracted, register in standard cells | function, ff_hot, 3.0 V |
+| buffer_phase_margin | at least 60 deg | 79.928 deg | ota and cmfb extracted | buffer, ff_hot, run I |
+| cm_phase_margin | at least 60 deg | 67.50 deg | ota and cmfb extracted | cmloop, ss_hot |
+| cm_startup | at most 50 us | 40.23 us | ota and cmfb extracted | startup, ss_hot |
+| thd_stretch | at most -50 dBc | -53.80 dBc, met | ota and cmfb extracted | thd, ff_cold |
+| fc_trimmed_stretch | 1.47 to 1.53 MHz | 1.4800 to 1.5007 MHz, met | ota and cmfb extracted | trim |
+| model_agreement | at most 3 % | 0.119 % | model against ota and cmfb extracted | model, tt, run I |
+| logic_bench | 0 failures | 0 | RTL | logic |
+| flow_setup_slack | at least 0 ns | 15.0601 ns | routed register | flow, slow corner |
+| flow_hold_slack | at least 0 ns | 0.1394 ns | routed register | flow, fast corner |
+| flow_violations | 0 | 0 | routed register | flow |
+| node_cm_error_mismatch (own) | at most 20 mV, 20 samples | 6.12 mV | ota and cmfb extracted | trim, ss_hot sample 3 |
+| ota_gm_code16 (own) | 45 to 79 uS | 53.53 to 69.35 uS (ss_hot, ff_cold) | model fitted to the extracted ota | ota_fit |
+| ota_phase (own) | -1.44 to -0.44 deg | -1.135 to -0.660 deg (ss_hot, ff_cold) | ota and cmfb extracted | ota_phase |
+| ota_phase_codes (own) | at most 1 deg | 0.405 deg | ota and cmfb extracted | ota_phase, ss_cold |
+| fc_trimmed_direct (own) | 1.44 to 1.56 MHz | 1.4849 to 1.5095 MHz (ss_hot, ff_hot) | ota and cmfb extracted | trim_direct |
+| lock_error (own) | within 0.2 % | -0.0131 % | ota and cmfb extracted | trim, ss_hot |
+| lock_margin (own) | at least 50 mV | 112.6 mV | ota and cmfb extracted | trim, ff_cold |
+| lock_reference (own) | 4.5 to 10.5 uA | 6.824 to 8.251 uA | ota and cmfb extracted | trim, ss_hot and ff_cold |
+| tune_lock (own) | within 0.2 % | -0.0131 % | master extracted, rest schematic | lock, ss_hot |
+| mode_change (own) | -6.52 to -5.52 dB | -6.0540 dB | ota and cmfb extracted | function, ff_cold, 3.0 V |
+| fc_hold_temperature (own) | at most 1 % | 0.254 % | ota and cmfb extracted | hold, ss_cold |
+| fc_hold_temperature_mismatch (own) | at most 1 %, 10 samples | 1.997 %, unmet, pending | ota and cmfb extracted | hold, tt sample 1 |
+| core_thd | at most -40 dBc | -51.04 dBc | one ota and cmfb, extracted | core, ff_cold |
 
-Before run G, signoff sim on the working tree gave at tt fc_hold_temperature 0.265 %, and at the
-other corners 0.378 (ss_cold), 0.195 (ss_hot), 0.295 (ff_cold) and 0.132 % (ff_hot), on the tune
-cell before its span was widened and its integrator retuned; cm_startup 34.86 us at tt and
-45.51 us at ss_hot, and cm_phase_margin 67.50 degrees at ss_hot, came from the stopped run on
-4b0bdc3. `make drift` on commit 83cfea9 gave fc within 0.14 % from -40 to 85 C in tracking mode
-and -2126 to -2192 ppm/K in direct mode at tt, ss and ff (doc/drift.rst, datasheet section 7).
+fc_hold_temperature_mismatch is unmet and stands in signoff/pending: two of its ten samples at tt
+miss 1 % (1.997 % and 1.079 %), the other eight read 0.269 to 0.801 %. Most of the drift is the
+master's offset moving against Vd with temperature. Three attempts are recorded in
+doc/failures.rst (section 1.18): the cell as built, Vd doubled (the master's third order then
+takes the loop out of lock at 85 C) and Vd raised by a quarter (sample 1 still 1.436 %, on a copy
+of its netlist). Chopping the master, judged there as two static phases and not built, would give
+0.47 to 0.83 % on samples 1 to 3 by estimate; it needs a clock at the IP.
+`make drift` on commit 83cfea9 gave fc within 0.14 % from -40 to 85 C in tracking mode and -2126
+to -2192 ppm/K in direct mode at tt, ss and ff, without mismatch (doc/drift.rst, datasheet
+section 7).
 
 The project's own rows of the tracking mode judge the lock of the master ota: its current against
 the reference current, the integrator's margin to both bounds, and the reference current, at the
-trimmed code (doc/datasheet.rst, section 10). fc_trimmed_direct trims in direct mode, tune_lock
+trimmed code (doc/datasheet.rst, section 10). fc_trimmed_direct trims in direct mode,
+fc_code0_direct and fc_code31_direct hold the specification's bracket of 1.5 MHz on the direct
+mode's path (the dac's level shifters and tap), tune_lock
 runs the loop alone at code 16, and the hold rows trim at 27 C and read fc at -40 and 85 C. The
-project has six planted faults, each a patch applied to a copy: the core's supply tracks given one
-lane of the routing channel (caught by DRC), the dac's MSB stuck (fc_code31), the quad's fingers
+project has seven planted faults, each a patch applied to a copy: the core's supply tracks given one
+lane of the routing channel (caught by DRC), the dac's MSB stuck (fc_code31_direct, the bracket in
+direct mode), the tune cell's MSB stuck (fc_code31, tracking mode), the quad's fingers
 drawn 5 um wide (ota_gm_code16), the ota's level shift and followers as first drawn (ota_phase),
 the master's outputs read the wrong way round by the integrator (tune_lock) and the trim
 register's reset made synchronous (logic_bench). Two planted cases of the startup deck run in
