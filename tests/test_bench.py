@@ -369,3 +369,64 @@ def test_leaf_cells_take_the_drawn_cells_from_their_layouts(tmp_path):
     paths = bench.leaf_cells(str(tmp_path), drawn=True)
     assert paths[:2] == [str(layout / "ota.spice"), str(layout / "cmfb.spice")]
     assert paths[2:] == [str(tmp_path / "cells" / f"{cell}.sp") for cell in ("dac", "vbbuf", "bias", "tune")]
+
+
+class LastAidFails:
+    """A session whose first operating points converge to a loop parked at its lower bound and
+    whose last solver aid does not converge, as the reversed-sense fault did at ss_hot."""
+
+    PARKED = {"xtune.mop": 0.80, "xtune.mon": 1.20, "xtune.refnd": 0.62, "xtune.refpd": 1.38,
+              "xtune.vint": 0.15, "xtune.vint2": 0.88, "xtune.vlo": 0.15, "vb": 0.16}
+
+    def __init__(self):
+        self.current, self.count, self.lines = "", 0, []
+
+    def alter(self, name, **values):
+        pass
+
+    def note(self, text):
+        self.lines.append(text)
+
+    def command(self, text):
+        self.lines.append(text)
+        if text.startswith("setplot "):
+            self.current = text.split()[1]
+
+    def op(self):
+        self.count += 1
+        if self.count == len(bench.SOLVER_AIDS) + 1:
+            self.current = "const"
+            raise bench.SimulationError("ngspice failed on 'op': Error: Transient op failed")
+        self.current = f"op{self.count}"
+        return self.current
+
+    def plot(self):
+        return self.current
+
+    def vectors(self, plot=None):
+        return [f"v({node})" for node in self.PARKED] if self.current.startswith("op") else []
+
+    def vector(self, name):
+        if not self.current.startswith("op"):
+            raise bench.SimulationError(f"no vector {name}")
+        return np.array([complex(self.PARKED[name[2:-1]], 0)])
+
+
+LOCK_DECK_NODES = {short: node.replace("xip.", "", 1) for short, node in lock.NODES.items()}
+
+
+def test_lock_bench_reports_the_last_converged_miss():
+    session = LastAidFails()
+    found = dict(bench.run_lock(bench.Fixture(session, 1.2, lock_nodes=LOCK_DECK_NODES)))
+    # (0.80 - 1.20) / (4 x 0.18 V) = -55.6 %, 0.18 V / 25 kOhm = 7.2 uA, margin 0 mV
+    assert float(found["error_pct"]) == pytest.approx(-55.5556, abs=1e-3)
+    assert float(found["margin_mv"]) == pytest.approx(0.0, abs=0.05)
+    assert float(found["reference_ua"]) == pytest.approx(7.2, abs=1e-3)
+    assert f"setplot op{len(bench.SOLVER_AIDS)}" in session.lines
+
+
+def test_lock_bench_fails_when_no_operating_point_converged():
+    session = LastAidFails()
+    session.count = len(bench.SOLVER_AIDS)      # the first attempt is the one that fails
+    with pytest.raises(bench.SimulationError, match="Transient op failed"):
+        bench.run_lock(bench.Fixture(session, 1.2, lock_nodes=LOCK_DECK_NODES))

@@ -309,6 +309,7 @@ class Fixture:
         self.error_window = error_window
         self.lock_nodes = dict(lock_nodes)
         self.code = None
+        self.missed_plot = None     # the last operating point whose lock missed its windows
 
     def set_code(self, code):
         """Drive d0 to d4 (d4 the MSB) with alter, so a mismatch draw stays as it is."""
@@ -338,6 +339,7 @@ class Fixture:
     def solve(self, analysis):
         """Run analysis(), retried with each solver aid in turn where the operating point fails or
         is not the filter's."""
+        self.missed_plot = None
         for aid in (None,) + SOLVER_AIDS:
             if aid:
                 self.session.command(aid)
@@ -389,6 +391,7 @@ class Fixture:
             try:
                 lock.judge(found, self.error_window)
             except lock.LockError as error:
+                self.missed_plot = self.session.plot()
                 raise LockMissed(f"{error} at code {self.code}, so the operating point is rejected") from None
 
     def corner(self, code):
@@ -443,13 +446,18 @@ def run_trim(fixture):
 def run_lock(fixture):
     """The loop alone at code 16. Its state is retried with the solver aids while it misses the
     lock's windows; a state that still misses them after the last aid is reported as it stands,
-    and the rows tune_lock, tune_lock_margin and tune_lock_reference judge it. A loop that feeds
-    back positively parks at a bound with a large current error."""
+    and the rows tune_lock, tune_lock_margin and tune_lock_reference judge it. Where a later aid's
+    operating point does not converge, the last one that did is reported. A loop that feeds back
+    positively parks at a bound with a large current error."""
     fixture.set_code(LOCK_CODE)
     try:
         fixture.solve(fixture.session.op)
-    except LockMissed as error:
-        fixture.session.note(f"lock bench: {error}; its figures are reported as they stand")
+    except SimulationError as error:
+        if fixture.missed_plot is None:
+            raise
+        fixture.session.note(f"lock bench: {error}; the figures are those of {fixture.missed_plot}, "
+                             f"the last operating point that converged, whose lock missed its windows")
+        fixture.session.command(f"setplot {fixture.missed_plot}")
     found = fixture.lock()
     vb = float(fixture.session.vector("v(vb)")[0].real)
     return [
