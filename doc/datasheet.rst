@@ -76,9 +76,8 @@ The table below gives every row of the specification and the project's own rows,
 worst figure over the corners that the row names and where it was found, in tracking mode. The
 view says what was simulated: the ota and cmfb are Magic's extraction of their layouts, and the
 dac, tune cell, vb buffer and bias cell are schematics with estimated wire loads. The figures come
-from run H, the sign-off run of the clean-clone ``.ci/run`` on commit cb92a0c, except
-buffer_phase_margin and model_agreement, which come from run I (README, section 4), since run H's
-buffer and model benches had faults that run I's commit mends.
+from run K, the sign-off run of the clean-clone ``.ci/run`` on commit 6d90271 (README, sections 1
+and 4).
 
 ==========================  =====================  ========================  ===========================  ================
 row                         limit                  worst figure              where                        view
@@ -94,10 +93,10 @@ noise                       at most 250 uVrms      96.97 uVrms               tt 
 supply_current              at most 2.5 mA         2.2764 mA                 tt                           extracted
 function_tt                 at most 0.5 dB         0.1386 dB                 tt                           extracted
 function_corners            -6.52 to -5.52 dB      -6.0617 dB                ff_hot, 3.0 V                extracted
-buffer_phase_margin         at least 60 deg        79.928 deg                ff_hot, run I                extracted
+buffer_phase_margin         at least 60 deg        79.928 deg                ff_hot                       extracted
 cm_phase_margin             at least 60 deg        67.50 deg                 ss_hot                       extracted
 cm_startup                  at most 50 us          40.23 us                  ss_hot                       extracted
-model_agreement             at most 3 %            0.119 %                   tt, run I                    model
+model_agreement             at most 3 %            0.119 %                   tt                           model
 logic_bench                 0 failures             0                         no corner                    RTL
 flow_setup_slack            at least 0 ns          15.0601 ns                slow, 5 % derate             routed
 flow_hold_slack             at least 0 ns          0.1394 ns                 fast, 5 % derate             routed
@@ -109,10 +108,14 @@ ota_gm_code16               45 to 79 uS            53.53 to 69.35 uS         ss_
 ota_phase                   -1.44 to -0.44 deg     -1.135 to -0.660 deg      ss_hot, ff_cold              extracted
 ota_phase_codes             at most 1 deg          0.405 deg                 ss_cold                      extracted
 fc_trimmed_direct           1.44 to 1.56 MHz       1.4849 to 1.5095 MHz      ss_hot, ff_hot               extracted
+fc_code0_direct             at most 1.5 MHz        1.4945 MHz                ff_cold, direct mode         extracted
+fc_code31_direct            at least 1.5 MHz       1.5478 MHz                ss_hot, direct mode          extracted
 lock_error                  within 0.2 %           -0.0131 %                 ss_hot                       extracted
 lock_margin                 at least 50 mV         112.6 mV                  ff_cold                      extracted
 lock_reference              4.5 to 10.5 uA         6.824 to 8.251 uA         ss_hot, ff_cold              extracted
 tune_lock                   within 0.2 %           -0.0131 %                 ss_hot                       master extracted
+tune_lock_margin            at least 50 mV         112.6 mV                  ff_cold                      master extracted
+tune_lock_reference         4.5 to 10.5 uA         6.824 to 8.251 uA         ss_hot, ff_cold              master extracted
 mode_change                 -6.52 to -5.52 dB      -6.0540 dB                ff_cold, 3.0 V               extracted
 fc_hold_temperature         at most 1 %            0.254 %                   ss_cold                      extracted
 fc_hold_temperature_mism.   at most 1 %            1.997 %, unmet            tt sample 1                  extracted
@@ -120,7 +123,9 @@ core_thd                    at most -40 dBc        -51.04 dBc                ff_
 ==========================  =====================  ========================  ===========================  ================
 
 fc_hold_temperature_mismatch (10 samples at tt) is unmet and stands in signoff/pending: samples 1
-and 3 read 1.997 and 1.079 %, the other eight 0.269 to 0.801 % (section 7, failures log 1.18).
+and 3 read 1.997 and 1.079 %, the other eight 0.269 to 0.801 % (section 7). Most of the drift is
+the master's offset moving against Vd; three attempts and the estimate for chopping are in the
+failures log (section 1.18) and the tune cell's datasheet (section 4.5).
 Before the tracking mode, run E (commit 98d5b95) judged the locked rows in direct mode, with
 fc_trimmed 1.4852 to 1.5099 MHz and supply 1.9832 mA.
 
@@ -160,7 +165,7 @@ In tracking mode each code step moves fc by about 3.2 %, so the trimmed fc lies 
 1.6 % of 1.5 MHz where the table is exact. The table spans fc(31) / fc(0) = 2.75 at tt; codes 30
 and 31 park the loop at its upper bound at tt, and the table continues the design law 2.66^(1/31)
 there. In direct mode each step moves fc by about 1.7 %, and the table spans 1.640. The codes
-that the trim chose in tracking mode are given in the table below (trim bench, run G).
+that the trim chose in tracking mode are given in the table below (trim bench, run K).
 
 =======  ====  ============
 corner   code  fc (MHz)
@@ -172,8 +177,8 @@ ff_cold  16    1.4825
 ff_hot   10    1.4907
 =======  ====  ============
 
-Over 20 mismatch samples the trimmed codes run from 14 to 20 at tt, 21 to 26 at ss_cold and 8 to
-13 at ff_hot, well inside the range.
+Over 20 mismatch samples the trimmed codes run from 14 to 20 at tt, 20 to 26 at ss_cold and 8 to
+13 at ff_hot (run K), well inside the range.
 
 6. Trim register
 ================
@@ -243,7 +248,9 @@ ff       12    1.7229           1.4927           1.3261           -2126
 .. image:: drift.png
 
 The row fc_hold_temperature holds the same figure at the five corners, each trimmed at 27 C with
-its own process, supply and passives, and over 10 mismatch samples at tt (section 3). The string
+its own process, supply and passives, and over 10 mismatch samples at tt (section 3): at most
+0.254 % at the corners, and 0.269 to 1.997 % over the samples, two of which miss 1 % through the
+master's offset (tune cell's datasheet, section 4.5). The string
 itself moves by +60 to +85 ppm/K (resistor_tc deck), and the ota's phase and the master's third
 order move fc by about as much the other way. A part trimmed at 27 C in direct mode stays within
 1.44 to 1.56 MHz only from about 9 C to 47 C, read by straight lines between the three points, so
@@ -259,9 +266,9 @@ inversion, where K falls more slowly with temperature than in the quad (failures
 =========================
 
 The IP draws 2.2764 mA from vdd and vddd at tt after trim in tracking mode, bench bias current
-excluded (run G), against the specification's 2.5 mA and the plan's 2.3 mA for the tracking mode;
+excluded (run K), against the specification's 2.5 mA and the plan's 2.3 mA for the tracking mode;
 the vb buffer's output stage was cut from 60 to 30 uA to pay for the tune cell (failures log,
-section 1.18). The output noise integrated from 10 kHz to 1.5 MHz is 96.97 uVrms at tt (run G,
+section 1.18). The output noise integrated from 10 kHz to 1.5 MHz is 96.97 uVrms at tt (run K,
 .noise after trim), against 250 uVrms. With a 300 mVpp differential
 input the output carries about 150 mVpp at the passband gain of 0.5, so the noise lies about 54 dB
 below the signal.

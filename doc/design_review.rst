@@ -245,9 +245,9 @@ power-down, which is not built yet.
        sigma (-8.6 to +8.0 %), so the span needs 1.57 (1 + 3 sigma) / (1 - 3 sigma) 1.1^2 = 2.66,
        which the tune string now has (a step of 3.2 %; the ratio table spans 2.75 at tt). The row
        fc_trimmed_mismatch runs in tracking mode over 20 samples at tt, ss_cold and ff_hot, and
-       all 60 trimmed to 1.4612 to 1.5295 MHz in run H (README), after every filter session was
-       given 1 TOhm node shunts (failures log, section 1.18). Span fixed; taking the offset out is
-       not built (W3).
+       all 60 trimmed to 1.4612 to 1.5295 MHz in runs H to K (README), after every filter session
+       was given 1 TOhm node shunts (failures log, section 1.18). Span fixed; taking the offset
+       out is not built (W3).
    * - W3
      - A Vd made from the constant-gm reference's current drifts with temperature, so the
        trimmed offset error returns.
@@ -281,8 +281,11 @@ power-down, which is not built yet.
        no figure: the dead reference never released (tt) and the integrator held at its upper
        bound (ff_cold), both pytest runs of the startup deck. The fault master_sense_reversed
        parks the loop at its lower bound and fails tune_lock (-64.64 %) and tune_lock_margin
-       (0.2 mV) at tt (signoff sim of the lock bench on a patched copy); in run I it still gave
-       no figure, which signoff counts as no catch, and the lock bench now prints the missed lock.
+       (0.2 mV) at tt, and -79.41 % and 0.2 mV at ss_hot (signoff sim of the lock bench on a
+       patched copy). In runs I and J it gave no figure at one or more corners, which signoff
+       counts as no catch; the lock bench now prints the missed lock (failures log, section 2),
+       and in run K (6d90271) the fault failed tune_lock with the filter's other five faults
+       caught as well.
        Built; wake belongs to power-down, not built.
    * - W5
      - Nothing in the 3.3 V domain watches vdd, so a slow ramp with rst_n held biases the IP

@@ -653,6 +653,13 @@ or a wrong one.
        tune_lock and the new rows tune_lock_margin and tune_lock_reference: -64.64 % and 0.2 mV
        at tt with the fault (signoff sim on a patched copy); the filter's benches still refuse a
        missed lock
+   * - lock
+     - run J (clean-clone .ci/run on f3ed131): with the fault at ss_hot the last solver aid, the
+       transient operating point, did not converge, so that corner still gave no value and the
+       fault counted as no catch
+     - the last operating point that converged, whose lock missed, is reported: -79.41 % and
+       0.2 mV at ss_hot with the fault (signoff sim on a patched copy); a bench in which no
+       operating point converged still gives no figure (pytest)
 
 3. Layout
 =========

@@ -34,20 +34,19 @@ before the tune cell existed, and fc drifts about -2160 ppm/K at a fixed code.
 
 ## 1. Results
 
-The table below holds the locked rows of the specification and the project's own rows. Each
-figure is the worst over the corners that its row names, and every filter row runs in tracking
-mode unless it says otherwise. The figures come from run H, the sign-off run that `.ci/run` made
-on a clean clone of commit cb92a0c, whose filter configuration ran every row to its end; it
-failed buffer_phase_margin at ss_hot and ff_hot and model_agreement at every corner, both for
-faults of those benches, and was stopped in its planted faults. Those two rows and the CI
-verdict come from run I, on the commit that mends the two benches (section 4). Every filter row
-runs on the drawn core: each ota and cmfb is Magic's extraction of its layout with every device's
-fingers merged into one instance (`make layout`, layout/fingers.py), and the dac, tune cell, vb
-buffer and bias cell, which are not drawn, are schematics with estimated wire loads at the top
-level. signoff's own table marks these runs "schematic"; the netlist that each run simulated,
-cells.spice in its run folder, holds the ota and cmfb from build/layout/. core_thd comes from
-`signoff run signoff/core.toml`, one extracted ota with its cmfb alone. doc/datasheet.rst is the
-IP's datasheet and doc/tune.rst the tune cell's.
+The table below holds the locked rows of the specification and the project's own rows. Each figure
+is the worst over the corners that its row names, and every filter row runs in tracking mode unless
+it says otherwise. The figures come from run K, the sign-off run that `.ci/run` made on a clean
+clone of commit 6d90271 (section 4). Runs H, I and J, on cb92a0c, 734c513 and f3ed131, gave the same
+figures in every row that gave a figure at all its corners there; each failed on a fault of a bench
+or a planted case listed in doc/failures.rst (section 2). Every filter row runs on the drawn core:
+each ota and cmfb is Magic's extraction of its layout with every device's fingers merged into one
+instance (`make layout`, layout/fingers.py), and the dac, tune cell, vb buffer and bias cell, which
+are not drawn, are schematics with estimated wire loads at the top level. signoff's own table marks
+these runs "schematic"; the netlist that each run simulated, cells.spice in its run folder, holds
+the ota and cmfb from build/layout/. core_thd comes from `signoff run signoff/core.toml`, one
+extracted ota with its cmfb alone. doc/datasheet.rst is the IP's datasheet and doc/tune.rst the tune
+cell's.
 
 | row | limit | worst figure | view | bench, corner |
 |---|---|---|---|---|
@@ -62,12 +61,12 @@ IP's datasheet and doc/tune.rst the tune cell's.
 | supply_current | at most 2.5 mA | 2.2764 mA | ota and cmfb extracted | supply, tt |
 | function_tt | at most 0.5 dB | 0.1386 dB | ota and cmfb extracted | trim, tt |
 | function_corners | -6.52 to -5.52 dB | -6.0617 dB | ota and cmfb extracted, register in standard cells | function, ff_hot, 3.0 V |
-| buffer_phase_margin | at least 60 deg | 79.928 deg | ota and cmfb extracted | buffer, ff_hot, run I |
+| buffer_phase_margin | at least 60 deg | 79.928 deg | ota and cmfb extracted | buffer, ff_hot |
 | cm_phase_margin | at least 60 deg | 67.50 deg | ota and cmfb extracted | cmloop, ss_hot |
 | cm_startup | at most 50 us | 40.23 us | ota and cmfb extracted | startup, ss_hot |
 | thd_stretch | at most -50 dBc | -53.80 dBc, met | ota and cmfb extracted | thd, ff_cold |
 | fc_trimmed_stretch | 1.47 to 1.53 MHz | 1.4800 to 1.5007 MHz, met | ota and cmfb extracted | trim |
-| model_agreement | at most 3 % | 0.119 % | model against ota and cmfb extracted | model, tt, run I |
+| model_agreement | at most 3 % | 0.119 % | model against ota and cmfb extracted | model, tt |
 | logic_bench | 0 failures | 0 | RTL | logic |
 | flow_setup_slack | at least 0 ns | 15.0601 ns | routed register | flow, slow corner |
 | flow_hold_slack | at least 0 ns | 0.1394 ns | routed register | flow, fast corner |
@@ -77,10 +76,14 @@ IP's datasheet and doc/tune.rst the tune cell's.
 | ota_phase (own) | -1.44 to -0.44 deg | -1.135 to -0.660 deg (ss_hot, ff_cold) | ota and cmfb extracted | ota_phase |
 | ota_phase_codes (own) | at most 1 deg | 0.405 deg | ota and cmfb extracted | ota_phase, ss_cold |
 | fc_trimmed_direct (own) | 1.44 to 1.56 MHz | 1.4849 to 1.5095 MHz (ss_hot, ff_hot) | ota and cmfb extracted | trim_direct |
+| fc_code0_direct (own) | at most 1.5 MHz | 1.4945 MHz | ota and cmfb extracted | bracket, ff_cold, direct mode |
+| fc_code31_direct (own) | at least 1.5 MHz | 1.5478 MHz | ota and cmfb extracted | bracket, ss_hot, direct mode |
 | lock_error (own) | within 0.2 % | -0.0131 % | ota and cmfb extracted | trim, ss_hot |
 | lock_margin (own) | at least 50 mV | 112.6 mV | ota and cmfb extracted | trim, ff_cold |
 | lock_reference (own) | 4.5 to 10.5 uA | 6.824 to 8.251 uA | ota and cmfb extracted | trim, ss_hot and ff_cold |
 | tune_lock (own) | within 0.2 % | -0.0131 % | master extracted, rest schematic | lock, ss_hot |
+| tune_lock_margin (own) | at least 50 mV | 112.6 mV | master extracted, rest schematic | lock, ff_cold |
+| tune_lock_reference (own) | 4.5 to 10.5 uA | 6.824 to 8.251 uA | master extracted, rest schematic | lock, ss_hot and ff_cold |
 | mode_change (own) | -6.52 to -5.52 dB | -6.0540 dB | ota and cmfb extracted | function, ff_cold, 3.0 V |
 | fc_hold_temperature (own) | at most 1 % | 0.254 % | ota and cmfb extracted | hold, ss_cold |
 | fc_hold_temperature_mismatch (own) | at most 1 %, 10 samples | 1.997 %, unmet, pending | ota and cmfb extracted | hold, tt sample 1 |
@@ -147,24 +150,25 @@ under PDK_ROOT, Python 3 with numpy, scipy, matplotlib, pytest and the klayout m
 `signoff`, the sign-off command installed on the build machine (`signoff help`). `signoff run`
 holds every figure against the locked limits and ends with its verdict. Only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on the pending list,
-signoff/pending.
+signoff/pending. In run K the drawn core ended SIGNOFF PASS and the filter SIGNOFF OPEN: its one
+failing row, fc_hold_temperature_mismatch, stands on that list, so the filter is not signed off.
 
 ## 4. Use
 
 A user runs two commands, `make sim` and `make test`. Each makes its own Python environment in
-build/venv from requirements.txt on first use. The test command is `make test`: pytest, the
-drawing of the core and its LU.b and wide-metal measure, then `signoff run` on every configuration
-in signoff/ after signoff/pending is printed. `.ci/run` installs what the run uses and calls it.
-Before the tracking mode, the clean-clone run of `.ci/run` on commit 98d5b95 (run E) took 1799 s
-(30 minutes) on the 8 cores of the build machine. With the tracking mode, the stopped run on
-4b0bdc3 had not finished the filter's configuration at 48 minutes, and run G had passed 35 minutes
-with its function, hold, model and fault runs still ahead when these records were written, the
-first 12 minutes beside `make drift` on two cores; its wall time is not yet known, and the aim of
-60 minutes is not shown. The function deck now takes about 16 minutes a run, and three mismatch
-samples of the trim at ss_cold spent over 25 minutes in their first operating point. The
-filter simulates with the KLU solver, which took the operating point of the extracted filter in a
-fourteenth of Sparse 1.3's time (doc/failures.rst, section 1.9). The whole filter from a 10 ms
-supply ramp takes about 35 minutes a corner and runs by `make slowramp` instead.
+build/venv from requirements.txt on first use. The test command is `make test`: pytest, the drawing
+of the core and its LU.b and wide-metal measure, then `signoff run` on every configuration in
+signoff/ after signoff/pending is printed. `.ci/run` installs what the run uses and calls it. Before
+the tracking mode, the clean-clone run of `.ci/run` on commit 98d5b95 (run E) took 1799 s (30
+minutes) on the 8 cores of the build machine. With the tracking mode, run K, the clean-clone run on
+commit 6d90271, took 3280 s (55 minutes) on the same 8 cores, against the aim of 60 minutes: 2647 s
+of it in the filter's rows and 416 s in its planted faults. The function deck takes about 16 minutes
+a run, and every filter session starts with 1 TOhm node shunts, without which three mismatch samples
+of the trim at ss_cold spent over 35 minutes in their first operating point (doc/failures.rst,
+section 1.18). It was not run on fewer cores. The filter simulates with
+the KLU solver, which took the operating point of the extracted filter in a fourteenth of Sparse
+1.3's time (doc/failures.rst, section 1.9). The whole filter from a 10 ms supply ramp takes about 35
+minutes a corner and runs by `make slowramp` instead.
 
 | target | what it does |
 |---|---|
