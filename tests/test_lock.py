@@ -2,6 +2,8 @@
 # test_lock.py: lock figures and windows of the tracking loop
 # ------------------------------------------------------------------------------------------------
 import math
+import os
+import re
 
 import numpy as np
 import pytest
@@ -200,3 +202,13 @@ def test_a_mismatch_sample_takes_the_wider_window():
         lock.judge(lock.figures(voltages(error_pct=-90.0)), lock.window("4"))
     with pytest.raises(lock.LockError, match="upper bound"):
         lock.judge(lock.figures(voltages(error_pct=0.6, high=0.0)), lock.window("4"))
+
+
+@pytest.mark.parametrize("deck, pattern", [
+    ("benches/buffer.sp", r"let err_pct = 100\*\(.*\)/\((\d+)\*drop \+ 1e-9\)"),
+    ("benches/cmloop.sp", r"blerr .*/max\((\d+)\*\("),
+])
+def test_decks_read_the_error_across_rload(root, deck, pattern):
+    # the plain decks write the lock error again in ngspice; their rload is lock.LOAD_UNITS units
+    found = re.findall(pattern, open(os.path.join(root, deck)).read())
+    assert found and all(int(units) == lock.LOAD_UNITS for units in found)
