@@ -55,7 +55,8 @@ block deck or another run is named, and name the bench and the corner that gave 
        transistors by a code step or by 4 to 9 %.
      - blocks a locked row
      - The model is compared at the transistor trim's code and carries one fitted pole.
-     - model bench. Not built yet, listed in signoff/pending.
+     - model bench at the five corners: 0.041 to 0.119 % in run K, model against the ota and
+       cmfb extracted. Met.
    * - R5
      - At ss_cold and 3.0 V a Wilson or plain cascode output clips below vcm.
      - blocks binding rows at ss_cold

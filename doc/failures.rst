@@ -460,8 +460,8 @@ ngspice at each corner), before commit 330f7eb.
        (tune_offset: 0.92 % sigma of G from 27 to -40 C)
      - open, in signoff/pending; split in the next row
    * - the split, on copies of the hold bench's netlist for samples 1, 2 and 3 and tt without
-       mismatch (the 27 C headers and cells of run H's hold folders, commit cb92a0c, each
-       sample's trimmed code held, one ngspice run a sample through 27, -40 and 85 C). From 27
+       mismatch (the 27 C headers and cells of run H's hold folders, commit cb92a0c, ota and cmfb
+       extracted, the other cells schematic, each sample's trimmed code held, one ngspice run a sample through 27, -40 and 85 C). From 27
        to -40 C, beyond the drift of tt without mismatch: the lock's target drop / Vd (the
        reference mirrors and resistors) moves -0.09 % in sample 1, the master's small-signal G
        at 300 kHz (outputs shorted by 1 uF) -1.52 %, and fc -1.88 %. So about 1.4 % of sample 1's
@@ -632,33 +632,37 @@ or a wrong one.
        as -116 and -88 %, beyond the -50 % that marks a collapsed master, and gave no figure. The
        two decks divided the voltage across rload by one sense unit's drop, and rload is four
      - the error is read across four units, as in waitra/lock.py: -29 and -22 % there, 80.587
-       and 79.928 degrees (signoff sim at ss_hot and ff_hot)
+       and 79.928 degrees (signoff sim at ss_hot and ff_hot, ota and cmfb extracted)
    * - model
      - run H: the model bench refused the sign-off netlist, which holds the ota twice since the
        tune cell came (the extracted one first, which ngspice keeps, and the schematic one that
        signoff adds for the tune cell)
-     - every definition of the cell is dropped: 0.119 % at tt and 0.041 % at ss_hot (signoff sim)
+     - every definition of the cell is dropped: 0.119 % at tt and 0.041 % at ss_hot (signoff sim,
+       model against the ota and cmfb extracted)
    * - faults
      - run H: the patch master_sense_reversed no longer applied after the integrator's tail was
        changed in cells/tune.sp, and dac_msb_stuck no longer failed fc_code31, since tracking
        mode takes the code through the tune cell's own level shifters, not the dac's
      - the patch made against the current cell; fc_code0_direct and fc_code31_direct bracket
        the direct mode's path, dac_msb_stuck is aimed at fc_code31_direct (1.496 MHz at tt with
-       the fault) and tune_msb_stuck, the tune cell's MSB stuck, at fc_code31 (1.430 MHz at tt)
+       the fault) and tune_msb_stuck, the tune cell's MSB stuck, at fc_code31 (1.430 MHz at tt;
+       signoff sim of the bracket on patched copies, ota and cmfb extracted)
    * - lock
      - run I (clean-clone .ci/run on 734c513): master_sense_reversed made the lock bench give no
        figure, which signoff counts as no catch, since a fault must turn a passing item into a
        failing one
      - the lock bench prints the missed lock's figures after its solver aids, judged by
        tune_lock and the new rows tune_lock_margin and tune_lock_reference: -64.64 % and 0.2 mV
-       at tt with the fault (signoff sim on a patched copy); the filter's benches still refuse a
+       at tt with the fault (signoff sim on a patched copy, the master extracted, the rest of the
+       loop schematic); the filter's benches still refuse a
        missed lock
    * - lock
      - run J (clean-clone .ci/run on f3ed131): with the fault at ss_hot the last solver aid, the
        transient operating point, did not converge, so that corner still gave no value and the
        fault counted as no catch
      - the last operating point that converged, whose lock missed, is reported: -79.41 % and
-       0.2 mV at ss_hot with the fault (signoff sim on a patched copy); a bench in which no
+       0.2 mV at ss_hot with the fault (signoff sim on a patched copy, the same view); a bench in
+       which no
        operating point converged still gives no figure (pytest)
 
 3. Layout

@@ -436,7 +436,8 @@ about 1.9 : 1.
 
 The row fc_hold_temperature_mismatch trims the whole filter at 27 C and reads fc at -40 and 85
 C over 10 mismatch samples at tt; two of them miss 1 % (1.997 and 1.079 %, README). Copies of the
-hold bench's netlist for samples 1 to 3 and tt without mismatch, each at its trimmed code,
+hold bench's netlist for samples 1 to 3 and tt without mismatch (ota and cmfb extracted, the
+other cells schematic, as in run H), each at its trimmed code,
 printed at each temperature the lock's target drop / Vd, the master's small-signal G at 300 kHz
 with its outputs shorted by 1 uF, and fc. The table below gives each change from 27 to -40 C less
 the change of tt without mismatch (failures log, section 1.18, where the runs are named).

@@ -95,8 +95,10 @@ master's offset moving against Vd with temperature. Three attempts are recorded 
 doc/failures.rst (section 1.18): the cell as built, Vd doubled (the master's third order then
 takes the loop out of lock at 85 C) and Vd raised by a quarter (sample 1 still 1.436 %, on a copy
 of its netlist). Chopping the master, judged there as two static phases and not built, would give
-0.47 to 0.83 % on samples 1 to 3 by estimate; it needs a clock at the IP.
-`make drift` on commit 83cfea9 gave fc within 0.14 % from -40 to 85 C in tracking mode and -2126
+0.47 to 0.83 % on samples 1 to 3 by estimate; it needs a clock at the IP. signoff/pending also
+lists what is not built: the filter from a 10 ms supply ramp in the sign-off run, power-down with
+its rows pd_current and wake, the dac, vb buffer, bias and tune cells drawn, and the whole IP
+drawn. `make drift` on commit 83cfea9 gave fc within 0.14 % from -40 to 85 C in tracking mode and -2126
 to -2192 ppm/K in direct mode at tt, ss and ff, without mismatch (doc/drift.rst, datasheet
 section 7).
 
