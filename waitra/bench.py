@@ -190,9 +190,9 @@ def kit_setting(folder, root, corner_name="tt", header=None, netlist=None, drawn
 # ------------------------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------------------------
-def deck(setting, root, title, signal=None, probes=False, mode=TRACK, lock_probes=False):
+def deck(setting, root, title, signal=None, probes=False, mode=TRACK, lock_probes=False, top=None):
     """The bench deck: corner, cells, top level and the shared fixture around one waitra, in
-    tracking or direct mode.
+    tracking or direct mode. top replaces cells/waitra.sp under root.
 
     With probes, each node's common-mode error against vcm appears in an AC run as the constant
     vector v(cmerrN), N = 1 to 3; with lock_probes (tracking mode), each lock node's voltage as
@@ -207,7 +207,7 @@ def deck(setting, root, title, signal=None, probes=False, mode=TRACK, lock_probe
         f".include {setting.header}",
         f".include {setting.netlist}",
         f".include {os.path.join(root, 'cells', 'ladder.sp')}",
-        f".include {os.path.join(root, 'cells', 'waitra.sp')}",
+        f".include {top or os.path.join(root, 'cells', 'waitra.sp')}",
         f".include {FIXTURE}",
         # KLU: with the extracted wiring capacitors Sparse 1.3 took 14 times as long for the
         # filter's operating point, to the same node voltages

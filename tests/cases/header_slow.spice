@@ -13,3 +13,5 @@
 .param standin_lock_reference=7.5
 .param standin_lock_low=0.3
 .param standin_lock_high=0.27
+.param standin_loop_fu=100k
+.param standin_loop_fp=200k

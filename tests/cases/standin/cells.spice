@@ -43,11 +43,23 @@ rvp   vp   vss 1e12
 
 * ---- tune: tracking mode follows the tune string's law 2.66^(1/31) about vb(16) ----
 * The lock nodes read the header's current error (%, plus a slope in % per K from 27 C), with
-* rload four sense units, the reference current (uA) and margins to the lower and upper bound (V)
+* rload four sense units, the reference current (uA) and margins to the lower and upper bound (V).
+* In tracking mode vb port's error against the law is integrated with a unity-gain frequency of
+* standin_loop_fu and passed through two poles at standin_loop_fp into vbin, so the loop broken at
+* vb has T = (fu / jf) / (1 + jf / fp)^2. In direct mode the integrator bleeds to 0 V.
 .subckt tune d0 d1 d2 d3 d4 track vdac vp vbin vb vcm ibm ibc ibt vdd vddd vss
 bcode code vss v = (v(d0) > v(vddd) / 2 ? 1 : 0) + (v(d1) > v(vddd) / 2 ? 2 : 0)
 + + (v(d2) > v(vddd) / 2 ? 4 : 0) + (v(d3) > v(vddd) / 2 ? 8 : 0) + (v(d4) > v(vddd) / 2 ? 16 : 0)
-bvbin vbin vss v = v(track) > v(vddd) / 2 ? {standin_vb16} * pwr(2.66, (v(code, vss) - 16) / 31) : v(vdac, vss)
+btarget target vss v = {standin_vb16} * pwr(2.66, (v(code, vss) - 16) / 31)
+bint  vss   loop  i = v(track) > v(vddd) / 2 ? {6.283185307 * standin_loop_fu * 1p} * v(target, vb) : -1u * v(loop, vss)
+cint  loop  vss   1p
+bp1   p1a   vss   v = v(loop, vss)
+rp1   p1a   p1    1k
+cp1   p1    vss   {1 / (6.283185307 * 1k * standin_loop_fp)}
+bp2   p2a   vss   v = v(p1, vss)
+rp2   p2a   p2    1k
+cp2   p2    vss   {1 / (6.283185307 * 1k * standin_loop_fp)}
+bvbin vbin vss v = v(track) > v(vddd) / 2 ? v(p2, vss) : v(vdac, vss)
 bdrop drop vss v = {standin_lock_reference} * 1e-6 * 25e3
 berror error vss v = {standin_lock_error} + {standin_lock_slope} * (temper - 27)
 bmop  mop   vss v = 1.2
@@ -70,6 +82,7 @@ rsh8  vint  vss 1e12
 rsh9  vint2 vss 1e12
 rsh10 o1    vss 1e12
 rsh11 vbin  vss 1e12
+rsh12 loop  vss 1e12
 .ends tune
 
 * ---- vbbuf: ideal follower ----

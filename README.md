@@ -139,7 +139,7 @@ The project is organised as in the table below.
 | layout/ | the script that draws the ota and the cmfb in Magic from the kit's device generators (draw.py), its floorplan, the merge of the extracted fingers (fingers.py) and the layout picture |
 | benches/ | the sign-off decks (bracket, function, buffer, cmloop, startup, core_thd), the slow-ramp deck of make slowramp, the shared fixture and the generated stimulus of the function deck |
 | benches/blocks/ | block characterisation decks, run by `make blocks CORNER=tt` |
-| waitra/ | measurement, trim procedure and the ratio tables of both modes, the lock figures of the tracking loop, the command benches (filter, lock, hold, model, logic and flow), the register's netlist in SPICE (gates.py), the LU.b and wide-metal measure (rules.py), the crossings, mismatch, drift and sweep runs |
+| waitra/ | measurement, trim procedure and the ratio tables of both modes, the lock figures of the tracking loop, the command benches (filter, lock, hold, loop, model, logic and flow), the register's netlist in SPICE (gates.py), the LU.b and wide-metal measure (rules.py), the crossings, mismatch, drift and sweep runs |
 | signoff/ | the sign-off configurations (waitra.toml for the filter, core.toml for the drawn core), the locked limits and the pending list |
 | doc/ | the IP's datasheet (datasheet.rst), datasheets of the blocks, the drawn core, the crossings, the drift and the model sweep, the design note, the design review table and the failures log |
 | tests/ | pytest of the measurement, trim, rules, ngspice session, benches, model fit, register netlist, logic bench and drift, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
