@@ -212,20 +212,30 @@ xf1       vdp    h4    e1     vss    sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p
 * ------------------------------------------------------------------------------------------------
 * mop and mon sit within a few mV of each other when locked, so one wide pair in weak inversion
 * compares them. cint holds o1 against the diode side eax rather than ground, so o1 powers up
-* beside eax, inside the steering range. The pair's tail copies the dac's constant-gm reference,
-* so its gm rises with the vb that the corner needs, while the slope of G against vb falls (about
-* 3 : 1 from ff_cold to ss_hot): the loop's crossover then stays near one frequency. A tail from
-* the flat current left the filter's loop ringing without end at ff_cold, or slow at ss_hot. The
-* zero resistor adds phase at the crossover.
-xeatail  eatail vp    vdd    vdd    sg13_hv_pmos w=1.25u l=4u       as=0.43p ad=0.43p ps=3.18u  pd=3.18u   $ 1/8 of the dac's string feed, 1.25 uA at tt
-xeap     eax    mon   eatail vdd    sg13_hv_pmos w=40u  l=8u  ng=4  as=10.2p ad=7.6p  ps=51.02u pd=40.76u  $ 320 um2 a side, weak inversion; a wider pair's gates put a pole on rload near the crossover
-xean     o1     mop   eatail vdd    sg13_hv_pmos w=40u  l=8u  ng=4  as=10.2p ad=7.6p  ps=51.02u pd=40.76u
+* beside eax, inside the steering range.
+* The master's current moves I_ref / vb for a volt of vb, so its gain falls about 4 : 1 from the
+* lowest vb (ff_cold, low codes) to the highest (ss_hot). The pair's tail copies vb / R_vi, so its
+* gm rises with vb and the product stays flat over codes and corners; R_vi's rhigh half takes out
+* most of the pair's 1 / T. The loop then crosses over below the master's own shift loop.
+xeatail  eatail vio   vdd    vdd    sg13_hv_pmos w=1.5u l=4u        as=0.51p ad=0.51p ps=3.68u  pd=3.68u   $ 0.375 of vb / R_vi, 0.47 uA at tt, code 16
+xeap     eax    mon   eatail vdd    sg13_hv_pmos w=80u  l=4u  ng=8  as=18.2p ad=15.2p ps=103.64u pd=83.04u $ 320 um2 a side for offset; W/L 20 keeps it in weak inversion at the hot corners
+xean     o1     mop   eatail vdd    sg13_hv_pmos w=80u  l=4u  ng=8  as=18.2p ad=15.2p ps=103.64u pd=83.04u
 xeacd    eax    eax   eaxm   vss    sg13_hv_nmos w=40u  l=16u ng=4  as=10.2p ad=7.6p  ps=51.02u pd=40.76u  $ cascoded for gain, 640 um2 for offset; W/L keeps eax about 0.6 V below the pair's sources
 xeamd    eaxm   eaxm  vss    vss    sg13_hv_nmos w=40u  l=16u ng=4  as=10.2p ad=7.6p  ps=51.02u pd=40.76u
 xeamo    eaom   eaxm  vss    vss    sg13_hv_nmos w=40u  l=16u ng=4  as=10.2p ad=7.6p  ps=51.02u pd=40.76u
 xeaco    o1     eax   eaom   vss    sg13_hv_nmos w=40u  l=16u ng=4  as=10.2p ad=7.6p  ps=51.02u pd=40.76u
-xrzero1  o1     rz1   vss    rhigh w=1u l=88.2u b=0                                              $ 125 kOhm, the zero near 160 kHz
-xcint    rz1    eax   cap_cmim w=73.0u l=73.0u                                                      $ 8 pF
+
+* zero near 130 kHz; rppd, so it stays there at every corner
+xrzero1  o1     rz1   vss    rppd w=1u l=97.2u b=0                                              $ six units of 25 kOhm
+xrzero2  rz1    rz2   vss    rppd w=1u l=97.2u b=0
+xrzero3  rz2    rz3   vss    rppd w=1u l=97.2u b=0
+xrzero4  rz3    rz4   vss    rppd w=1u l=97.2u b=0
+xrzero5  rz4    rz5   vss    rppd w=1u l=97.2u b=0
+xrzero6  rz5    rz6   vss    rppd w=1u l=97.2u b=0
+xcint    rz6    eax   cap_cmim w=73.0u l=73.0u                                                      $ 8 pF
+
+* vb to current; track = 0 pulls the amplifier's output down, so the copy stops with the master
+xvi      vb     vix   vix    vio    tpg    htb    vdd    vss    tune_vi
 
 * ------------------------------------------------------------------------------------------------
 * Bounded output
@@ -274,3 +284,37 @@ xrlo5    rlo4   rlo5   vss    rppd w=1u l=155.4u b=0
 xrlo6    rlo5   vss    vss    rppd w=1u l=155.4u b=0
 
 .ends tune
+
+* ------------------------------------------------------------------------------------------------
+* vb to current
+* ------------------------------------------------------------------------------------------------
+* The amplifier holds sense at vb across R_vi, and vio is the pMOS gate line of vb / R_vi. The tune
+* cell ties sense to vix; a testbench drives sense alone to break the loop.
+.subckt tune_vi vb sense vix vio tpg off vdd vss
+
+* ---- amplifier ----
+* The pMOS pair takes vb down to the integrator's lower bound. vig sits one nMOS vgs above vix, and
+* the long pair keeps that below its drains' limit
+xvitail  vitail tpg   vdd    vdd    sg13_hv_pmos w=4u   l=8u        as=1.36p ad=1.36p ps=8.68u  pd=8.68u   $ one unit, 1.25 uA
+xvip     vid    vb    vitail vdd    sg13_hv_pmos w=2u   l=8u        as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+xvin     vig    sense vitail vdd    sg13_hv_pmos w=2u   l=8u        as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+xvimd    vid    vid   vss    vss    sg13_hv_nmos w=4u   l=4u        as=1.36p ad=1.36p ps=8.68u  pd=8.68u
+xvimo    vig    vid   vss    vss    sg13_hv_nmos w=4u   l=4u        as=1.36p ad=1.36p ps=8.68u  pd=8.68u
+xvioff   vig    off   vss    vss    sg13_hv_nmos w=1u   l=0.45u     as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+xcvi     vig    vss   cap_cmim w=18.3u l=18.3u                                                      $ 0.5 pF, the dominant pole
+
+* ---- output into R_vi ----
+xviout   vio    vig   vix    vss    sg13_hv_nmos w=20u  l=1u  ng=2  as=5.1p  ad=3.4p  ps=30.2u  pd=20.4u   $ wide, for a low vgs
+xvidiode vio    vio   vdd    vdd    sg13_hv_pmos w=4u   l=4u        as=1.36p ad=1.36p ps=8.68u  pd=8.68u
+
+* R_vi, 368 kOhm at tt, half rhigh
+xrvih    vix    rvi0  vss    rhigh w=1u l=135u b=0                                              $ 184 kOhm at -2300 ppm/K
+xrvi1    rvi0   rvi1  vss    rppd w=1u l=102.3u b=0                                             $ seven of 26.4 kOhm
+xrvi2    rvi1   rvi2  vss    rppd w=1u l=102.3u b=0
+xrvi3    rvi2   rvi3  vss    rppd w=1u l=102.3u b=0
+xrvi4    rvi3   rvi4  vss    rppd w=1u l=102.3u b=0
+xrvi5    rvi4   rvi5  vss    rppd w=1u l=102.3u b=0
+xrvi6    rvi5   rvi6  vss    rppd w=1u l=102.3u b=0
+xrvi7    rvi6   vss   vss    rppd w=1u l=102.3u b=0
+
+.ends tune_vi

@@ -409,9 +409,7 @@ The following was not run, or was run outside the sign-off run, as listed.
 - The fixed-code drift was measured at 3.3 V with typical passives only (section 7), not over
   supply.
 - The ratio tables of the trim were swept at tt alone, one a mode.
-- The tune cell is a schematic; it is not drawn. Its loop's phase margin was not measured by a
-  loop-break run; its stability rests on power-up transients of the block at the five corners
-  and on the function and startup decks (failures log, section 1.18).
+- The tune cell is a schematic; it is not drawn.
 - The master's offset is not taken out (no chopping or auto-zero). Its drift over temperature
   under mismatch (0.92 % sigma of G from 27 to -40 C at tt, tune_offset) is what the row
   fc_hold_temperature_mismatch measures.

@@ -336,3 +336,9 @@ power-down, which is not built yet.
        crossings; on the ota and cmfb of commit db78682 all 20 ran, -6.0400 to -6.0545 dB. On the
        mended ota they were not run, and doc/crossings.rst still holds the crossings of the
        earlier core. Fixed; the record on the mended core is open.
+   * - X5
+     - Tracking loop: 7 degrees of phase margin at ff_cold, unstable in mismatch samples; no bench
+       opened it.
+     - blocks function
+     - Integrator tail copies vb / R_vi; rppd zero.
+     - Loop bench rows: 69.67 degrees worst, 78.0 over the ff_cold samples. Fixed.

@@ -498,6 +498,49 @@ ngspice at each corner), before commit 330f7eb.
      - steering tail and replicas halved into 240 kOhm, and the vb buffer's output stage cut from
        60 to 30 uA (its margin fell from 91.0 to 84.0 degrees at tt): 2.288 mA
 
+1.19 Stability of the tracking loop
+-----------------------------------
+
+The loop bench (waitra/loop.py) breaks the tracking loop at the master's vb input with a series
+source, after a trim at 27 C, 3.3 V and vddd 1.2 V, and reads the margins at the corner with the
+code held. The runs below were signoff sim of that bench; the stage gains come from copies of its
+deck with the master's, integrator's and steering stage's nodes read in the same AC run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - failure and cause
+     - fix
+   * - no bench opened the loop: the buffer bench holds its input fixed in AC, which opens the
+       tracking loop, and the loop's stability rested on power-up transients. On the first cut
+       (commit d4d4241's cells) the loop bench read 7.01 degrees at ff_cold, code 16 (591 kHz,
+       gain margin 0.81 dB), 33.13 at ss_cold, 47.61 at tt and 49.04 at ff_hot (code 0), and -3.53
+       to 22.69 degrees over the 20 ff_cold samples, gain margin down to -0.41 dB
+     - the rows tune_loop_phase_margin and tune_loop_phase_margin_mismatch, at least 60 degrees
+   * - cause: the gain from vb to the error across rload is I_ref / vb times rload, 15.7 dB higher
+       at ff_cold, code 0 than at ss_hot, code 16, while the integrator, whose tail copied the
+       dac's reference, moved only 18.7 to 21.2 dB at 10 kHz. The loop gain at 10 kHz spanned 16.7
+       to 29.5 dB, and above the 160 kHz zero the gain was flat, so the crossover spread 69 to 591
+       kHz. The master's own shift loop lags 45 degrees at 200 kHz at ff_cold and 95 at 500 kHz
+     - the integrator's tail follows vb (next rows)
+   * - first sizing, on copies: tail 1.0 times vb / 368 kOhm of rhigh, pair 80 um / 4 um for weak
+       inversion, rhigh zero resistor cut to 80 kOhm: the spread at 10 kHz fell to 7.7 dB, but
+       ff_hot code 0 read 45.9 and code 10 52.3 degrees. The rhigh zero moves 2.2 : 1 with
+       temperature and the resistor corner, and lies near 600 kHz at ff_hot, where the shift loop
+       also lags most
+     - the zero resistor in rppd
+   * - second sizing: 100 kOhm of rppd: ff_hot code 0 54.2 degrees; with the tail cut to 0.375 of
+       vb / R_vi 59.7, and with half of R_vi in rppd, so the hot corners' tail rises less, 63.7
+     - the zero lowered to 130 kHz (150 kOhm)
+   * - the cell as built: 69.67 degrees worst (ff_hot, code 0), 76.2 to 94.7 at the
+       trimmed codes, crossover 64 to 180 kHz; 78.0 to 88.2 degrees over the 20 ff_cold samples.
+       The amplifier that copies vb reads 86.8 to 88.6 degrees at 0.4 to 0.85 MHz (tune_vi).
+       Power-up from a 10 us ramp settles later, 43.8 us at ss_cold and 43.4 at ss_hot against
+       38.0 and 40.2 before, since the tail is small while vb sits at the lower bound during the
+       master's start-up
+     - kept; cm_startup holds its 50 us
+
 2. Benches
 ==========
 

@@ -72,11 +72,11 @@ moves a little with the code. Section 4.2 gives each coefficient as ngspice appl
 -------------------------------------------
 
 At lock mop and mon sit within a few mV of each other near vcm, so one wide pMOS pair in weak
-inversion compares them (40 um / 8 um a side, 320 um2, one unit of 1.25 uA in its tail), with a
-cascoded nMOS mirror of 40 um / 16 um devices (640 um2) as its load. The integrating capacitor
-(8 pF with a 125 kOhm rhigh zero resistor in series) lies between the output o1 and the mirror's
-diode node eax rather than ground, so o1 starts up beside eax, inside the steering range of the
-output stage. The zero keeps the loop damped at ff_cold, where G is steepest in vb.
+inversion compares them (80 um / 4 um a side, 320 um2), with a cascoded nMOS mirror of 40 um /
+16 um devices (640 um2) as its load. The integrating capacitor (8 pF with 150 kOhm of rppd in
+series, a zero near 130 kHz) lies between the output o1 and the mirror's diode node eax rather
+than ground, so o1 starts up beside eax, inside the steering range of the output stage. The
+pair's tail follows vb (section 1.7).
 
 The integrator's input offset sets a voltage across rload that the loop holds, so it reads as
 current error: 1 mV of offset is 1 mV / (7.5 uA x 100 kOhm) = 0.13 % of G. Under mismatch this
@@ -122,6 +122,34 @@ current cut from ibt (string feed, reference current, integrator and steering lo
 so the master is off. vb is below 1 V in both modes, so the switches pass it with more than 2 V
 of gate drive.
 
+1.7 Loop gain
+-------------
+
+The loop runs from the master's vb through its G, the integrator, the steering stage and the mux
+to the vb buffer, whose output drives the master's vb again. The master's G is proportional to
+vb, so its output current moves by I_ref / vb for a volt of vb, and the gain of that stage alone
+falls about 4 : 1 from the lowest vb that the loop locks at (ff_cold, low codes, 0.17 to 0.28 V)
+to the highest (ss_hot, code 16, 0.74 V). With a tail fixed in current, or copied from the dac's
+reference as in the first cut, the loop crossed over at 69 kHz at ss_hot and at 591 kHz at
+ff_cold, where the master's own shift loop had already turned the phase past -170 degrees.
+
+The integrator's tail is therefore a copy of vb itself. A small amplifier (tune_vi, a pMOS pair
+with one unit in its tail, a wide nMOS output device and 0.5 pF at its output) holds vb across
+R_vi, 368 kOhm at tt, and a pMOS mirror passes 0.375 of that current to the pair's tail: 0.47 uA
+at tt and code 16. The pair's gm in weak inversion is its tail current over n U_T, so the
+product of the two stages no longer depends on vb, neither across codes nor across corners. The
+remaining 1 / T of the pair's gm is mostly taken out by R_vi, half of which is rhigh (-2300
+ppm/K): its current rises with temperature and with the bcs resistors of the hot corners. The
+80 um / 4 um pair, W / L 20 in the first cut's gate area, stays nearer weak inversion at the
+largest tail (1.13 uA at ss_hot, vb 0.88 V) than a 40 um / 8 um pair, whose gm tracked its tail
+less closely.
+
+The crossover then lies at 64 to 180 kHz over the five corners and the codes that lock, below
+the master's shift loop, which lags 26 degrees at 112 kHz at ff_cold and 41 degrees at ff_hot,
+code 0. The zero at 130 kHz adds 25 to 55 degrees there; it is rppd, so it does not move with
+the rhigh share of the resistor corners as the first cut's rhigh zero did. In direct mode (track
+= 0) the amplifier's output is pulled down, so the tail and the integrator stop with the master.
+
 2. Ports
 ========
 
@@ -154,8 +182,9 @@ vss     supply     ground
 
 The cell takes three 10 uA currents from the bias cell: ibm for the master ota, ibc for its cmfb
 and ibt for the flat current. Out of ibt, 8 units feed the nMOS diode, 6 units the reference
-current, 4 units the string, one unit the integrator's tail and half a unit each vint, vint2 and
-vlo. The steering tail is a copy of the dac's reference and carries about 2.4 uA at tt.
+current, 4 units the string, one unit the tail of tune_vi's amplifier and half a unit each vint,
+vint2 and vlo. The steering tail is a copy of the dac's reference and carries about 2.4 uA at tt.
+tune_vi's output carries vb / R_vi (1.25 uA at tt, code 16) and the integrator's tail 0.375 of it.
 
 The table below gives the cell's own current from vdd in tracking mode at code 16, read from a
 separate source on the cell's vdd port (tune_offset on cells/tune.sp sha256 f0d64fda67eb, no
@@ -489,9 +518,9 @@ does not enter it, but it enters a mismatch run's ratio of R(k) to the sense res
 ==========
 
 The tune cell is simulated as a schematic only, with the ota and cmfb extracted. The loop's
-dynamics (crossover, settling of vb from power-up and after a code step, its phase margin against
-the vb buffer's and the cmfb's), the level shifters of the cell, the noise of Vd and of the
-reference, and the supply rejection were not run. The G error was run over mismatch at tt only,
+margins are run by the loop bench (section 4.6) and its settling from power-up by the IP's
+startup deck; its settling after a code step alone, the level shifters of the cell, the noise of
+Vd and of the reference, and the supply rejection were not run. The G error was run over mismatch at tt only,
 at code 16 only, and its drift at -40 and 85 C only; it was not run at ss_cold or ff_hot with
 mismatch, nor at other codes, and the G error and supply current were not run again on the
 committed cell. The lock deck ran without mismatch only, and the direct mode only as one operating
