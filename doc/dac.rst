@@ -196,7 +196,10 @@ slow ramp, runs in its own deck, slowramp, outside the sign-off run.
 The hold switches are bench elements outside the IP that reach its nets by name. The table below
 gives each case's settle time at the five corners, from the sign-off run of the clean-clone
 ``.ci/run`` on commit 5d0a03b (startup, ota and cmfb extracted), and the slow ramp from ``make
-slowramp``.
+slowramp``. That commit came before the tracking mode, so the table holds for the IP powering up
+with the dac's tap driving vb, which is today's direct mode. The IP now powers up in tracking
+mode, where the same 10 us ramp settles later; the datasheet's row cm_startup gives the worst
+figure of the IP as it is.
 
 =======  ==========  ==========  ==========  ==========  ==========  ===========
 corner   ramp10u     railhi      raillo      refdead     ramp10m     settle_us
@@ -209,8 +212,8 @@ ff_cold  12.79       5.01        7.54        0.56        0 (c)       12.79
 ff_hot   12.64       5.26        8.03        2.64        0 (d)       12.64
 =======  ==========  ==========  ==========  ==========  ==========  ===========
 
-The worst figure is 16.91 us at ss_cold, from the 10 us ramp. settle_us is the row's figure over
-the four cases of the startup deck. In ramp10m the filter has settled before the ramp ends at
+The worst figure of that commit is 16.91 us at ss_cold, from the 10 us ramp. settle_us is the
+row's figure over the four cases of the startup deck. In ramp10m the filter has settled before the ramp ends at
 every corner, with vb at tap 16 within half an LSB. Its runs were made as follows.
 
 - (a) make slowramp at tt on the extracted core and the deck as committed, with its 1 TOhm node

@@ -63,11 +63,16 @@ outp, outn output     differential output at vcm, into the line driver (2 pF a s
 d0 .. d4   input      trim code, d4 the MSB, 1.2 V logic (vddd)
 track      input      mode, 1.2 V logic (vddd): 1 tracking, 0 direct
 ibias      input      bias current, 10 uA into the pin
-vcm        output     common-mode reference, 1.0 V, made by the bias cell
+vcm        output     common-mode reference made by the bias cell, 1.0 V at tt (0.90 to 1.10 V)
 vdd        supply     3.3 V (3.0 to 3.6 V)
 vddd       supply     core logic supply of the level shifters, 1.2 V (1.08 to 1.32 V)
 vss        supply     ground
 =========  =========  ==========================================================================
+
+vcm is the bias cell's 10 uA into rppd, so it follows the resistor corner. The bias cell's block
+deck (bias_out) read 0.8985 V at ss with bcs passives and 1.104 V at ff with wcs passives, the
+extremes of the corners and crossings (make crossings, doc/crossings.rst). A source or a load
+that sets its own common mode must allow that range.
 
 3. Specifications
 =================
