@@ -51,10 +51,13 @@ xpct   ht   htb  vdd  vdd  sg13_hv_pmos w=0.5u l=2u    as=0.17p ad=0.17p ps=1.68
 * ------------------------------------------------------------------------------------------------
 * Mode
 * ------------------------------------------------------------------------------------------------
-* track = 0 shunts the master's, its cmfb's and this cell's bias currents, and the dac's tap
-* drives the vb buffer
+* track = 0 shunts the master's and this cell's bias currents, and the dac's tap drives the vb
+* buffer. The master's shift amplifier then has no tail, so its output falls and its feeds turn
+* hard on into the input followers. xinhn lifts vdn, and vdp through the string and the tap,
+* toward vdd, which turns the followers off. The master's cmfb keeps its bias; xinhn stands in
+* the netlist where its shunt stood, so every mismatch draw after it stays as it was
 xoffm    ibm    htb   vss    vss    sg13_hv_nmos w=2u   l=0.45u as=0.68p ad=0.68p ps=4.68u  pd=4.68u
-xoffc    ibc    htb   vss    vss    sg13_hv_nmos w=2u   l=0.45u as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+xinhn    vdn    ht    vdd    vdd    sg13_hv_pmos w=2u   l=0.45u as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 xofft    ibt    htb   vss    vss    sg13_hv_nmos w=2u   l=0.45u as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 xmuxt    vbin   ht    vint   vss    sg13_hv_nmos w=5u   l=0.45u as=1.7p  ad=1.7p  ps=10.68u pd=10.68u
 xmuxd    vbin   htb   vdac   vss    sg13_hv_nmos w=5u   l=0.45u as=1.7p  ad=1.7p  ps=10.68u pd=10.68u
@@ -218,7 +221,7 @@ xf1       vdp    h4    e1     vss    sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p
 * gm rises with vb and the product stays flat over codes and corners; R_vi's rhigh half takes out
 * most of the pair's 1 / T. The loop then crosses over below the master's own shift loop.
 xeatail  eatail vio   vdd    vdd    sg13_hv_pmos w=1.5u l=4u        as=0.51p ad=0.51p ps=3.68u  pd=3.68u   $ 0.375 of vb / R_vi, 0.47 uA at tt, code 16
-xeap     eax    mon   eatail vdd    sg13_hv_pmos w=80u  l=4u  ng=8  as=18.2p ad=15.2p ps=103.64u pd=83.04u $ 320 um2 a side for offset; W/L 20 keeps it in weak inversion at the hot corners
+xeap     eax    mon   eatail vdd    sg13_hv_pmos w=80u  l=4u  ng=8  as=18.2p ad=15.2p ps=103.64u pd=83.04u $ 320 um2 a side for offset; W/L 20 keeps it nearer weak inversion at the largest tails
 xean     o1     mop   eatail vdd    sg13_hv_pmos w=80u  l=4u  ng=8  as=18.2p ad=15.2p ps=103.64u pd=83.04u
 xeacd    eax    eax   eaxm   vss    sg13_hv_nmos w=40u  l=16u ng=4  as=10.2p ad=7.6p  ps=51.02u pd=40.76u  $ cascoded for gain, 640 um2 for offset; W/L keeps eax about 0.6 V below the pair's sources
 xeamd    eaxm   eaxm  vss    vss    sg13_hv_nmos w=40u  l=16u ng=4  as=10.2p ad=7.6p  ps=51.02u pd=40.76u

@@ -388,8 +388,11 @@ In direct mode the dac's tap drives the vb buffer as before the tracking mode, t
 cmfb and the tune cell's currents are switched off, and the trim uses the direct mode's own ratio
 table (waitra/ratios.csv). The function deck switches track from 1 to 0 and back at code 10 and
 holds vb within half an LSB of the dac's tap and then of its tracking value before the change
-(row mode_change). The IP draws most in tracking mode, where the master, its cmfb and the tune
-cell add about 300 uA, so supply_current is measured there.
+(row mode_change). In direct mode the master's quad and the tune cell's own currents stop, but
+the master's shift amplifier loses its tail with the master's bias and its feeds stay on, and the
+master's cmfb keeps its bias, so the tune cell still takes about 184 uA at tt against about 299 uA
+in tracking mode (tune cell datasheet, section 3). The row supply_current is judged in tracking
+mode and the project's row supply_current_direct in direct mode, both at tt after the mode's trim.
 
 11. What was not run
 ====================

@@ -342,3 +342,9 @@ power-down, which is not built yet.
      - blocks function
      - Integrator tail copies vb / R_vi; rppd zero.
      - Loop bench rows: 69.67 degrees worst, 78.0 over the ff_cold samples. Fixed.
+   * - X6
+     - Direct mode drew 2.77 mA at tt, over 2.5 mA: the master's unbiased shift amplifier drove its
+       followers. The supply row ran in tracking mode only.
+     - binding row missed
+     - vdn lifted to vdd in direct mode, turning the followers off.
+     - supply_current_direct at tt: 2.1662 mA. Fixed; the master is not fully off.

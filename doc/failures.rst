@@ -541,6 +541,55 @@ deck with the master's, integrator's and steering stage's nodes read in the same
        master's start-up
      - kept; cm_startup holds its 50 us
 
+1.20 Supply current in direct mode
+----------------------------------
+
+The row supply_current_direct runs the supply bench with track = 0 at tt after the direct mode's
+trim (code 15). Mode changes were run on copies of the top level at ss_hot: power-up in tracking
+mode at code 10, track to 0 at 60 us and back to 1 at 75 us, the lock and vb read after the
+return, where the function deck's window opens 10 us after it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - failure and cause
+     - fix
+   * - 2.7716 mA at tt in direct mode, against 2.5 mA (signoff sim on e143556); the supply row had
+       only run in tracking mode (2.2780 mA). track = 0 shunts ibm, and the master's shift
+       amplifier, whose tail is a copy of ibm, goes with it: its output falls and its 70 um / 8 um
+       feeds and reference source turn hard on into the input followers, whose gates sit at vss
+       with no current down the string
+     - the row stays, at tt
+   * - attempt 1, on a copy: a 100 um / 0.45 um pMOS switch from vdd to the master's supply in
+       place of the ibm shunt. The IP drew 1.984 mA at tt in direct mode, with the master off. On
+       the return at ss_hot the master was still near -90 % of current error 5 to 7 us later and
+       the loop wound up meanwhile: vb stood 36 to 45 % above its value before the change 10 to 15
+       us after the return, and the lock came back only after 25 us
+     - left out: mode_change judges vb and the lock from 10 us after the return
+   * - attempt 2, on a copy: the switch, and the integrator's tail held off for about 8 us after
+       the return (an RC on htb into tune_vi's off input). vint had drifted 26 % in direct mode,
+       and the master was still at -69 % 9 us after the return; vb stood 41 % high 15 us after it
+     - left out, for the same reason
+   * - attempt 3, on a copy: the master's bias shunted as before, and two 1 um / 0.45 um pMOS
+       devices at the end of the cell lift vdp and vdn to vdd with track = 0, so the followers
+       turn off and the feeds pass only what the shift resistors carry. 2.1183 mA at tt, and the
+       return at ss_hot relocked as before (vb within 0.5 % and the current error within 0.7 % 7
+       us after it). But the two devices shift the mismatch draws of the vb buffer and the ladder,
+       and fc_hold_temperature_mismatch read 1.764 % (sample 1, three samples over 1 %) against
+       1.601 % on the cell before (one over), 10.2 % worse (signoff sim, 10 samples at tt)
+     - left out: a change that worsens that listed miss by over a tenth is not kept
+   * - attempt 4, the cell as built: one 2 um / 0.45 um pMOS device lifts vdn to vdd, and vdp
+       follows through the string and the tap switches; it stands where the cmfb's bias shunt
+       stood, so every later mismatch draw is unchanged, and the master's cmfb keeps its bias.
+       2.1662 mA at tt (signoff sim on cells/tune.sp sha256 269726c7e74e); the tune cell takes
+       184 uA in direct mode against 299 uA in tracking mode, so the master is not off. The return at ss_hot is slower
+       than before, since the cmfb has wound its master's outputs down: vb 1.9 % high and the
+       current error 3.8 % 10 us after it, 0.3 % and 0.4 % 15 us after it.
+       fc_hold_temperature_mismatch read 1.601 % again (sample 1; signoff sim,
+       10 samples at tt)
+     - kept
+
 2. Benches
 ==========
 

@@ -116,11 +116,15 @@ from a supply step reached it there.
 
 track comes from the 1.2 V domain through a sixth level shifter of the dac's design, whose
 outputs are ht and htb. With track = 1, a 5 um / 0.45 um nMOS switch passes vint to vbin, the
-vb buffer's input. With track = 0, a second switch passes the dac's tap vdac instead, and three
-2 um / 0.45 um nMOS devices shunt ibm, ibc and ibt to vss. The master, its cmfb and every
-current cut from ibt (string feed, reference current, integrator and steering loads) then stop,
-so the master is off. vb is below 1 V in both modes, so the switches pass it with more than 2 V
-of gate drive.
+vb buffer's input. With track = 0, a second switch passes the dac's tap vdac instead, and two
+2 um / 0.45 um nMOS devices shunt ibm and ibt to vss. The master's quad and fold and every current
+cut from ibt (string feed, reference current, tune_vi, integrator and steering loads) then stop.
+The master's shift amplifier loses its tail with ibm, its output falls and its feeds turn on, and
+they would drive the master's input followers hard, since the string carries no current and vdp
+and vdn sit near vss. A 2 um / 0.45 um pMOS device lifts vdn to vdd, and vdp follows through the
+string and the tap switches to about a threshold below it, which turns the followers off. The
+master's cmfb keeps its bias in direct mode. Section 3 gives the current that remains. vb is
+below 1 V in both modes, so the switches pass it with more than 2 V of gate drive.
 
 1.7 Loop gain
 -------------
@@ -207,11 +211,28 @@ and ff_hot at 85 C). The ff_cold run gave no figure at -40 C, where its loop had
 above the 300 uA that the architecture (section 9.2) allows it; the master ota and its cmfb take
 most of it.
 
-In direct mode the master, its cmfb and every current cut from ibt stop. The bias cell still
-sources the three 10 uA currents into the shunts, and the steering copy of the dac's reference
-still runs, so the cell takes 2.5 uA from vdd at tt besides those 30 uA (tune_offset with
-track = 0 in a scratch folder, one operating point at tt, 27 C, no mismatch, same cell; vbin
-equalled the dac's tap within 1 nV).
+In direct mode the master's quad and fold and every current cut from ibt stop, but the master is
+not off. Its shift amplifier takes its tail from ibm as well, so its output falls and its feeds
+stay on, and with the followers turned off (section 1.6) they pass only what the shift resistors
+carry. The master's cmfb keeps its bias. The table below gives the cell's current from vdd at
+code 15, the direct mode's trimmed code at tt, read from a separate source on the cell's vdd port
+in a copy of the top level (one operating point a corner, no mismatch, on cells/tune.sp sha256
+269726c7e74e). The three bias currents (30 uA), which come from vdd through the bias cell, are
+not in these figures.
+
+=======  ==================  ==================
+corner   direct mode (uA)    tracking mode (uA)
+=======  ==================  ==================
+tt       184.34              298.76
+ss_hot   175.30              339.19
+ff_cold  191.32              276.93
+=======  ==================  ==================
+
+About 17 uA of the direct mode's figure is vdn's pull-up into the string's 190 kOhm return to
+vss. Before the followers were turned off, the IP drew 2.7716 mA at tt in direct mode against
+2.2780 mA in tracking mode (supply bench). A pMOS switch that cut the master's supply took the
+cell to a few uA, but the master then needs more than 10 us to start when track returns to 1,
+and the loop winds up meanwhile (failures log, section 1.20), so the master keeps its supply.
 
 4. Results
 ==========
