@@ -42,7 +42,9 @@ rr2    rs2   r2    1k
 rr3    rs3   r3    1k
 rr4    rs4   r4    1k
 
-.option method=gear reltol=1e-4
+* 1 TOhm from every node to ground, as in every other filter bench: at ff_cold with vdd 3.0 V the
+* ramp stopped with 'timestep too small' at 4.1 us, where the mode level shifter flips
+.option method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
 set wr_singlescale

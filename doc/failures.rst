@@ -603,6 +603,14 @@ or a wrong one.
    * - bench
      - failure and cause
      - fix
+   * - function
+     - run M (clean-clone .ci/run on commit 2f86714) gave no figure at ff_cold with vdd 3.0 V: the
+       supply ramp stopped with 'timestep too small' at 4.14 us (vdd 1.24 V), trouble with node
+       ibias, where the mode level shifter flips. It came with the pMOS that lifts vdn in direct
+       mode; the cell before it ran through
+     - 1 TOhm node shunts (rshunt=1e12), as in the bracket deck and every filter session; the same
+       point then ran through to the end, -6.1095 dB and mode_change -6.0534 dB (signoff sim on a
+       copy), as it did with the pMOS at half its width
    * - cmloop
      - ngspice has no two-argument min, so the smallest margin of three nodes was not formed
      - the smaller of a and b as (a + b - abs(a - b)) / 2

@@ -139,7 +139,7 @@ ff_cold, where the master's own shift loop had already turned the phase past -17
 
 The integrator's tail is therefore a copy of vb itself. A small amplifier (tune_vi, a pMOS pair
 with one unit in its tail, a wide nMOS output device and 0.5 pF at its output) holds vb across
-R_vi, 368 kOhm at tt, and a pMOS mirror passes 0.375 of that current to the pair's tail: 0.47 uA
+R_vi, 368 kOhm at tt, and a pMOS mirror passes 0.375 of that current to the pair's tail: 0.46 uA
 at tt and code 16. The pair's gm in weak inversion is its tail current over n U_T, so the
 product of the two stages no longer depends on vb, neither across codes nor across corners. The
 remaining 1 / T of the pair's gm is mostly taken out by R_vi, half of which is rhigh (-2300
@@ -148,9 +148,9 @@ ppm/K): its current rises with temperature and with the bcs resistors of the hot
 largest tail (1.13 uA at ss_hot, vb 0.88 V) than a 40 um / 8 um pair, whose gm tracked its tail
 less closely.
 
-The crossover then lies at 64 to 180 kHz over the five corners and the codes that lock, below
-the master's shift loop, which lags 26 degrees at 112 kHz at ff_cold and 41 degrees at ff_hot,
-code 0. The zero at 130 kHz adds 25 to 55 degrees there; it is rppd, so it does not move with
+The crossover then lies at 64 to 180 kHz over the five corners and the codes that lock
+(section 4.6), below the master's shift loop, which lags 26 degrees at 112 kHz at ff_cold and 41
+degrees at ff_hot, code 0. The zero at 130 kHz adds 25 to 55 degrees there; it is rppd, so it does not move with
 the rhigh share of the resistor corners as the first cut's rhigh zero did. In direct mode (track
 = 0) the amplifier's output is pulled down, so the tail and the integrator stop with the master.
 
@@ -485,10 +485,11 @@ about 1.9 : 1.
 --------------------------------------
 
 The row fc_hold_temperature_mismatch trims the whole filter at 27 C and reads fc at -40 and 85
-C over 10 mismatch samples at tt; two of them miss 1 % (1.997 and 1.079 %, README). Copies of the
-hold bench's netlist for samples 1 to 3 and tt without mismatch (ota and cmfb extracted, the
-other cells schematic, as in run H), each at its trimmed code,
-printed at each temperature the lock's target drop / Vd, the master's small-signal G at 300 kHz
+C over 10 mismatch samples at tt; one of them misses 1 % (1.601 %, sample 1, README). On the
+cell before its integrator's tail followed vb, whose devices after the master drew other
+mismatch, two missed (1.997 and 1.079 %). Copies of that hold bench's netlist for samples 1 to 3
+and tt without mismatch (ota and cmfb extracted, the other cells schematic, as in run H), each at
+its trimmed code, printed at each temperature the lock's target drop / Vd, the master's small-signal G at 300 kHz
 with its outputs shorted by 1 uF, and fc. The table below gives each change from 27 to -40 C less
 the change of tt without mismatch (failures log, section 1.18, where the runs are named).
 
@@ -507,6 +508,49 @@ shrinks the offset's share but raises the third order's: at Vd = 161 mV sample 1
 1.436 %, and at 258 mV the loop left its lock at 85 C. Chopping Vd and the output sense
 together cancels the offset; judged as two static phases it would leave 0.47 to 0.83 % on
 these three samples. It is not built.
+
+4.6 Loop gain
+-------------
+
+The loop bench (waitra/loop.py) trims the whole IP at 27 C, 3.3 V and vddd 1.2 V with the corner's
+process and passives, holds the code, moves to the corner's temperature and supplies, and breaks
+the loop with a series source between the vb buffer's output and the master's vb input, the
+filter's seven otas staying on the buffer's output. T is -v(buffer side) / v(master side) from
+10 Hz to 100 MHz; the phase margin is the worst over its 0 dB crossings and the gain margin the
+worst over its -180 degree crossings. The table below gives the trimmed code and codes 0 and 31
+at each corner (signoff sim of the loop bench on commit e143556, ota and cmfb extracted, the
+other cells schematic). A code that parks the loop at a bound has no crossover.
+
+=======  ====  =============  ==============  ===========  ======================
+corner   code  phase margin   crossover       gain margin  lock
+               (deg)          (kHz)           (dB)
+=======  ====  =============  ==============  ===========  ======================
+tt       16    86.68          119.7           11.57        locked (trimmed)
+tt       0     79.21          103.6           13.25        locked
+tt       31    none           none            none         parked at the top
+ss_cold  22    94.71          148.9           9.93         locked (trimmed)
+ss_cold  0     90.86          65.0            15.56        locked, 28.3 mV margin
+ss_cold  31    102.83         95.9            11.40        locked
+ss_hot   16    88.74          63.6            15.33        locked (trimmed)
+ss_hot   0     77.97          89.4            13.70        locked
+ss_hot   31    none           none            none         parked at the top
+ff_cold  16    82.60          179.8           9.19         locked (trimmed)
+ff_cold  0     none           none            none         parked at the bottom
+ff_cold  31    93.95          170.7           8.74         locked
+ff_hot   10    76.17          114.1           12.01        locked (trimmed)
+ff_hot   0     69.67          111.9           12.37        locked
+ff_hot   31    none           none            none         parked at the top
+=======  ====  =============  ==============  ===========  ======================
+
+Over the 20 fixed-seed mismatch samples at ff_cold, each at its trimmed code (14 to 20), the
+phase margin reads 78.01 to 88.23 degrees, the gain margin 8.17 to 10.72 dB and the crossover
+138.5 to 215.6 kHz (same run). The first cut of the cell read 7.01 degrees at ff_cold and -3.53
+to 22.69 degrees over the same samples (failures log, section 1.19).
+
+tune_vi's own loop is opened between vix and its sense input in the block deck tune_vi
+(Middlebrook's voltage and current injection, vb held at 0.15, 0.46 and 0.88 V). At the five
+corners it reads 86.8 to 88.6 degrees at 0.41 to 0.85 MHz with 36 to 42 dB of DC gain, and vix
+stands 0.4 to 7.4 mV below vb (ngspice on commit 2f86714, one run a corner).
 
 5. Simulation notes
 ===================

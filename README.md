@@ -106,8 +106,13 @@ The project's own rows of the tracking mode judge the lock of the master ota: it
 the reference current, the integrator's margin to both bounds, and the reference current, at the
 trimmed code (doc/datasheet.rst, section 10). fc_trimmed_direct trims in direct mode,
 fc_code0_direct and fc_code31_direct hold the specification's bracket of 1.5 MHz on the direct
-mode's path (the dac's level shifters and tap), tune_lock
-runs the loop alone at code 16, and the hold rows trim at 27 C and read fc at -40 and 85 C. The
+mode's path (the dac's level shifters and tap), tune_lock runs the loop alone at code 16, and
+the hold rows trim at 27 C and read fc at -40 and 85 C. The loop bench trims each part at 27 C,
+3.3 V and vddd 1.2 V, holds its code at the corner and breaks the tracking loop at the master's
+vb input: tune_loop_phase_margin holds the trimmed code and codes 0 and 31 to 60 degrees at the
+five corners (a code parked at a bound has no crossover), and tune_loop_phase_margin_mismatch
+the trimmed code of 20 samples at ff_cold, the corner of the highest loop gain.
+supply_current_direct holds the specification's 2.5 mA at tt in direct mode as well. The
 project has seven planted faults, each a patch applied to a copy: the core's supply tracks given one
 lane of the routing channel (caught by DRC), the dac's MSB stuck (fc_code31_direct, the bracket in
 direct mode), the tune cell's MSB stuck (fc_code31, tracking mode), the quad's fingers
